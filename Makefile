@@ -1,0 +1,33 @@
+# kawmodulator build, simulation and test targets
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlists signoff test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $<
+	@test -s $@
+
+build/xschem:
+	mkdir -p $@
+
+signoff: netlists
+	@status=0; for config in signoff/kawmodulator.toml; do \
+		signoff run $$config || status=1; done; exit $$status
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+kawmod DC conversion on transistors
+.include ../spice/kawmod.sp
+.param vin=0
+
+* supply, reference and input sources
+vdd vdd 0 {vdd}
+vrefp refp_s 0 0.85
+vrefn refn_s 0 0.35
+rrefp refp_s refp 100
+rrefn refn_s refn 100
+vinp inp_s 0 {0.6 + vin/2}
+vinn inn_s 0 {0.6 - vin/2}
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+* 1.28 MHz clock, 1 ns edges from 50 Ohm
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 389.625n 781.25n)
+rclk clk_s clk 50
+
+* resets for the first cycle, normal mode, trim at mid code
+vrst rst 0 pwl(0 {vdd} 700n {vdd} 701n 0)
+vcalm calm 0 0
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+xdut vdd 0 inp inn refp refn clk rst rst calm t5 t4 t3 t2 t1 t0 d2 d1 d0 kawmod
+
+.save v(d0) v(d1) v(d2) i(vdd)
+.tran 10n 112.5u 0 2n
+
+.control
+run
+meas tran supply avg i(vdd) from=12.5u to=112.5u
+let idd_ua = -supply*1e6
+print idd_ua
+linearize v(d0) v(d1) v(d2)
+wrdata mod_dc_codes.txt v(d0) v(d1) v(d2)
+.endc
+.end

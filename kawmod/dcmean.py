@@ -1,0 +1,106 @@
+"""Weighted mean of the modulator's output code against the ideal DC level."""
+
+import math
+import os
+import sys
+
+PERIOD = 781.25e-9
+SETTLE_CYCLES = 16
+MEAN_CYCLES = 128
+FULL_SCALE = 0.5
+REFERENCE = 0.5
+
+# Sample 200 ns into phi2, long after the latch has decided
+SAMPLE_OFFSET = PERIOD / 2 + 200e-9
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_codes(path, vdd):
+    """Read an ngspice wrdata file of v(d0) v(d1) v(d2) and return (time, bits)."""
+    if not os.path.exists(path):
+        raise RecordError(f"no record at {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 6:
+                raise RecordError(f"line {number}: expected 6 columns, got {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise RecordError(f"line {number}: not a number")
+            if any(math.isnan(value) for value in values):
+                raise RecordError(f"line {number}: nan")
+            rows.append((values[0], values[1], values[3], values[5]))
+    if not rows:
+        raise RecordError("empty record")
+    return rows
+
+
+def sample_levels(rows, vdd, cycles=SETTLE_CYCLES + MEAN_CYCLES):
+    """Quantizer level v in {-1, -1/3, 1/3, 1} each cycle, from the thermometer bits."""
+    times = [row[0] for row in rows]
+    if times[-1] < (cycles - 1) * PERIOD + SAMPLE_OFFSET:
+        raise RecordError("record ends before the last cycle")
+    levels = []
+    index = 0
+    for cycle in range(cycles):
+        moment = cycle * PERIOD + SAMPLE_OFFSET
+        while times[index] < moment:
+            index += 1
+        bits = []
+        for voltage in rows[index][1:]:
+            if voltage > 0.8 * vdd:
+                bits.append(1)
+            elif voltage < 0.2 * vdd:
+                bits.append(0)
+            else:
+                raise RecordError(f"cycle {cycle}: undecided bit at {voltage:.3f} V")
+        if bits not in ([0, 0, 0], [1, 0, 0], [1, 1, 0], [1, 1, 1]):
+            raise RecordError(f"cycle {cycle}: code {bits} is not a thermometer code")
+        levels.append(sum(bits) * 2 / 3 - 1)
+    return levels
+
+
+def triangular_mean(values):
+    """Mean under a triangular window, which cancels the first-order ripple of the loop."""
+    count = len(values)
+    if count < 2:
+        raise RecordError("too few samples for a weighted mean")
+    weights = [min(k + 1, count - k) for k in range(count)]
+    return sum(w * v for w, v in zip(weights, values)) / sum(weights)
+
+
+def error_pct(levels, vin):
+    """Weighted mean output against the ideal, in percent of the 0.5 V full scale."""
+    kept = levels[SETTLE_CYCLES:SETTLE_CYCLES + MEAN_CYCLES]
+    if len(kept) != MEAN_CYCLES:
+        raise RecordError(f"expected {MEAN_CYCLES} cycles after settling, got {len(kept)}")
+    mean = triangular_mean(kept)
+    return abs(mean * REFERENCE - vin) / FULL_SCALE * 100, mean
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vin = float(os.environ["SIGNOFF_VIN"])
+    rows = read_codes(os.path.join(folder, "mod_dc_codes.txt"), vdd)
+    levels = sample_levels(rows, vdd)
+    error, mean = error_pct(levels, vin)
+    print(f"mean_level = {mean:.5f}")
+    print(f"error_pct = {error:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as problem:
+        print(f"mod_dc post: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+* integ2: second integrator, x1 branch and half-weight DAC
+
+.subckt integ2 VDD VSS X1P X1N REFP REFN VCMI VCMO IB P1 P1D P2 P2D CALM RST
++ D0 D1 D2 OUTP OUTN
+
+* amplifier and common mode
+xota VDD VSS VGP VGN OUTP OUTN CMC IB VBC ota2
+xcmfb OUTP OUTN CMC VCMO VBC P1 P2 VDD VSS cmfb
+
+* x1 branch, C2x samples x1 in phi1 and returns to VCMO in phi2
+* C2x keeps running under CALM because int2 integrates x1 during calibration.
+xxunit VDD VSS VSS P1D P2D VSS X1P X1N VCMO VCMO VCMO XBP XBN dacunit
+* 19.95 um square gives 0.600 pF
+xc2xp XTP XBP cap_cmim w=19.95u l=19.95u
+xc2xn XTN XBN cap_cmim w=19.95u l=19.95u
+
+* DAC units, 0.1 pF each, VCMO in phi1 and the reference in phi2
+xunit0 VDD VSS D0 P1D P2D CALM VCMO VCMO REFP REFN VCMO BP0 BN0 dacunit
+xunit1 VDD VSS D1 P1D P2D CALM VCMO VCMO REFP REFN VCMO BP1 BN1 dacunit
+xunit2 VDD VSS D2 P1D P2D CALM VCMO VCMO REFP REFN VCMO BP2 BN2 dacunit
+* 8.11 um square gives 0.100 pF
+xcdp0 TP BP0 cap_cmim w=8.11u l=8.11u
+xcdp1 TP BP1 cap_cmim w=8.11u l=8.11u
+xcdp2 TP BP2 cap_cmim w=8.11u l=8.11u
+xcdn0 TN BN0 cap_cmim w=8.11u l=8.11u
+xcdn1 TN BN1 cap_cmim w=8.11u l=8.11u
+xcdn2 TN BN2 cap_cmim w=8.11u l=8.11u
+
+* top plates
+xxtop1p XTP VCMI P1 VDD VSS tgate
+xxtop1n XTN VCMI P1 VDD VSS tgate
+xxtop2p XTP VGN P2 VDD VSS tgate
+xxtop2n XTN VGP P2 VDD VSS tgate
+xtop1p TP VCMI P1 VDD VSS tgate
+xtop1n TN VCMI P1 VDD VSS tgate
+xtop2p TP VGN P2 VDD VSS tgate
+xtop2n TN VGP P2 VDD VSS tgate
+
+* integrating capacitors
+xcip VGN OUTP cap_cmim w=19.95u l=19.95u
+xcin VGP OUTN cap_cmim w=19.95u l=19.95u
+
+* reset across the pair
+xrstout OUTP OUTN RST VDD VSS tgate
+xrstvg VGP VGN RST VDD VSS tgate
+
+* estimated wire loads
+cwvgp VGP VSS 20f
+cwvgn VGN VSS 20f
+* outputs: route to the three comparators and back to Cg
+cwoutp OUTP VSS 40f
+cwoutn OUTN VSS 40f
+.ends integ2
