@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all netlists signoff test clean
@@ -23,10 +23,11 @@ build/xschem:
 	mkdir -p $@
 
 signoff: netlists
-	@status=0; for config in signoff/kawmodulator.toml; do \
+	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; done; exit $$status
 
 test: netlists
+	$(PYTHON) -m pip install -q -r requirements-test.txt
 	$(PYTHON) -m pytest -q tests
 
 clean:

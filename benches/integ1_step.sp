@@ -1,0 +1,21 @@
+integ1 settling of a full-scale step
+.include ../spice/integ1.sp
+.include ../spice/integ2.sp
+.include integ1_rig.sp
+
+* +0.5 V input against the -1 DAC level. The first cycle is held in reset,
+* and x1 steps by a quarter of 2 units (0.25 V) in the phi2 of the second.
+vdd vdd 0 {vdd}
+vvin vin 0 0.5
+vx2 x2 0 0
+vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0)
+xrig vdd vin x2 0 0 0 rst 0 x1p x1n p1 p2 p2d integ1_rig
+
+.save v(x1p) v(x1n) v(p2) v(p2d)
+.tran 0.2n 1.6u 0 0.2n
+.control
+run
+let x1 = v(x1p) - v(x1n)
+wrdata integ1_step.txt x1 v(p2d) v(p2)
+.endc
+.end

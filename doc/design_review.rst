@@ -1,0 +1,141 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was designed, and a second review
+of the plan added further cases. Each finding below names the case that
+failed, how serious it was, what was changed and which bench or test now
+covers it. Status is one of fixed, covered, not built yet, or open. Open
+and not-built items are also on the pending list in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 20 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - OTA1's UGB and phase margin read from -v(out)/v(vg) include the
+       right-half-plane zero that Ci1 makes near 9 MHz, so a healthy OTA
+       reads 44 MHz and 11 degrees.
+     - serious
+     - The loop is opened at the input-pair gates with a bench-only Tian
+       probe inserted into the simulated copy of the netlist. A(f) gives
+       gain and UGB, T(f) the phase margin.
+     - ota1_ac, ota2_ac, cm_loops at three corners; the macromodel unit
+       test of the loop measurement (83 degrees, 24.5 MHz).
+     - STATUS_DR1
+   * - DR2
+     - The AC bench put the virtual grounds at VCMO and left CMC without a
+       DC path.
+     - serious
+     - A 1 TH element in series with a VCMI - VCMO source closes the loop
+       at DC, and CMC is held at the value the switched integrator settles
+       to.
+     - ota1_ac reports both common modes against the phi2 averages of a
+       switched transient (row ota1_op, 10 mV).
+     - STATUS_DR2
+   * - DR3
+     - The virtual-ground common mode moves to VCMI plus the difference of
+       reference and input common modes, and a reset from output to
+       virtual ground would pull the virtual ground to VCMO.
+     - serious
+     - Resets short OUTP to OUTN and VGP to VGN only (integ1, integ2).
+       Headroom is checked at VCMI +/- 0.12 V.
+     - integ1 and integ2 netlists; ota1_ac at the shifted common modes.
+     - STATUS_DR3
+   * - DR4
+     - A sign-only search leaves up to a whole trim step.
+     - serious
+     - Two Iu/2 cells in the trim DAC shift every trial by half a step
+       while CALM is high.
+     - trim bench prints the half-step shift; the offset row needs the
+       calibration, which is not built yet.
+     - STATUS_DR4
+   * - DR5
+     - With only Cs1 parked, C2d keeps following the quantizer and the sign
+       of x2 stops tracking the offset.
+     - serious
+     - CALM parks the bottom plates of Cs1 and C2d (dacunit) and of Cg, so
+       no comparator output reaches a DAC in calibration.
+     - dacunit selection bench in both CALM states; the model fault is not
+       built yet.
+     - STATUS_DR5
+   * - DR6
+     - Checking only the sample with the largest pre-trim offset reports
+       about half the real worst residual.
+     - serious
+     - Every sample at every corner runs the whole procedure.
+     - offset_cal (not built yet).
+     - not built yet
+   * - DR7
+     - DAC unit mismatch lowers peak SNDR below 78 dB on about one die in
+       eight.
+     - serious
+     - The model reports SNDR over 20 capacitor samples as a row of the
+       project's own; data-weighted averaging is the first mode to add.
+     - model rows (not built yet).
+     - not built yet
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Finding
+     - Handling
+     - Status
+   * - x2 swings 0.30 to 0.33 V differential at 0.9 FS.
+     - The comparator preamp is sized for +/-0.17 V a side.
+     - STATUS_M1
+   * - 16 settling cycles are shorter than the bias start-up.
+     - The calibration waits 32 cycles (428 in all); bias_startup holds
+       the reference to 20 us.
+     - STATUS_M2
+   * - The ladder's current through the reference resistance scales the
+       DAC.
+     - The quantizer ladder is 12 segments of 19.9 kOhm (239 kOhm).
+     - fixed
+   * - Minimum-length transmission gates have a dead band at ss_cold.
+     - The tgate NMOS uses a longer channel; its R_on is checked from 0.15
+       to 0.95 V and its leakage at ff_hot.
+     - STATUS_M4
+   * - Int2 saturates on the early calibration bits.
+     - Each one-cycle reset must recover it at ss_cold; checked with the
+       calibration.
+     - not built yet
+   * - Cg's perimeter adds about 5 % to g.
+     - Cg is sized with the kit's perimeter term, and resonator_g measures
+       g on transistors.
+     - STATUS_M6
+   * - The CPU time of the 144-cycle run was an estimate.
+     - A 16-cycle slice at ss_cold was timed before the full runs.
+     - STATUS_M7
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - Failing case
+     - Fix and coverage
+     - Status
+   * - 1
+     - Phase margin measured only in phi2, while both OTAs have their
+       lowest margin in phi1, where the sampling capacitors leave the
+       virtual ground (higher feedback factor, lower load).
+     - Every differential and common-mode loop bench runs in both the
+       phi1 and the phi2 configuration and reports the lower margin to
+       its row at every corner.
+     - STATUS_R1

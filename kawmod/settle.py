@@ -1,0 +1,98 @@
+"""Settling time of the first integrator's output within one phi2."""
+
+import math
+import os
+import sys
+
+TOLERANCE = 1e-3
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file of `count` vectors as (time, values...) rows."""
+    if not os.path.exists(path):
+        raise RecordError(f"no record at {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * count:
+                raise RecordError(f"line {number}: expected {2 * count} columns")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise RecordError(f"line {number}: not a number")
+            if any(math.isnan(value) for value in values):
+                raise RecordError(f"line {number}: nan")
+            rows.append([values[0]] + values[1::2])
+    if len(rows) < 10:
+        raise RecordError("record too short")
+    return rows
+
+
+def crossings(times, values, level, rising):
+    found = []
+    for k in range(1, len(values)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            fraction = before / (before - after)
+            found.append(times[k - 1] + fraction * (times[k] - times[k - 1]))
+    return found
+
+
+def settling(rows, vdd, tolerance=TOLERANCE):
+    """Return (settle time after the last P2D rise, step size) of the output.
+
+    The final value is the output just before P2 falls; the step is taken from
+    the output at the P2D rise, where the bottom plates start to move.
+    """
+    times = [row[0] for row in rows]
+    output = [row[1] for row in rows]
+    starts = crossings(times, [row[2] for row in rows], vdd / 2, rising=True)
+    if not starts:
+        raise RecordError("no rising edge of P2D")
+    start = starts[-1]
+    ends = [t for t in crossings(times, [row[3] for row in rows], vdd / 2, rising=False)
+            if t > start]
+    if not ends:
+        raise RecordError("P2 does not fall after the last P2D rise")
+    end = ends[0]
+
+    window = [(t, x) for t, x in zip(times, output) if start <= t <= end]
+    if len(window) < 10:
+        raise RecordError("too few points in phi2")
+    initial = window[0][1]
+    final = window[-1][1]
+    step = final - initial
+    if step == 0:
+        raise RecordError("the output did not move")
+    band = abs(step) * tolerance
+    last_outside = start
+    for t, x in window:
+        if abs(x - final) > band:
+            last_outside = t
+    return last_outside - start, step
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    rows = read_columns(os.path.join(folder, "integ1_step.txt"), 3)
+    settle, step = settling(rows, vdd)
+    print(f"step_mv = {step * 1e3:.2f}")
+    print(f"settle_ns = {settle * 1e9:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as problem:
+        print(f"integ1_step post: {problem}", file=sys.stderr)
+        sys.exit(1)
