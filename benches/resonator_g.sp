@@ -5,15 +5,19 @@ resonator g of integ1 from steps of x2
 
 * Zero input, the middle DAC bit toggling so that the DAC steps cancel in
 * pairs, and x2 at +0.3 V for two cycles then -0.3 V for two. Each pair of
-* cycles moves x1 by -2 g x2 on top of a common residue.
+* cycles moves x1 by -2 g x2 on top of a common residue. The bits change
+* 200 ns into phi1, long after P2D has fallen, where the DAC does not look
+* at them.
 vdd vdd 0 {vdd}
 vvin vin 0 0
-vx2 x2 0 pwl(0 0.3 2.343u 0.3 2.344u -0.3)
+vx2 x2 0 pwl(0 0.3 2.543u 0.3 2.544u -0.3)
 vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0)
-vd1 d1 0 pwl(0 {vdd} 1.561u {vdd} 1.562u 0 2.343u 0 2.344u {vdd} 3.124u {vdd} 3.125u 0)
+vd1 d1 0 pwl(0 {vdd} 1.761u {vdd} 1.762u 0 2.543u 0 2.544u {vdd} 3.324u {vdd} 3.325u 0)
 xrig vdd vin x2 vdd d1 0 rst 0 x1p x1n p1 p2 p2d integ1_rig
 
 .save v(x1p) v(x1n)
+* Off switches leave the sampling plates without a DC path in the operating point.
+.option rshunt=1e15
 .tran 1n 4.2u 0 2n
 .control
 run
