@@ -30,7 +30,10 @@ vt0 t0 0 0
 xdut vdd 0 inp inn refp refn clk rst rst calm t5 t4 t3 t2 t1 t0 d2 d1 d0 kawmod
 
 .save v(d0) v(d1) v(d2) i(vdd)
-.tran 10n 112.5u 0 2n
+* Off switches leave the sampling plates without a DC path in the operating point.
+* A looser reltol and no step limit keep the 144 cycles near 25 CPU minutes.
+.option rshunt=1e15 reltol=1e-3
+.tran 10n 112.5u
 
 .control
 run

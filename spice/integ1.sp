@@ -72,14 +72,11 @@ xgtop2n GTN VGN P2 VDD VSS tgate
 * reset across the pair, never output to virtual ground
 xrstout OUTP OUTN RST VDD VSS tgate
 xrstvg VGP VGN RST VDD VSS tgate
-* The virtual grounds and CMC have no DC path of their own, so the reset
-* also sets both common modes and the charge of the CMFB capacitors. No
-* output is tied to its own input.
+* The virtual grounds have no DC path of their own, so the reset also
+* ties them to VCMI. CMC is left to the CMFB, which keeps running: forcing
+* it to VBC let the outputs run to the rail within the reset cycle.
 xrstcmp VGP VCMI RST VDD VSS tgate
 xrstcmn VGN VCMI RST VDD VSS tgate
-xrstop OUTP VCMO RST VDD VSS tgate
-xrston OUTN VCMO RST VDD VSS tgate
-xrstcmc CMC VBC RST VDD VSS tgate
 
 * estimated wire loads
 * virtual grounds: top-plate bus over the 15-unit array and its switches
