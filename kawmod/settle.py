@@ -48,8 +48,9 @@ def crossings(times, values, level, rising):
 def settling(rows, vdd, tolerance=TOLERANCE):
     """Return (settle time after the last P2D rise, step size) of the output.
 
-    The final value is the output just before P2 falls; the step is taken from
-    the output at the P2D rise, where the bottom plates start to move.
+    The final value is the output just before P2 falls. The step is taken
+    from the output held at the P2 rise, because the top plates already
+    disturb it in the 3 ns before P2D, and the time counts from the P2D rise.
     """
     times = [row[0] for row in rows]
     output = [row[1] for row in rows]
@@ -63,10 +64,16 @@ def settling(rows, vdd, tolerance=TOLERANCE):
         raise RecordError("P2 does not fall after the last P2D rise")
     end = ends[0]
 
+    opens = [t for t in crossings(times, [row[3] for row in rows], vdd / 2, rising=True)
+             if t <= start]
+    if not opens:
+        raise RecordError("P2 does not rise before the last P2D rise")
+    held = [x for t, x in zip(times, output) if t <= opens[-1]]
+
     window = [(t, x) for t, x in zip(times, output) if start <= t <= end]
     if len(window) < 10:
         raise RecordError("too few points in phi2")
-    initial = window[0][1]
+    initial = held[-1]
     final = window[-1][1]
     step = final - initial
     if step == 0:

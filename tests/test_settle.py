@@ -41,6 +41,16 @@ def test_ringing_counts_to_the_last_excursion():
     assert time == pytest.approx(201e-9, abs=1e-9)
 
 
+def test_step_counts_from_the_held_value():
+    # the top plates kick the output in the 3 ns before P2D
+    rows = record(10e-9)
+    for row in rows:
+        if 97e-9 <= row[0] < 100e-9:
+            row[1] = -0.1
+    _, step = settle.settling(rows, 1.2)
+    assert step == pytest.approx(0.25, rel=1e-3)
+
+
 def test_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(settle.RecordError):
         settle.read_columns(tmp_path / "absent.txt", 3)

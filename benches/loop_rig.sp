@@ -1,0 +1,71 @@
+* loop_rig: both probed integrators with their phases held, probes idle
+
+vdd vdd 0 {vdd}
+
+* bias, reference and input through their source resistances
+xbias vdd 0 ib1 ib2 ibc ibt vcmo vcmi bias
+vrefp refp_s 0 0.85
+vrefn refn_s 0 0.35
+rrefp refp_s refp 100
+rrefn refn_s refn 100
+vinp inp_s 0 0.6
+vinn inn_s 0 0.6
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+* phases held at DC, phi2 unless a bench alters them
+vp1 p1 0 0
+vp1d p1d 0 0
+vp2 p2 0 {vdd}
+vp2d p2d 0 {vdd}
+
+* DAC code +1/3, trim at mid code
+vdhigh dhigh 0 {vdd}
+vt5 t5 0 {vdd}
+
+xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 ibt p1 p1d p2 p2d 0 0
++ dhigh dhigh 0 0 0 0 0 0 t5 x2p x2n x1p x1n
++ vg1p vg1n g1p g1n cmc1 cmc1g integ1_probed
+xint2 vdd 0 x1p x1n refp refn vcmi vcmo ib2 p1 p1d p2 p2d 0 0
++ dhigh dhigh 0 x2p x2n
++ vg2p vg2n g2p g2n cmc2 cmc2g integ2_probed
+
+* three comparator inputs, each about 30 fF, stand in for the quantizer
+cqp x2p 0 90f
+cqn x2n 0 90f
+
+* Tian probes, OTA side positive
+vpr1p g1p vg1p dc 0 ac 0
+vpr1n g1n vg1n dc 0 ac 0
+ipr1p 0 vg1p dc 0 ac 0
+ipr1n 0 vg1n dc 0 ac 0
+vpr2p g2p vg2p dc 0 ac 0
+vpr2n g2n vg2n dc 0 ac 0
+ipr2p 0 vg2p dc 0 ac 0
+ipr2n 0 vg2n dc 0 ac 0
+vprc1 cmc1g cmc1 dc 0 ac 0
+iprc1 0 cmc1 dc 0 ac 0
+vprc2 cmc2g cmc2 dc 0 ac 0
+iprc2 0 cmc2 dc 0 ac 0
+
+* DC closure of the differential loops
+* Each 1 TH path carries VCMI - VCMO, so the virtual grounds sit at VCMI.
+* vshift1 moves int1's virtual grounds to VCMI +- 0.12 V for the crossings.
+ek1p k1ps x1p vcmi vcmo 1
+ek1n k1ns x1n vcmi vcmo 1
+vshift1p k1p k1ps dc 0
+vshift1n k1n k1ns dc 0
+lk1p k1p vg1n 1e12
+lk1n k1n vg1p 1e12
+ek2p k2p x2p vcmi vcmo 1
+ek2n k2n x2n vcmi vcmo 1
+lk2p k2p vg2n 1e12
+lk2n k2n vg2p 1e12
+
+* DC paths of CMC
+* The switched CMFB keeps Cc at the voltage it settles to in the switched run
+* (ccvolt1, ccvolt2), so CMC follows the output common mode less that voltage.
+bkc1 kc1 0 v = (v(x1p) + v(x1n)) / 2 - {ccvolt1}
+lkc1 kc1 cmc1 1e12
+bkc2 kc2 0 v = (v(x2p) + v(x2n)) / 2 - {ccvolt2}
+lkc2 kc2 cmc2 1e12

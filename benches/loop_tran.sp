@@ -1,0 +1,57 @@
+loop_tran: switched int1 and int2, phi2 averages of the common modes
+.include ../spice/integ1.sp
+.include ../spice/integ2.sp
+.include integ1_rig.sp
+
+* Zero input, the DAC alternating between +1/3 and -1/3, x2 at zero.
+* Int2 is held in reset by the rig, which keeps its common modes.
+vdd vdd 0 {vdd}
+vvin vin 0 0
+vx2 x2 0 0
+vd0 d0 0 {vdd}
+vd1 d1 0 pulse(0 {vdd} 0 1n 1n 780.25n 1562.5n)
+xrig vdd vin x2 d0 d1 0 0 0 x1p x1n p1 p2 p2d integ1_rig
+
+* Both CMFBs start at their balance and both integrators at their common
+* modes. Charge injection still moves the output common mode by a few mV
+* over the first cycles, so ten cycles are run.
+.ic v(x1p)={vcmo_seed} v(x1n)={vcmo_seed} v(xrig.xint1.vgp)={vcmi_seed} v(xrig.xint1.vgn)={vcmi_seed}
+.ic v(xrig.xint1.cmc)={vbc1_seed}
+.ic v(xrig.x2load_p)={vcmo_seed} v(xrig.x2load_n)={vcmo_seed} v(xrig.xint2.vgp)={vcmi_seed} v(xrig.xint2.vgn)={vcmi_seed}
+.ic v(xrig.xint2.cmc)={vbc2_seed}
+
+.save v(x1p) v(x1n) v(p2) v(xrig.xint1.vgp) v(xrig.xint1.vgn) v(xrig.xint1.cmc)
++ v(xrig.x2load_p) v(xrig.x2load_n) v(xrig.xint2.cmc) v(vdd)
+.tran 0.5n 7.07u 0 2n
+
+.control
+run
+let vg1_cm = (v(xrig.xint1.vgp) + v(xrig.xint1.vgn)) / 2
+let out1_cm = (v(x1p) + v(x1n)) / 2
+let cc1 = out1_cm - v(xrig.xint1.cmc)
+let cc2 = (v(xrig.x2load_p) + v(xrig.x2load_n)) / 2 - v(xrig.xint2.cmc)
+let half = v(vdd)[0] / 2
+
+* P2 starts high, so the phi2 of cycle k runs from its rise k to its fall k + 1
+meas tran phi2_start when v(p2)=half rise=9
+meas tran phi2_end when v(p2)=half fall=10
+meas tran vg1_avg avg vg1_cm from=$&phi2_start to=$&phi2_end
+meas tran out1_avg avg out1_cm from=$&phi2_start to=$&phi2_end
+meas tran cc1_avg avg cc1 from=$&phi2_start to=$&phi2_end
+meas tran cc2_avg avg cc2 from=$&phi2_start to=$&phi2_end
+
+* two cycles earlier, at the same DAC code, to show the levels have settled
+meas tran phi2_before when v(p2)=half rise=7
+meas tran phi2_before_end when v(p2)=half fall=8
+meas tran vg1_before avg vg1_cm from=$&phi2_before to=$&phi2_before_end
+meas tran out1_before avg out1_cm from=$&phi2_before to=$&phi2_before_end
+let vg1_drift_mv = abs(vg1_avg - vg1_before) * 1e3
+let out1_drift_mv = abs(out1_avg - out1_before) * 1e3
+
+echo "tran_vg1_cm = $&vg1_avg"
+echo "tran_out1_cm = $&out1_avg"
+echo "tran_cc1 = $&cc1_avg"
+echo "tran_cc2 = $&cc2_avg"
+echo "tran_vg1_drift_mv = $&vg1_drift_mv"
+echo "tran_out1_drift_mv = $&out1_drift_mv"
+.endc
