@@ -6,9 +6,13 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists signoff test clean
+.PHONY: all netlists python signoff test clean
 
-all: netlists
+all: netlists python
+
+# measurement code needs NumPy
+python:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 netlists: $(NETLISTS)
 
