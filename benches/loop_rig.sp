@@ -49,22 +49,27 @@ vprc2 cmc2g cmc2 dc 0 ac 0
 iprc2 0 cmc2 dc 0 ac 0
 
 * DC closure of the differential loops
-* Each 1 TH path carries VCMI - VCMO, so the virtual grounds sit at VCMI.
-* vshift1 moves int1's virtual grounds to VCMI +- 0.12 V for the crossings.
-ek1p k1ps x1p vcmi vcmo 1
-ek1n k1ns x1n vcmi vcmo 1
+* Each 1 TH path carries VCMI less the output common mode, which is VCMI -
+* VCMO where the CMFB holds the outputs exactly at VCMO. The virtual grounds
+* then sit at VCMI, as charge puts them in the switched circuit, even where
+* the CMFB leaves the outputs a few mV off. vshift1 moves int1's virtual
+* grounds by +- 0.12 V for the ends of the input common-mode range. The
+* level is the bias block's VCMI from the seed run, a number: taken from the
+* VCMI node, the shifted closure pulled that node to 2 V in the op.
+bk1p k1ps 0 v = (v(x1p) - v(x1n)) / 2 + {vcmi_level}
+bk1n k1ns 0 v = (v(x1n) - v(x1p)) / 2 + {vcmi_level}
 vshift1p k1p k1ps dc 0
 vshift1n k1n k1ns dc 0
 lk1p k1p vg1n 1e12
 lk1n k1n vg1p 1e12
-ek2p k2p x2p vcmi vcmo 1
-ek2n k2n x2n vcmi vcmo 1
+bk2p k2p 0 v = (v(x2p) - v(x2n)) / 2 + {vcmi_level}
+bk2n k2n 0 v = (v(x2n) - v(x2p)) / 2 + {vcmi_level}
 lk2p k2p vg2n 1e12
 lk2n k2n vg2p 1e12
 
 * DC paths of CMC
-* The switched CMFB keeps Cc at the voltage it settles to in the switched run
-* (ccvolt1, ccvolt2), so CMC follows the output common mode less that voltage.
+* The switched CMFB keeps Cc at the voltage it settles to (ccvolt1, ccvolt2),
+* so CMC follows the output common mode less that voltage.
 bkc1 kc1 0 v = (v(x1p) + v(x1n)) / 2 - {ccvolt1}
 lkc1 kc1 cmc1 1e12
 bkc2 kc2 0 v = (v(x2p) + v(x2n)) / 2 - {ccvolt2}

@@ -1,0 +1,249 @@
+"""Command bench for the OTA loops inside their integrators."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kawmod import loop
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+SPLIT_PORTS = ("INP", "INN", "CMC")
+INTEGRATORS = {"integ1": "ota1", "integ2": "ota2"}
+OTA_PORTS = {
+    "ota1": "VDD VSS INP INN OUTP OUTN CMC IB FP FN VBC".split(),
+    "ota2": "VDD VSS INP INN OUTP OUTN CMC IB VBC".split(),
+}
+
+PROBES = {"ota1_ac": ["dm1"], "ota2_ac": ["dm2"], "cm_loops": ["cm1", "cm2"]}
+
+# OTA1 is also run with its virtual grounds at VCMI +- 0.12 V, where the
+# input common mode moves them at the ends of its range.
+PHASES = {"dm1": ("phi1", "phi2", "phi2_vghigh", "phi2_vglow")}
+
+
+# The clock generator's operating point fails at ss_cold without hints, and
+# .nodeset takes numbers only, so the levels at CLK low are written per corner.
+CLOCK_LEVELS = {"clkb": 1, "a1": 0, "p1": 0, "p1d": 0, "f1": 0, "a2": 1, "p2": 1, "p2d": 1, "f2": 1}
+
+NGSPICE_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+    r"^Too (few|many) parameters for subcircuit|\bfailed!", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def probed_copy(text, cell, ota):
+    """Return the integrator `cell` from `text` as `cell`_probed with its OTA's inputs split.
+
+    The gates of an OTA's input pair are one net with the virtual ground in
+    the integrator, so a Tian probe needs this copy, written into the run
+    folder from the integrator file itself so that it never drifts from it.
+
+    The OTA instance keeps its own names for VDD, OUTP and the rest. Its INP,
+    INN and CMC nets become new nets on the OTA side, and the extra ports are,
+    in order, the virtual grounds (INP side, INN side), the OTA's gates on the
+    same sides, CMC on the CMFB side and CMC on the OTA side.
+    """
+    lines = _joined(text).split("\n")
+    start = next((k for k, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {cell}")
+    end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise BenchError(f"subcircuit {cell} never ends")
+    body = lines[start + 1:end]
+    instances = [k for k, line in enumerate(body)
+                 if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == ota]
+    if len(instances) != 1:
+        raise BenchError(f"{cell} holds {len(instances)} instances of {ota}, expected one")
+    words = body[instances[0]].split()
+    nodes = words[1:-1]
+    ports = OTA_PORTS[ota]
+    if len(nodes) != len(ports):
+        raise BenchError(f"{ota} in {cell} has {len(nodes)} nodes, its symbol {len(ports)}")
+    named = dict(zip(ports, nodes))
+    used = {word.lower() for line in lines[start:end] for word in line.split()}
+    fresh = {}
+    for port in SPLIT_PORTS:
+        name = f"{named[port]}_ota"
+        if name.lower() in used:
+            raise BenchError(f"{cell} already has a net {name}")
+        fresh[port] = name
+    nodes = [fresh.get(port, node) for port, node in zip(ports, nodes)]
+    body[instances[0]] = " ".join([words[0], *nodes, words[-1]])
+    header = lines[start].split()
+    extra = [named["INP"], named["INN"], fresh["INP"], fresh["INN"], named["CMC"], fresh["CMC"]]
+    header = [".subckt", f"{cell}_probed", *header[2:], *extra]
+    return "\n".join([" ".join(header), *body, f".ends {cell}_probed"]) + "\n"
+
+
+def check_log(text, where):
+    found = NGSPICE_ERROR.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise BenchError(f"{where}: ngspice reported '{line.strip()}'")
+
+
+def figures(text):
+    """Every `name = number` line that the deck echoed."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def run_deck(folder, name, parts, environment):
+    """Write the parts as one deck in the run folder and simulate it; return the log text."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(parts) + "\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    check_log(text, log.name)
+    if done.returncode:
+        raise BenchError(f"{log.name}: ngspice exited with {done.returncode}")
+    return text
+
+
+def bench_text(path):
+    """A bench deck without its title, with its includes made absolute."""
+    lines = path.read_text().split("\n")[1:]
+    out = []
+    for line in lines:
+        match = re.match(r"""\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            line = f'.include "{(path.parent / match[1]).resolve()}"'
+        if line.strip().lower() != ".end":
+            out.append(line)
+    return out
+
+
+def switched_levels(folder, header, netlist, environment):
+    """Phi2 averages of the switched run, after an operating point that seeds its start."""
+    top = [f'.include "{header}"', f'.include "{netlist}"']
+    seeds = figures(run_deck(folder, "loop_seed", ["loop_seed: operating point for the switched run", *top,
+                                                   *bench_text(BENCHES / "loop_seed.sp")], environment))
+    wanted = ("vcmo", "vcmi", "vbc1", "vbc2")
+    if missing := [name for name in wanted if name not in seeds]:
+        raise BenchError(f"loop_seed.log: no value of {', '.join(missing)}")
+    start = [f".param {name}_seed={seeds[name]:.6g}" for name in wanted]
+    supply = float(environment["SIGNOFF_VDD"])
+    start.append(".nodeset " + " ".join(f"v(xrig.xclk.{node})={level * supply:g}" for node, level in CLOCK_LEVELS.items()))
+    levels = figures(run_deck(folder, "loop_tran", ["loop_tran: switched int1 and int2", *top, *start,
+                                                    *bench_text(BENCHES / "loop_tran.sp")], environment))
+    wanted = ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", "tran_vg1_drift_mv", "tran_out1_drift_mv")
+    if missing := [name for name in wanted if name not in levels]:
+        raise BenchError(f"loop_tran.log: no value of {', '.join(missing)}")
+
+    # The rig holds int2 in reset, so its Cc is taken at the CMFB's refresh
+    # level, VCMO - VBC, where the switched CMFB settles without charge injection.
+    levels["seed_cc2"] = seeds["vcmo"] - seeds["vbc2"]
+    levels["seed_vcmi"] = seeds["vcmi"]
+    return levels
+
+
+def read_probe(folder, stem):
+    """T, A and the frequencies from the voltage and current runs of one probe."""
+    freq, (v_drive, v_gate, v_out) = loop.read_wrdata(folder / f"{stem}_v.txt", 3)
+    freq_i, (i_gate,) = loop.read_wrdata(folder / f"{stem}_i.txt", 1)
+    if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
+        raise BenchError(f"{stem}: the two probe runs have different frequencies")
+    gain = loop.loop_gain(freq, v_drive, v_gate, 1 - i_gate, i_gate)
+    return freq, gain, -v_out / v_gate
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m kawmod.loopbench ota1_ac|ota2_ac|cm_loops", file=sys.stderr)
+        return 2
+    name = argv[0]
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        environment = dict(os.environ)
+
+        probed = folder / "integ_probed.sp"
+        probed.write_text("".join(probed_copy((ROOT / "spice" / f"{cell}.sp").read_text(), cell, ota)
+                                  for cell, ota in INTEGRATORS.items()))
+        levels = switched_levels(folder, header, netlist, environment)
+        parts = [f"{name}: loop gains inside the integrators", f'.include "{header}"', f'.include "{netlist}"',
+                 f'.include "{probed}"', f".param ccvolt1={levels['tran_cc1']:.6g} ccvolt2={levels['seed_cc2']:.6g} vcmi_level={levels['seed_vcmi']:.6g}",
+                 *bench_text(BENCHES / f"{name}.sp")]
+        ac = figures(run_deck(folder, name, parts, environment))
+        results = report(name, folder, levels, ac)
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"Error: {error}")
+        return 1
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def report(name, folder, levels, ac):
+    results = {}
+    for probe in PROBES[name]:
+        margins, gains, ugbs = [], [], []
+        for phase in PHASES.get(probe, ("phi1", "phi2")):
+            freq, gain, forward = read_probe(folder, f"{probe}_{phase}")
+            margin = loop.phase_margin(freq, gain)
+            crossing = loop.unity_crossing(freq, gain)
+            results[f"{probe}_pm_{phase}_deg"] = margin
+            results[f"{probe}_fc_{phase}_mhz"] = crossing / 1e6
+            margins.append(margin)
+            if probe.startswith("dm"):
+                gains.append(loop.gain_db(freq, forward, at=10.0))
+                ugbs.append(loop.unity_crossing(freq, forward))
+                results[f"{probe}_gain_{phase}_db"] = gains[-1]
+                results[f"{probe}_ugb_{phase}_mhz"] = ugbs[-1] / 1e6
+        if probe.startswith("dm"):
+            results["pm_deg"] = loop.worst(margins)
+            results["dc_gain_db"] = loop.worst(gains)
+            results["ugb_mhz"] = loop.worst(ugbs) / 1e6
+        else:
+            results[f"{probe}_pm_deg"] = loop.worst(margins)
+    if name == "ota1_ac":
+        results |= operating_point(levels, ac)
+    return results
+
+
+def operating_point(levels, ac):
+    """Distance of the AC bench's common modes from the switched run's phi2 averages."""
+    found = {}
+    for phase in ("phi1", "phi2"):
+        for quantity, switched in (("vg1_cm", "tran_vg1_cm"), ("out1_cm", "tran_out1_cm")):
+            key = f"ac_{quantity}_{phase}"
+            if key not in ac:
+                raise BenchError(f"the AC run printed no {key}")
+            found[f"{quantity}_{phase}_error_mv"] = abs(ac[key] - levels[switched]) * 1e3
+    found["op_error_mv"] = loop.worst(found.values(), lowest=False)
+    for shifted in ("vghigh", "vglow"):
+        key = f"ac_vg1_cm_phi2_{shifted}"
+        if key in ac:
+            found[f"vg1_cm_{shifted}"] = ac[key]
+    for key in ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", "tran_vg1_drift_mv", "tran_out1_drift_mv", "seed_cc2"):
+        found[key] = levels[key]
+    return found
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""Input-referred noise estimate of the modulator from OTA1's .noise and loop runs."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from kawmod import loop
+
+BOLTZMANN = 1.380649e-23
+CS1 = 2e-12
+OSR = 64
+BAND = (10.0, 10e3)
+LOOP_FROM = 1e3
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_density(path):
+    """Frequency and density (V/sqrt(Hz)) from an ngspice wrdata file of one real vector."""
+    if not os.path.exists(path):
+        raise RecordError(f"no record at {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise RecordError(f"{path} line {number}: expected 2 columns")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise RecordError(f"{path} line {number}: not a number")
+    if len(rows) < 10:
+        raise RecordError(f"{path}: record too short")
+    table = np.array(rows)
+    freq, density = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)) or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise RecordError(f"{path}: frequencies must be positive and rising, values finite")
+    if np.any(density <= 0):
+        raise RecordError(f"{path}: a density is zero or negative")
+    return freq, density
+
+
+def band_power(freq, density, low, high):
+    """Integral of density squared from low to high, exact for a power law between points."""
+    if low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9) or low >= high:
+        raise RecordError(f"band {low:g} to {high:g} Hz is not inside the record")
+    power = density ** 2
+    total = 0.0
+    for k in range(len(freq) - 1):
+        f0, f1 = max(freq[k], low), min(freq[k + 1], high)
+        if f1 <= f0:
+            continue
+        slope = math.log(power[k + 1] / power[k]) / math.log(freq[k + 1] / freq[k])
+        p0 = power[k] * (f0 / freq[k]) ** slope
+        if abs(slope + 1) < 1e-9:
+            total += p0 * f0 * math.log(f1 / f0)
+        else:
+            total += p0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return total
+
+
+def white_density(freq, density, crossover):
+    """Thermal density: mean power over the decade below the loop crossover."""
+    window = (freq >= crossover / 10) & (freq <= crossover)
+    if np.count_nonzero(window) < 3:
+        raise RecordError("too few noise points below the loop crossover")
+    return math.sqrt(float(np.mean(density[window] ** 2)))
+
+
+def estimate(temp_c, crossover, white, baseband_power, cs1=CS1, osr=OSR):
+    """Terms in V rms: kT/C of both phases and sides, folded thermal, baseband, sum."""
+    kelvin = temp_c + 273.15
+    if kelvin <= 0 or crossover <= 0 or white <= 0 or baseband_power < 0:
+        raise RecordError("a term of the estimate is not physical")
+    ktc = math.sqrt(4 * BOLTZMANN * kelvin / (cs1 * osr))
+    folded = math.sqrt(white ** 2 * (math.pi / 2) * crossover / osr)
+    baseband = math.sqrt(baseband_power)
+    total = math.sqrt(ktc ** 2 + folded ** 2 + baseband ** 2)
+    return ktc, folded, baseband, total
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not folder or temp is None:
+        raise RecordError("SIGNOFF_DIR or SIGNOFF_TEMP is not set")
+    try:
+        freq, (v_drive, v_gate) = loop.read_wrdata(os.path.join(folder, "noise_vrun.txt"), 2)
+        ifreq, (i_drive, i_gate) = loop.read_wrdata(os.path.join(folder, "noise_irun.txt"), 2)
+    except (OSError, ValueError) as problem:
+        raise RecordError(str(problem))
+    if ifreq.shape != freq.shape or not np.allclose(ifreq, freq):
+        raise RecordError("the probe runs are on different frequencies")
+    # The pair's gate leakage turns T's phase below about 100 Hz, so the
+    # crossover and margin are read from 1 kHz up.
+    upper = freq >= LOOP_FROM
+    try:
+        gain = loop.loop_gain(freq, v_drive, v_gate, i_drive, i_gate)
+        crossover = loop.unity_crossing(freq[upper], gain[upper])
+        margin = loop.phase_margin(freq[upper], gain[upper])
+    except ValueError as problem:
+        raise RecordError(str(problem))
+
+    nfreq, density = read_density(os.path.join(folder, "noise_spectrum.txt"))
+    white = white_density(nfreq, density, crossover)
+    baseband_power = band_power(nfreq, density, *BAND)
+    ktc, folded, baseband, total = estimate(float(temp), crossover, white, baseband_power)
+
+    print("noise estimate (schematic): kT/C computed, OTA1 terms from .noise and the loop gain")
+    print(f"loop_crossover_mhz = {crossover / 1e6:.3f}")
+    print(f"loop_pm_deg = {margin:.1f}")
+    print(f"white_nv = {white * 1e9:.2f}")
+    print(f"ktc_uv = {ktc * 1e6:.2f}")
+    print(f"folded_uv = {folded * 1e6:.2f}")
+    print(f"baseband_uv = {baseband * 1e6:.2f}")
+    print(f"in_noise_uv = {total * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as problem:
+        print(f"noise post: {problem}", file=sys.stderr)
+        sys.exit(1)

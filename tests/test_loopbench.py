@@ -1,0 +1,121 @@
+import math
+
+import numpy as np
+import pytest
+
+from kawmod import loopbench
+from test_loop import FREQ, macromodel
+
+INTEGRATOR = """* test integrator
+.subckt integ9 VDD VSS IN OUTP OUTN
++ IB
+xota VDD VSS VGP VGN OUTP OUTN CMC IB VBC ota2
+xcmfb OUTP OUTN CMC VCMO VBC P1 P2 VDD VSS cmfb
+cip VGN OUTP 1p
+.ends integ9
+"""
+
+
+def write_probe(folder, stem, **model):
+    run = macromodel(**model)
+    with open(folder / f"{stem}_v.txt", "w") as handle:
+        for k, f in enumerate(FREQ):
+            words = []
+            for value in (run["v_drive"][k], run["v_gate"][k], run["v_out"][k]):
+                words += [f, value.real, value.imag]
+            handle.write(" ".join(f"{word:.12e}" for word in words) + "\n")
+    with open(folder / f"{stem}_i.txt", "w") as handle:
+        for k, f in enumerate(FREQ):
+            value = run["i_gate"][k]
+            handle.write(f"{f:.12e} {value.real:.12e} {value.imag:.12e}\n")
+
+
+def test_probed_copy_splits_the_ota_inputs():
+    text = loopbench.probed_copy(INTEGRATOR, "integ9", "ota2")
+    lines = text.strip().split("\n")
+    assert lines[0].split() == [".subckt", "integ9_probed", "VDD", "VSS", "IN", "OUTP", "OUTN", "IB",
+                                "VGP", "VGN", "VGP_ota", "VGN_ota", "CMC", "CMC_ota"]
+    assert "xota VDD VSS VGP_ota VGN_ota OUTP OUTN CMC_ota IB VBC ota2" in lines
+    assert "xcmfb OUTP OUTN CMC VCMO VBC P1 P2 VDD VSS cmfb" in lines
+    assert "cip VGN OUTP 1p" in lines
+    assert lines[-1] == ".ends integ9_probed"
+
+
+@pytest.mark.parametrize("text", [
+    INTEGRATOR.replace("ota2\n", "ota1\n"),
+    INTEGRATOR.replace("cip VGN", "xota2 VDD VSS A B C D E F G ota2\ncip VGN"),
+    INTEGRATOR.replace(".ends integ9\n", ""),
+    INTEGRATOR.replace("IB VBC ota2", "IB ota2"),
+    INTEGRATOR.replace("integ9", "integ8"),
+])
+def test_probed_copy_refuses_a_changed_integrator(text):
+    with pytest.raises(loopbench.BenchError):
+        loopbench.probed_copy(text, "integ9", "ota2")
+
+
+@pytest.mark.parametrize("order", [("phi1", "phi2"), ("phi2", "phi1")])
+def test_report_takes_the_lower_phase(tmp_path, order):
+    # cs = 0 stands for the phi1 configuration: higher feedback factor, less margin
+    worse, better = order
+    write_probe(tmp_path, f"dm2_{worse}", cs=0.0, pole=60e6)
+    write_probe(tmp_path, f"dm2_{better}")
+    found = loopbench.report("ota2_ac", tmp_path, {}, {})
+    assert found[f"dm2_pm_{better}_deg"] == pytest.approx(82, abs=2)
+    assert found[f"dm2_pm_{worse}_deg"] < 75
+    assert found["pm_deg"] == found[f"dm2_pm_{worse}_deg"]
+    assert found["dc_gain_db"] == pytest.approx(69, abs=0.5)
+    assert found["ugb_mhz"] == pytest.approx(min(found["dm2_ugb_phi1_mhz"], found["dm2_ugb_phi2_mhz"]))
+
+
+def test_report_refuses_a_missing_or_garbled_record(tmp_path):
+    write_probe(tmp_path, "dm1_phi2")
+    with pytest.raises(OSError):
+        loopbench.report("ota2_ac", tmp_path, {}, {})
+    write_probe(tmp_path, "dm2_phi1")
+    write_probe(tmp_path, "dm2_phi2")
+    lines = (tmp_path / "dm2_phi2_i.txt").read_text().split("\n")
+    (tmp_path / "dm2_phi2_i.txt").write_text("\n".join(lines[:-10]) + "\n")
+    with pytest.raises(loopbench.BenchError):
+        loopbench.report("ota2_ac", tmp_path, {}, {})
+    (tmp_path / "dm2_phi2_i.txt").write_text("\n".join(lines).replace("e+", "x+", 1))
+    with pytest.raises(ValueError):
+        loopbench.report("ota2_ac", tmp_path, {}, {})
+
+
+LEVELS = {"tran_vg1_cm": 0.300, "tran_out1_cm": 0.600, "tran_cc1": 0.3, "tran_cc2": 0.2,
+          "tran_vg1_drift_mv": 0.1, "tran_out1_drift_mv": 0.2, "seed_cc2": 0.2}
+
+
+@pytest.mark.parametrize("worst", ["phi1", "phi2"])
+def test_operating_point_error_is_the_largest(worst):
+    ac = {"ac_vg1_cm_phi1": 0.302, "ac_out1_cm_phi1": 0.599, "ac_vg1_cm_phi2": 0.302, "ac_out1_cm_phi2": 0.599}
+    ac[f"ac_out1_cm_{worst}"] = 0.612
+    found = loopbench.operating_point(LEVELS, ac)
+    assert found[f"out1_cm_{worst}_error_mv"] == pytest.approx(12)
+    assert found["vg1_cm_phi1_error_mv"] == pytest.approx(2)
+    assert found["op_error_mv"] == pytest.approx(12)
+
+
+def test_operating_point_needs_every_level():
+    ac = {"ac_vg1_cm_phi1": 0.3, "ac_out1_cm_phi1": 0.6, "ac_vg1_cm_phi2": 0.3}
+    with pytest.raises(loopbench.BenchError):
+        loopbench.operating_point(LEVELS, ac)
+
+
+def test_figures_and_errors_from_a_log():
+    text = "Note: x\nac_vg1_cm_phi1 = 0.3036\nvalue = nan\nbad = 1 2\n"
+    found = loopbench.figures(text)
+    assert sorted(found) == ["ac_vg1_cm_phi1", "value"]
+    assert found["ac_vg1_cm_phi1"] == 0.3036 and math.isnan(found["value"])
+    loopbench.check_log(text, "run.log")
+    for failure in ("Error: no such vector x", "doAnalyses: TRAN:  Timestep too small; trouble",
+                    "meas tran vg1_avg avg x failed!"):
+        with pytest.raises(loopbench.BenchError):
+            loopbench.check_log(text + failure + "\n", "run.log")
+
+
+def test_main_fails_without_a_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert loopbench.main(["ota1_ac"]) == 1
+    assert "Error" in capsys.readouterr().out
+    assert loopbench.main([]) == 2
