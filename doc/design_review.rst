@@ -30,7 +30,7 @@ Serious findings
        gain and UGB, T(f) the phase margin.
      - ota1_ac, ota2_ac, cm_loops at three corners; the macromodel unit
        test of the loop measurement (83 degrees, 24.5 MHz).
-     - STATUS_DR1
+     - fixed; rows met at three corners (schematic)
    * - DR2
      - The AC bench put the virtual grounds at VCMO and left CMC without a
        DC path.
@@ -39,8 +39,8 @@ Serious findings
        at DC, and CMC is held at the value the switched integrator settles
        to.
      - ota1_ac reports both common modes against the phi2 averages of a
-       switched transient (row ota1_op, 10 mV).
-     - STATUS_DR2
+       switched transient (row ota1_ac_op, 10 mV).
+     - fixed; ota1_ac_op met at three corners (schematic)
    * - DR3
      - The virtual-ground common mode moves to VCMI plus the difference of
        reference and input common modes, and a reset from output to
@@ -49,7 +49,7 @@ Serious findings
      - Resets short OUTP to OUTN and VGP to VGN only (integ1, integ2).
        Headroom is checked at VCMI +/- 0.12 V.
      - integ1 and integ2 netlists; ota1_ac at the shifted common modes.
-     - STATUS_DR3
+     - fixed; ota1_tail_headroom row at three corners
    * - DR4
      - A sign-only search leaves up to a whole trim step.
      - serious
@@ -57,7 +57,7 @@ Serious findings
        while CALM is high.
      - trim bench prints the half-step shift; the offset row needs the
        calibration, which is not built yet.
-     - STATUS_DR4
+     - trim part fixed (half-step shift 0.49 to 0.50 step); offset_cal not built yet
    * - DR5
      - With only Cs1 parked, C2d keeps following the quantizer and the sign
        of x2 stops tracking the offset.
@@ -66,7 +66,7 @@ Serious findings
        no comparator output reaches a DAC in calibration.
      - dacunit selection bench in both CALM states; the model fault is not
        built yet.
-     - STATUS_DR5
+     - circuit fixed; model fault not built yet
    * - DR6
      - Checking only the sample with the largest pre-trim offset reports
        about half the real worst residual.
@@ -95,11 +95,11 @@ Minor findings
      - Status
    * - x2 swings 0.30 to 0.33 V differential at 0.9 FS.
      - The comparator preamp is sized for +/-0.17 V a side.
-     - STATUS_M1
+     - covered by cmp_decide, which drives +/-0.3 V before each threshold
    * - 16 settling cycles are shorter than the bias start-up.
      - The calibration waits 32 cycles (428 in all); bias_startup holds
        the reference to 20 us.
-     - STATUS_M2
+     - bias part covered (start-up 0.9 to 1.8 us, VCM settled by 21.4 us); calibration not built yet
    * - The ladder's current through the reference resistance scales the
        DAC.
      - The quantizer ladder is 12 segments of 19.9 kOhm (239 kOhm).
@@ -107,7 +107,7 @@ Minor findings
    * - Minimum-length transmission gates have a dead band at ss_cold.
      - The tgate NMOS uses a longer channel; its R_on is checked from 0.15
        to 0.95 V and its leakage at ff_hot.
-     - STATUS_M4
+     - covered by tgate_ron (4.09 kOhm at ss_cold, 1.36 nA at ff_hot)
    * - Int2 saturates on the early calibration bits.
      - Each one-cycle reset must recover it at ss_cold; checked with the
        calibration.
@@ -115,10 +115,10 @@ Minor findings
    * - Cg's perimeter adds about 5 % to g.
      - Cg is sized with the kit's perimeter term, and resonator_g measures
        g on transistors.
-     - STATUS_M6
+     - schematic g is 803 ppm at tt; extracted core not built yet
    * - The CPU time of the 144-cycle run was an estimate.
      - A 16-cycle slice at ss_cold was timed before the full runs.
-     - STATUS_M7
+     - timed: a 16-cycle copy of mod_dc took 207 CPU seconds at ss_cold (signoff sim, schematic), so about 31 CPU minutes for 144 cycles
 
 Second review
 -------------
@@ -138,4 +138,4 @@ Second review
      - Every differential and common-mode loop bench runs in both the
        phi1 and the phi2 configuration and reports the lower margin to
        its row at every corner.
-     - STATUS_R1
+     - fixed; phi1 is the lower margin of OTA1 at every corner
