@@ -1,8 +1,10 @@
 """Weighted mean of the modulator's output code against the ideal DC level."""
 
-import math
 import os
 import sys
+
+from kawmod import records
+from kawmod.records import RecordError
 
 PERIOD = 781.25e-9
 SETTLE_CYCLES = 16
@@ -14,32 +16,9 @@ REFERENCE = 0.5
 SAMPLE_OFFSET = PERIOD / 2 + 200e-9
 
 
-class RecordError(ValueError):
-    pass
-
-
 def read_codes(path, vdd):
     """Read an ngspice wrdata file of v(d0) v(d1) v(d2) and return (time, bits)."""
-    if not os.path.exists(path):
-        raise RecordError(f"no record at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 6:
-                raise RecordError(f"line {number}: expected 6 columns, got {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise RecordError(f"line {number}: not a number")
-            if any(math.isnan(value) for value in values):
-                raise RecordError(f"line {number}: nan")
-            rows.append((values[0], values[1], values[3], values[5]))
-    if not rows:
-        raise RecordError("empty record")
-    return rows
+    return [tuple(row) for row in records.read_columns(path, 3)]
 
 
 def sample_levels(rows, vdd, cycles=SETTLE_CYCLES + MEAN_CYCLES):

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from kawmod import loop
+from kawmod import loop, records
+from kawmod.records import RecordError
 
 BOLTZMANN = 1.380649e-23
 CS1 = 2e-12
@@ -15,26 +16,9 @@ BAND = (10.0, 10e3)
 LOOP_FROM = 1e3
 
 
-class RecordError(ValueError):
-    pass
-
-
 def read_density(path):
     """Frequency and density (V/sqrt(Hz)) from an ngspice wrdata file of one real vector."""
-    if not os.path.exists(path):
-        raise RecordError(f"no record at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise RecordError(f"{path} line {number}: expected 2 columns")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise RecordError(f"{path} line {number}: not a number")
+    rows = records.read_columns(path, 1)
     if len(rows) < 10:
         raise RecordError(f"{path}: record too short")
     table = np.array(rows)

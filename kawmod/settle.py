@@ -1,35 +1,16 @@
 """Settling time of the first integrator's output within one phi2."""
 
-import math
 import os
 import sys
+
+from kawmod import records
+from kawmod.records import RecordError
 
 TOLERANCE = 1e-3
 
 
-class RecordError(ValueError):
-    pass
-
-
 def read_columns(path, count):
-    """Read an ngspice wrdata file of `count` vectors as (time, values...) rows."""
-    if not os.path.exists(path):
-        raise RecordError(f"no record at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * count:
-                raise RecordError(f"line {number}: expected {2 * count} columns")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise RecordError(f"line {number}: not a number")
-            if any(math.isnan(value) for value in values):
-                raise RecordError(f"line {number}: nan")
-            rows.append([values[0]] + values[1::2])
+    rows = records.read_columns(path, count)
     if len(rows) < 10:
         raise RecordError("record too short")
     return rows
