@@ -41,12 +41,20 @@ rcm2 cm2 xdut.xint2.cmc 1e9
 
 .save v(d0) v(d1) v(d2) i(vdd)
 * Off switches leave the sampling plates without a DC path in the operating point.
-* A looser reltol and no step limit keep the 144 cycles near 25 CPU minutes.
-.option rshunt=1e15 reltol=1e-3
+* No step limit keeps the 144 cycles near half an hour of CPU. A reltol of
+* 1e-3 stopped on a too-small timestep at ss_cold, so the project's 1e-4 stands.
+.option rshunt=1e15
 .tran 10n 112.5u
 
 .control
 run
+
+* a run that stopped early leaves no record, so the post fails
+let tend = time[length(time) - 1]
+if tend < 112.4u
+  echo "mod_dc: the run stopped at $&tend s"
+  quit
+end
 meas tran supply avg i(vdd) from=12.5u to=112.5u
 let idd_ua = -supply*1e6
 print idd_ua
