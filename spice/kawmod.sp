@@ -16,4 +16,9 @@ xint1 VDD VSS INP INN REFP REFN VCMI VCMO IB1 IBT P1 P1D P2 P2D CALM RST1
 xint2 VDD VSS X1P X1N REFP REFN VCMI VCMO IB2 P1 P1D P2 P2D CALM RST2
 + D0 D1 D2 X2P X2N integ2
 xquant VDD VSS X2P X2N REFP REFN LAT IBC D0 D1 D2 quantizer
+
+* estimated wire loads
+* REFP and REFN run over both DAC arrays to the ladder
+cwrefp REFP VSS 200f
+cwrefn REFN VSS 200f
 .ends kawmod

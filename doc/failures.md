@@ -51,3 +51,7 @@ The outer comparators' thresholds were 4.4 mV off at ss_cold. x2 sat at 0.54 V w
 ## DC run stopped early at ss_cold
 
 With reltol loosened to 1e-3 to save CPU, mod_dc at ss_cold and +0.25 V stopped at 27.0 µs on a too-small timestep at REFP, just after a rise of P2D. ngspice went on through the control block, and `linearize` padded the record with zeros up to the stop time, so the post read an error of 143.75 % instead of failing. The deck now keeps the project's reltol of 1e-4, and it writes no record when the run ends before 112.4 µs, so the post fails as it must.
+
+## Too-small timestep at REFP
+
+With reltol back at 1e-4, mod_dc at tt and +0.25 V stopped at 4.3 µs on a too-small timestep at REFP, at the start of phi2. REFP and REFN carried no wire load, so the reference nodes had only the switch junctions between the 100 Ohm source and the DAC edges. Their route over both DAC arrays to the ladder is now estimated at 200 fF each in the top level, and the same run passes the point where it stopped (5 µs copy of the run at tt, schematic).
