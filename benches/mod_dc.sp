@@ -41,10 +41,10 @@ rcm2 cm2 xdut.xint2.cmc 1e9
 
 .save v(d0) v(d1) v(d2) i(vdd)
 * Off switches leave the sampling plates without a DC path in the operating point.
-* No step limit keeps the 144 cycles near half an hour of CPU. A reltol of
-* 1e-3 stopped on a too-small timestep at ss_cold, so the project's 1e-4 stands.
+* Without a 2 ns step limit ngspice stops on a too-small timestep at REFP on
+* a clock edge, with either solver and with reltol 1e-3 or 1e-4.
 .option rshunt=1e15
-.tran 10n 112.5u
+.tran 10n 112.5u 0 2n
 
 .control
 run

@@ -54,4 +54,4 @@ With reltol loosened to 1e-3 to save CPU, mod_dc at ss_cold and +0.25 V stopped 
 
 ## Too-small timestep at REFP
 
-With reltol back at 1e-4, mod_dc at tt and +0.25 V stopped at 4.3 µs on a too-small timestep at REFP, at the start of phi2. REFP and REFN carried no wire load, so the reference nodes had only the switch junctions between the 100 Ohm source and the DAC edges. Their route over both DAC arrays to the ladder is now estimated at 200 fF each in the top level, and the same run passes the point where it stopped (5 µs copy of the run at tt, schematic).
+With reltol back at 1e-4, mod_dc at tt and +0.25 V stopped at 4.3 µs on a too-small timestep at REFP, 0.3 ns after a fall of CLK, and a 16-cycle copy at ss_cold stopped at 5.47 µs, on a rise of CLK. REFP and REFN had carried no wire load, so their route over both DAC arrays to the ladder is now estimated at 200 fF each in the top level. That let the tt run pass 5 µs but not the ss_cold copy. Neither KLU nor a higher Newton iteration limit moved the stop by a picosecond. A 2 ns limit on the time step passed both (5 µs at tt, 16 cycles at ss_cold, schematic), so mod_dc now runs with it, at about 350 CPU seconds per 16 cycles at ss_cold.
