@@ -118,7 +118,7 @@ Minor findings
      - schematic g is 803 ppm at tt; extracted core not built yet
    * - The CPU time of the 144-cycle run was an estimate.
      - A 16-cycle slice at ss_cold was timed before the full runs.
-     - timed: a 16-cycle copy of mod_dc took 207 CPU seconds at ss_cold (signoff sim, schematic), so about 31 CPU minutes for 144 cycles
+     - timed: a 16-cycle copy of mod_dc with its final settings took 348 CPU seconds at ss_cold (signoff sim, schematic), so about 52 CPU minutes for 144 cycles
 
 Second review
 -------------

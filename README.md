@@ -27,24 +27,52 @@ noise-transfer zeros into the band. It runs from 1.08 to 1.32 V over -40 to
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone, commit 111d0f6), all from schematic simulation with estimated wire loads; no block is drawn yet. The noise figure is an estimate from `.noise` plus computed kT/C, as the specification asks.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| dc_pos, error at +0.25 V (% FS) | ≤ 0.5 | 0.064 | 0.048 | 0.080 |
+| dc_zero, error at 0 V (% FS) | ≤ 0.5 | 0.064 | | |
+| dc_neg, error at −0.25 V (% FS) | ≤ 0.5 | 0.064 | | |
+| supply_current (µA) | ≤ 350 | 174.5 | | |
+| ota1_gain (dB) | ≥ 60 | 77.0 | 77.0 | 74.6 |
+| ota1_ugb (MHz) | ≥ 10 | 32.8 | 25.5 | 43.8 |
+| ota1_pm, lower of phi1 and phi2 (deg) | ≥ 55 | 80.9 | 85.6 | 77.1 |
+| ota2_pm (deg) | ≥ 55 | 82.9 | 82.9 | 82.5 |
+| cm1_pm (deg) | ≥ 45 | 90.6 | 91.0 | 90.3 |
+| cm2_pm (deg) | ≥ 45 | 86.5 | 86.1 | 87.9 |
+| settling, 0.1 % of a full-scale step (ns) | ≤ 340 | 121.6 | 175.4 | 79.7 |
+| noise at 105 °C, estimate (µV) | ≤ 25 (stretch 18) | 23.28 | 23.27 | 23.44 |
+| trim_range (mV) | ≥ 12 | 19.98 | 15.10 | 26.18 |
+| bias_startup (µs) | ≤ 20 | 1.64 | 0.93 | 1.80 |
+| resonator_g, g on transistors (ppm, own row) | 723 to 883 | 803.0 | 797.6 | 809.5 |
+| ota1_tail_headroom (mV, own row) | ≥ 150 | 526.5 | 367.4 | 633.1 |
+| cmp_decision (ns, own row) | ≤ 14 | 1.40 | 2.31 | 1.09 |
+
+Every row above is met, and the planted fault (resonator capacitor connected straight instead of crossed) was caught by resonator_g. In that run the verdict was SIGNOFF FAIL for one reason only: the pending list still held the stretch row sndr_stretch, under which nothing fails because a stretch row gates nothing, and signoff asks for such a row to be removed. It has been removed since, and CI has not been run again after that change. The noise estimate misses the 18 µV stretch value (23.27 to 23.44 µV). The whole CI run took 58 minutes on the machine's cores (326 CPU minutes), mostly the five 144-cycle runs of the modulator.
 
 ## Build and test
 
 Two commands set up and run everything on a machine with the tools below:
 
 ```
-make          # netlists the leaf schematics into build/
+make          # netlists the leaf schematics into build/ and installs NumPy
 make test     # unit tests of the measurement code (installs pytest)
 ```
 
 `make signoff` then runs the sign-off of every configuration in
-`signoff/`, which is what CI does (`.ci/run`). The project needs these
-tools, which it does not contain: ngspice, xschem, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command of
-this machine. Only a last line of SIGNOFF PASS from `signoff` is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints.
+`signoff/`, which is what CI does (`.ci/run`, which calls both commands
+above first). The project needs these tools, which it does not contain:
+ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, and
+`signoff`, the sign-off command of this machine. Only a last line of
+SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list (`signoff/pending`), which CI
+prints.
+
+The whole modulator runs 144 clock cycles on transistors for each DC
+point, which takes 45 to 55 minutes of CPU time per run, so a full
+sign-off takes about an hour on eight cores, well over the 30 minutes that
+CI aims at.
 
 ## Ports
 
