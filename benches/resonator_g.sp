@@ -15,14 +15,7 @@ vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0)
 vd1 d1 0 pwl(0 {vdd} 1.761u {vdd} 1.762u 0 2.543u 0 2.544u {vdd} 3.324u {vdd} 3.325u 0)
 xrig vdd vin x2 vdd d1 0 rst 0 x1p x1n p1 p2 p2d integ1_rig
 
-* Bench-only start: CMC gets the DC path that the switched CMFB stands for,
-* out_cm - (VCMO - VBC) through 1 GOhm, so the operating point starts the
-* CMFB capacitors with their working charge. 1 GOhm outweighs the leakage
-* of the CMFB switches yet moves CMC by microvolts within the run.
-ecm1 cm1 0 vol='(v(x1p) + v(x1n))/2 - v(xrig.vcmo) + v(xrig.xint1.vbc)'
-rcm1 cm1 xrig.xint1.cmc 1e9
-ecm2 cm2 0 vol='(v(xrig.x2load_p) + v(xrig.x2load_n))/2 - v(xrig.vcmo) + v(xrig.xint2.vbc)'
-rcm2 cm2 xrig.xint2.cmc 1e9
+.include integ1_rig_start.sp
 
 .save v(x1p) v(x1n)
 * Off switches leave the sampling plates without a DC path in the operating point.
