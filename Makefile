@@ -5,8 +5,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists python signoff test clean
+.PHONY: all netlists python layout signoff test clean
 
 all: netlists python
 
@@ -25,6 +26,15 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/int1core.gds
+
+# Magic writes rppd without its EXTBlock, so it is added to the GDS after
+build/layout/int1core.gds: layout/int1core.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do \

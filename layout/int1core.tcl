@@ -1,0 +1,654 @@
+# Draws int1core into build/layout/int1core.gds (run by make layout)
+
+# Every device comes from the kit's generators. Transistors are placed in
+# rows. Each row has a channel below it, where the source, drain and bulk
+# stubs (Metal2) come down to one Metal3 track per net, and a channel above
+# it, where the gate stubs go up. Nets that reach more than one channel, and
+# the ports, run on Metal4 spines at the left edge. The MIM units sit in one
+# array under the rows and reach their own channel on Metal4.
+
+set outdir build/layout
+file mkdir $outdir
+units microns
+snap internal
+drc off
+
+# transistor sizes: total width, length, fingers
+set size(tg_n)     {4 0.4 2}
+set size(tg_p)     {6.5 0.2 2}
+set size(inv_p)    {1 0.13 1}
+set size(inv_n)    {0.5 0.13 1}
+
+set size(ota_mpb)  {16 1 4}
+set size(ota_mpbc) {16 1 4}
+set size(ota_mnbc) {8 4 2}
+set size(ota_mpbp) {8 0.5 2}
+set size(ota_mnbp) {8 4 2}
+set size(ota_mpt)  {128 1 32}
+set size(ota_in)   {192 1 32}
+set size(ota_mp56) {64 1 16}
+set size(ota_mp78) {32 0.5 8}
+set size(ota_mn34) {16 1 4}
+set size(ota_mn1a) {48 4 12}
+set size(ota_mn1b) {24 4 6}
+set size(ota_mpg)  {16 1 4}
+set size(ota_mng)  {8 2 2}
+# input pair units, interleaved ABBA
+set ota_in_units 8
+
+set size(trim_unit) {2 16 1}
+set size(trim_switch) {0.5 0.5 1}
+
+# OTA1 bias resistor, rppd
+set ota_rbp {0.5 87.6}
+
+# MIM units: side in um
+set cap_unit 21.03
+set cap_cmfb_c 11.3
+set cap_cmfb_r 5.6
+set cap_g 2.02
+
+# placement and wiring grid
+set row_width 260
+set device_gap 1.2
+set track_pitch 0.6
+set track_width 0.3
+set spine_pitch 0.6
+set channel_margin 0.6
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# square contact centred on a point
+proc cut {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+cellname create int1core
+load int1core
+
+# Device cells
+
+# Generated cells are cached by their parameters, and their pin positions
+# are read back from the port labels that the generator puts on them.
+proc device_cell {kind w l ng} {
+    global cells
+    set key "$kind $w $l $ng"
+    if {[info exists cells($key)]} {
+        return $cells($key)
+    }
+    set finger [expr {double($w) / $ng}]
+    set name [magic::gencell_makecell sg13g2::sg13_lv_$kind \
+        w $finger l $l nf $ng guard 1 topc 1 botc 0 conn_gates 1 viagl 100]
+    load $name
+    select top cell
+    set bbox [box values]
+    select clear
+    box values -100um -100um 100um 100um
+    select area label
+    set texts [setlabel text]
+    set places [setlabel box]
+    select clear
+    load int1core
+
+    set columns {}
+    set gates {}
+    foreach text $texts place $places {
+        set x [lindex $place 0]
+        set y [lindex $place 1]
+        switch -regexp -- $text {
+            {^[DS]} {lappend columns $x; set column_y $y}
+            {^G} {lappend gates $x; set gate_y $y}
+            {^B} {set bulk_y $y}
+        }
+    }
+    set columns [lsort -real -unique $columns]
+    if {[llength $columns] < $ng + 1} {
+        set pitch [expr {[lindex $columns 1] - [lindex $columns 0]}]
+        lappend columns [expr {[lindex $columns end] + $pitch}]
+    }
+    set gates [lsort -real -unique $gates]
+    set gate_x [lindex $gates [expr {[llength $gates] / 2}]]
+    # the guard ring's left side, where the generator puts Metal2
+    set bulk_x [expr {[lindex $columns 0] - 0.51}]
+    set cells($key) [list $name $bbox $columns $column_y $gate_x $gate_y $bulk_x $bulk_y]
+    return $cells($key)
+}
+
+# Rows
+
+set rows {}
+set row {}
+set row_used 0
+
+proc new_row {} {
+    global rows row row_used
+    if {[llength $row] > 0} {
+        lappend rows $row
+    }
+    set row {}
+    set row_used 0
+}
+
+proc place {name orient bbox down up} {
+    global row row_used row_width device_gap
+    lassign $bbox x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    if {$row_used > 0 && $row_used + $width > $row_width} {
+        new_row
+    }
+    lappend row [list $name $orient $bbox $row_used $down $up]
+    set row_used [expr {$row_used + $width + $device_gap}]
+}
+
+# One transistor: d g s b as in the schematic, size from the table above.
+# Source and drain columns alternate, starting with the drain.
+proc mos {kind sizekey d g s b} {
+    global size
+    lassign $size($sizekey) w l ng
+    lassign [device_cell $kind $w $l $ng] name bbox columns column_y gate_x gate_y bulk_x
+    set down {}
+    set index 0
+    foreach column $columns {
+        lappend down [list [expr {$index % 2 == 0 ? $d : $s}] $column $column_y]
+        incr index
+    }
+    lappend down [list $b $bulk_x $column_y]
+    place $name 0 $bbox $down [list [list $g $gate_x $gate_y]]
+}
+
+# rppd turned on its side, ends down and its guard ring up
+proc resistor {w l a b bulk} {
+    set name [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 viagl 100]
+    load $name
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    box values -100um -100um 100um 100um
+    select area label
+    foreach text [setlabel text] place [setlabel box] {
+        set end($text) [lindex $place 1]
+    }
+    select clear
+    load int1core
+    set ring_y [expr {-$x1 - 0.46}]
+    place $name 90 [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] \
+        [list [list $a $end(R1) 0] [list $b $end(R2) 0]] [list [list $bulk 0 $ring_y]]
+}
+
+# Blocks, in the order of the schematic
+
+proc tgate {name a b en} {
+    set enb $name/ENB
+    mos pmos inv_p $enb $en VDD VDD
+    mos nmos inv_n $enb $en VSS VSS
+    mos nmos tg_n $a $en $b VSS
+    mos pmos tg_p $b $enb $a VDD
+}
+
+proc inverter {out in} {
+    mos pmos inv_p $out $in VDD VDD
+    mos nmos inv_n $out $in VSS VSS
+}
+
+proc ota1 {x inp inn outp outn cmc ib fp fn vbc} {
+    global ota_in_units size ota_rbp
+    mos pmos ota_mpb $ib $ib VDD VDD
+    mos pmos ota_mpbc $vbc $ib VDD VDD
+    mos nmos ota_mnbc $vbc $vbc VSS VSS
+    lassign $ota_rbp w l
+    resistor $w $l VDD $x/RP VSS
+    mos pmos ota_mpbp $x/VCP $x/VCP $x/RP VDD
+    mos nmos ota_mnbp $x/VCP $vbc VSS VSS
+    new_row
+
+    # tail and input pair, units interleaved
+    mos pmos ota_mpt $x/TAIL $ib VDD VDD
+    new_row
+    lassign $size(ota_in) w l ng
+    set unit [list [expr {$w / $ota_in_units}] $l [expr {$ng / $ota_in_units}]]
+    set size(ota_in_unit) $unit
+    for {set i 0} {$i < $ota_in_units} {incr i} {
+        if {$i % 2 == 0} {
+            mos pmos ota_in_unit $fp $inp $x/TAIL $x/TAIL
+            mos pmos ota_in_unit $fn $inn $x/TAIL $x/TAIL
+        } else {
+            mos pmos ota_in_unit $fn $inn $x/TAIL $x/TAIL
+            mos pmos ota_in_unit $fp $inp $x/TAIL $x/TAIL
+        }
+    }
+    new_row
+
+    mos pmos ota_mp56 $x/TOPN $ib VDD VDD
+    mos pmos ota_mp56 $x/TOPP $ib VDD VDD
+    mos pmos ota_mp78 $outn $x/VCP $x/TOPN VDD
+    mos pmos ota_mp78 $outp $x/VCP $x/TOPP VDD
+    new_row
+    mos nmos ota_mn34 $outn $x/BG3 $fp VSS
+    mos nmos ota_mn34 $outp $x/BG4 $fn VSS
+    mos nmos ota_mn1a $fp $vbc VSS VSS
+    mos nmos ota_mn1a $fn $vbc VSS VSS
+    mos nmos ota_mn1b $fp $cmc VSS VSS
+    mos nmos ota_mn1b $fn $cmc VSS VSS
+    new_row
+    mos pmos ota_mpg $x/BG3 $ib VDD VDD
+    mos nmos ota_mng $x/BG3 $fp VSS VSS
+    mos pmos ota_mpg $x/BG4 $ib VDD VDD
+    mos nmos ota_mng $x/BG4 $fn VSS VSS
+    new_row
+}
+
+proc cmfb {x outp outn cmc vcmo vbc p1 p2} {
+    tgate $x/xs1 $outp $x/AP $p1
+    tgate $x/xs2 $cmc $x/BP $p1
+    tgate $x/xs3 $outn $x/AN $p1
+    tgate $x/xs4 $cmc $x/BN $p1
+    tgate $x/xs5 $vcmo $x/AP $p2
+    tgate $x/xs6 $vbc $x/BP $p2
+    tgate $x/xs7 $vcmo $x/AN $p2
+    tgate $x/xs8 $vbc $x/BN $p2
+    new_row
+}
+
+proc trimdac {x fp fn t calm ib} {
+    # unit array: each group spread evenly over the array
+    set groups [list [list $ib $ib VDD 16]]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend groups [list $x/cell$bit $ib VDD [expr {1 << $bit}]]
+    }
+    lappend groups [list $x/halfa_mid $ib VDD 1] [list $x/halfa $ib $x/halfa_mid 1]
+    lappend groups [list $x/halfb_mid $ib VDD 1] [list $x/halfb $ib $x/halfb_mid 1]
+    set units {}
+    set index 0
+    foreach group $groups {
+        lassign $group d g s count
+        for {set i 0} {$i < $count} {incr i} {
+            lappend units [list [expr {($i + 0.5) / $count}] $index $d $g $s]
+        }
+        incr index
+    }
+    foreach unit [lsort -real -index 0 [lsort -integer -index 1 $units]] {
+        lassign $unit key index d g s
+        mos pmos trim_unit $d $g $s VDD
+    }
+    new_row
+
+    # switches: bit k is 2^k units wide at 0.5 um
+    global size
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set w [expr {0.5 * (1 << $bit)}]
+        set ng [expr {$bit < 4 ? 1 : (1 << ($bit - 3))}]
+        set size(trim_switch$bit) [list $w 0.5 $ng]
+        mos pmos trim_switch$bit $fp $x/t${bit}_low $x/cell$bit $x/cell$bit
+        mos pmos trim_switch$bit $fn $x/t${bit}_high $x/cell$bit $x/cell$bit
+    }
+    mos pmos trim_switch $fp VSS $x/halfa $x/halfa
+    mos pmos trim_switch $fp $x/calm_low $x/halfb $x/halfb
+    mos pmos trim_switch $fn $x/calm_high $x/halfb $x/halfb
+    new_row
+    for {set bit 0} {$bit < 6} {incr bit} {
+        inverter $x/t${bit}_low [lindex $t $bit]
+        inverter $x/t${bit}_high $x/t${bit}_low
+    }
+    inverter $x/calm_low $calm
+    inverter $x/calm_high $x/calm_low
+    new_row
+}
+
+proc dacunit {x d p1d p2d calm inp inn refp refn cm bp bn} {
+    inverter $x/CALMB $calm
+    inverter $x/DB $d
+    # sample select, NAND of P1D and CALMB
+    mos pmos inv_p $x/SAMPLEB $p1d VDD VDD
+    mos pmos inv_p $x/SAMPLEB $x/CALMB VDD VDD
+    mos nmos nand_n $x/SAMPLEB $p1d $x/n1 VSS
+    mos nmos nand_n $x/n1 $x/CALMB VSS VSS
+    mos pmos drv_p $x/SAMPLE $x/SAMPLEB VDD VDD
+    mos nmos drv_n $x/SAMPLE $x/SAMPLEB VSS VSS
+    # reference selects, NAND3 each
+    foreach {sel data n1 n2} [list DPOS $d n2 n3 DNEG $x/DB n4 n5] {
+        mos pmos inv_p $x/${sel}B $p2d VDD VDD
+        mos pmos inv_p $x/${sel}B $data VDD VDD
+        mos pmos inv_p $x/${sel}B $x/CALMB VDD VDD
+        mos nmos nand3_n $x/${sel}B $p2d $x/$n1 VSS
+        mos nmos nand3_n $x/$n1 $data $x/$n2 VSS
+        mos nmos nand3_n $x/$n2 $x/CALMB VSS VSS
+        mos pmos drv_p $x/$sel $x/${sel}B VDD VDD
+        mos nmos drv_n $x/$sel $x/${sel}B VSS VSS
+    }
+    # idle between phases, then park
+    mos pmos drv_p $x/n6 $p1d VDD VDD
+    mos pmos drv_p $x/IDLE $p2d $x/n6 VDD
+    mos nmos inv_n $x/IDLE $p1d VSS VSS
+    mos nmos inv_n $x/IDLE $p2d VSS VSS
+    mos pmos park_p $x/n7 $x/IDLE VDD VDD
+    mos pmos park_p $x/PARK $x/CALMB $x/n7 VDD
+    mos nmos drv_n $x/PARK $x/IDLE VSS VSS
+    mos nmos drv_n $x/PARK $x/CALMB VSS VSS
+    new_row
+    tgate $x/x1 $inp $bp $x/SAMPLE
+    tgate $x/x2 $refp $bp $x/DPOS
+    tgate $x/x3 $refn $bp $x/DNEG
+    tgate $x/x4 $cm $bp $x/PARK
+    tgate $x/x5 $inn $bn $x/SAMPLE
+    tgate $x/x6 $refn $bn $x/DPOS
+    tgate $x/x7 $refp $bn $x/DNEG
+    tgate $x/x8 $cm $bn $x/PARK
+    new_row
+}
+set size(nand_n) {0.75 0.13 1}
+set size(nand3_n) {1 0.13 1}
+set size(drv_p) {2 0.13 1}
+set size(drv_n) {1 0.13 1}
+set size(park_p) {4 0.13 1}
+
+# int1core
+
+ota1 xota VGP VGN OUTP OUTN CMC IB FP FN VBC
+cmfb xcmfb OUTP OUTN CMC VCMO VBC P1 P2
+trimdac xtrim FP FN {T0 T1 T2 T3 T4 T5} CALM IBT
+
+foreach unit {0 1 2} {
+    dacunit xunit$unit D$unit P1D P2D CALM INP INN REFP REFN VCMO BP$unit BN$unit
+}
+dacunit xgunit VSS P1D P2D CALM X2P X2N VCMO VCMO VCMO GBP GBN
+
+tgate xtop1p TP VCMI P1
+tgate xtop1n TN VCMI P1
+tgate xtop2p TP VGN P2
+tgate xtop2n TN VGP P2
+tgate xgtop1p GTP VCMI P1
+tgate xgtop1n GTN VCMI P1
+tgate xgtop2p GTP VGP P2
+tgate xgtop2n GTN VGN P2
+new_row
+tgate xrstout OUTP OUTN RST
+tgate xrstvg VGP VGN RST
+tgate xrstcmp VGP VCMI RST
+tgate xrstcmn VGN VCMI RST
+new_row
+
+set ports {VDD VSS INP INN REFP REFN VCMI VCMO IB IBT P1 P1D P2 P2D CALM RST
+    D0 D1 D2 T0 T1 T2 T3 T4 T5 X2P X2N OUTP OUTN}
+
+# MIM array
+
+# Cs1 and Ci1 units, rows from the bottom; A and B are Ci1 of the P and N
+# sides, p and n the Cs1 units. Both Ci1 halves have their centroid at the
+# array centre.
+set cap_rows {
+    {A B A B A B}
+    {B A B A B A}
+    {p0 n0 p1 n1 n2 p2}
+    {A B A B A B}
+    {B A B A B A}
+}
+array set cap_nets {
+    A {VGN OUTP} B {VGP OUTN}
+    p0 {TP BP0} p1 {TP BP1} p2 {TP BP2}
+    n0 {TN BN0} n1 {TN BN1} n2 {TN BN2}
+}
+# column pitch leaves room for both taps and their TopVia1 in the gap
+set cap_gap_x 5.0
+set cap_gap_y 2.5
+
+# Places one MIM unit centred at x y. Its bottom plate leaves through a
+# Metal5 tab and its top plate through a TopMetal1 tab, both on the right,
+# because Via4 must keep 0.81 um from the MIM. Returns the two Via4 points.
+proc mim {side x y {dummy 0}} {
+    global cells
+    if {![info exists cells(mim$side)]} {
+        set cells(mim$side) [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
+    }
+    set cell $cells(mim$side)
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+    set half [expr {$side / 2.0}]
+    set edge [expr {$x + $half}]
+    if {$side < 4} {
+        set low [expr {$y - $half - 0.3}]
+        set high $y
+    } else {
+        set low [expr {$y - $half + 1.5}]
+        set high [expr {$y + $half - 1.5}]
+    }
+    if {$dummy} {
+        # a dummy's plates are tied together
+        rect metal6 [expr {$edge - 0.6}] [expr {$high - 0.82}] [expr {$edge + 3.23}] [expr {$high + 0.82}]
+        rect metal5 [expr {$edge + 0.2}] [expr {$high - 0.5}] [expr {$edge + 3.1}] [expr {$high + 0.5}]
+        cut via5 [expr {$edge + 2.6}] $high 0.62
+        return {}
+    }
+    rect metal5 [expr {$edge + 0.2}] [expr {$low - 0.5}] [expr {$edge + 1.5}] [expr {$low + 0.5}]
+    cut via4 [expr {$edge + 1.2}] $low 0.3
+    rect metal6 [expr {$edge - 0.6}] [expr {$high - 0.82}] [expr {$edge + 3.23}] [expr {$high + 0.82}]
+    rect metal5 [expr {$edge + 2.1}] [expr {$high - 0.5}] [expr {$edge + 3.1}] [expr {$high + 0.5}]
+    cut via5 [expr {$edge + 2.6}] $high 0.62
+    cut via4 [expr {$edge + 2.6}] $high 0.3
+    return [list [list [expr {$edge + 1.2}] $low] [list [expr {$edge + 2.6}] $high]]
+}
+
+# Channels: each holds pins {net x y} that reach it on one layer, from one
+# side. Stubs from above end on the track's lower edge, stubs from below on
+# its upper edge.
+
+set channels {}
+proc channel {name layer side pins} {
+    global channels channel_pins channel_layer channel_side
+    lappend channels $name
+    set channel_pins($name) $pins
+    set channel_layer($name) $layer
+    set channel_side($name) $side
+}
+
+# Array and its Metal4 runs
+
+set pitch_x [expr {$cap_unit + $cap_gap_x}]
+set pitch_y [expr {$cap_unit + $cap_gap_y}]
+set cap_columns [llength [lindex $cap_rows 0]]
+set cap_count [llength $cap_rows]
+set cap_half [expr {$cap_unit / 2.0}]
+set array_top [expr {($cap_count + 2) * $pitch_y}]
+set array_right [expr {($cap_columns + 2) * $pitch_x}]
+set cap_pins {}
+
+# joins a Via4 point to its Metal4 run at x, which goes up to the channel
+proc cap_run {net x point} {
+    global cap_pins
+    lassign $point via_x via_y
+    rect metal4 [expr {$x - 0.2}] [expr {$via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$via_y + 0.2}]
+    lappend cap_pins [list $net $x [expr {$via_y - 0.2}]]
+}
+
+for {set row_index 0} {$row_index < $cap_count + 2} {incr row_index} {
+    for {set column 0} {$column < $cap_columns + 2} {incr column} {
+        set x [expr {($column + 0.5) * $pitch_x}]
+        set y [expr {($row_index + 0.5) * $pitch_y}]
+        set inner_row [expr {$row_index - 1}]
+        set inner_column [expr {$column - 1}]
+        if {$inner_row < 0 || $inner_row >= $cap_count || $inner_column < 0 || $inner_column >= $cap_columns} {
+            mim $cap_unit $x $y 1
+            continue
+        }
+        set kind [lindex $cap_rows $inner_row $inner_column]
+        lassign $cap_nets($kind) top bottom
+        lassign [mim $cap_unit $x $y] bottom_point top_point
+        set run [expr {$x - $cap_half + 0.8 + 2 * $inner_row * 1.0}]
+        cap_run $bottom $run $bottom_point
+        cap_run $top [expr {$run + 1.0}] $top_point
+    }
+}
+
+# CMFB and resonator capacitors in a column beside the array, top plate first
+set side_caps [list \
+    [list $cap_cmfb_c OUTP CMC] [list $cap_cmfb_c OUTN CMC] \
+    [list $cap_cmfb_r xcmfb/AP xcmfb/BP] [list $cap_cmfb_r xcmfb/AN xcmfb/BN] \
+    [list $cap_g GTP GBP] [list $cap_g GTN GBN]]
+set runs_x [expr {$array_right + 1.0}]
+set side_x [expr {$runs_x + 2 * [llength $side_caps] * 1.0 + 1.0 + $cap_cmfb_c / 2.0}]
+set y [expr {$pitch_y * 0.5}]
+set index 0
+foreach cap $side_caps {
+    lassign $cap side top bottom
+    set y [expr {$y + $side / 2.0 + 2.0}]
+    lassign [mim $side $side_x $y] bottom_point top_point
+    cap_run $bottom [expr {$runs_x + 2 * $index}] $bottom_point
+    cap_run $top [expr {$runs_x + 2 * $index + 1}] $top_point
+    set y [expr {$y + $side / 2.0 + 2.0}]
+    incr index
+}
+channel caps metal4 below $cap_pins
+
+# Rows
+
+new_row
+set device_pins {}
+set row_index 0
+foreach devices $rows {
+    set height 0
+    set sd_pins {}
+    set gate_pins {}
+    foreach device $devices {
+        lassign $device name orient bbox x down up
+        lassign $bbox x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+        set origin [expr {$x - $x1}]
+        foreach pin $down {
+            lassign $pin net px py
+            lappend sd_pins [list $net [expr {$origin + $px}] [expr {$py - $y1}]]
+        }
+        foreach pin $up {
+            lassign $pin net px py
+            lappend gate_pins [list $net [expr {$origin + $px}] [expr {$py - $y1}]]
+        }
+    }
+    set row_height($row_index) $height
+    set row_devices($row_index) $devices
+    channel below$row_index metal2 above $sd_pins
+    channel above$row_index metal2 below $gate_pins
+    incr row_index
+}
+set row_count $row_index
+
+# Spines for nets in more than one channel, and for every port
+
+foreach name $channels {
+    foreach pin $channel_pins($name) {
+        set net [lindex $pin 0]
+        if {![info exists net_channels($net)] || [lsearch -exact $net_channels($net) $name] < 0} {
+            lappend net_channels($net) $name
+        }
+    }
+}
+set spine_nets {}
+foreach net [lsort [array names net_channels]] {
+    if {[llength $net_channels($net)] > 1 || [lsearch -exact $ports $net] >= 0} {
+        lappend spine_nets $net
+    }
+}
+set index 0
+foreach net $spine_nets {
+    set spine_x($net) [expr {-2.0 - $index * $spine_pitch}]
+    incr index
+}
+
+# Vertical positions: the array's channel, then each row between its two
+
+proc place_channel {name y} {
+    global channel_pins channel_tracks channel_offset track_pitch channel_margin
+    set nets {}
+    foreach pin $channel_pins($name) {
+        if {[lsearch -exact $nets [lindex $pin 0]] < 0} {
+            lappend nets [lindex $pin 0]
+        }
+    }
+    set index 0
+    foreach net $nets {
+        dict set channel_tracks($name) $net [expr {$y + $channel_margin + ($index + 0.5) * $track_pitch}]
+        incr index
+    }
+    return [expr {$y + 2 * $channel_margin + [llength $nets] * $track_pitch}]
+}
+
+set channel_offset(caps) 0
+set y [place_channel caps [expr {$array_top + 2.0}]]
+for {set index 0} {$index < $row_count} {incr index} {
+    set y [place_channel below$index $y]
+    set row_base($index) [expr {$y + 0.5}]
+    set channel_offset(below$index) $row_base($index)
+    set channel_offset(above$index) $row_base($index)
+    set y [expr {$row_base($index) + $row_height($index) + 0.5}]
+    set y [place_channel above$index $y]
+}
+set top_edge $y
+
+# Devices
+
+for {set index 0} {$index < $row_count} {incr index} {
+    foreach device $row_devices($index) {
+        lassign $device name orient bbox x
+        lassign $bbox x1 y1
+        set origin_x [snap [expr {$x - $x1}]]
+        set origin_y [snap [expr {$row_base($index) - $y1}]]
+        box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
+        getcell $name $orient child 0 0
+    }
+}
+
+# Stubs, tracks and spines
+
+set half_track [expr {$track_width / 2.0}]
+foreach name $channels {
+    set layer $channel_layer($name)
+    set half_stub [expr {$layer eq "metal2" ? 0.1 : 0.2}]
+    set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
+    foreach pin $channel_pins($name) {
+        lassign $pin net x y
+        set y [expr {$y + $channel_offset($name)}]
+        set track_y [dict get $channel_tracks($name) $net]
+        if {$channel_side($name) eq "above"} {
+            rect $layer [expr {$x - $half_stub}] [expr {$track_y - $half_track}] [expr {$x + $half_stub}] $y
+        } else {
+            rect $layer [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] [expr {$track_y + $half_track}]
+        }
+        cut $via $x $track_y 0.2
+        lappend track_x($name,$net) $x
+    }
+    dict for {net track_y} $channel_tracks($name) {
+        set xs $track_x($name,$net)
+        if {[info exists spine_x($net)]} {
+            lappend xs $spine_x($net)
+            cut via3 $spine_x($net) $track_y 0.2
+            lappend spine_y($net) $track_y
+        }
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 1.0)}]
+        rect metal3 $left [expr {$track_y - $half_track}] $right [expr {$track_y + $half_track}]
+    }
+}
+
+foreach net $spine_nets {
+    set x $spine_x($net)
+    set low [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.15}]
+    set high [expr {max([tcl::mathfunc::max {*}$spine_y($net)] + 0.15, $low + 2.0)}]
+    rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    if {[lsearch -exact $ports $net] >= 0} {
+        box values [snap [expr {$x - 0.15}]]um [snap [expr {$high - 1.0}]]um [snap [expr {$x + 0.15}]]um [snap $high]um
+        label $net c metal4
+        port make
+    }
+}
+
+# Output
+
+select top cell
+puts "int1core: [llength $spine_nets] spines, $row_count rows, box [box values]"
+gds write $outdir/int1core.gds
+quit -noprompt
