@@ -85,8 +85,11 @@ proc device_cell {kind w l ng} {
         return $cells($key)
     }
     set finger [expr {double($w) / $ng}]
+    # The ring moves 0.15 um further out than the generator puts it: with
+    # no gate contact below, its implant came within 0.3 um of the gate.
     set name [magic::gencell_makecell sg13g2::sg13_lv_$kind \
-        w $finger l $l nf $ng guard 1 topc 1 botc 0 conn_gates 1 viagl 100]
+        w $finger l $l nf $ng guard 1 topc 1 botc 0 conn_gates 1 viagl 100 \
+        viasrc 0 viadrn 0 set_y_to_guard 0.37]
     load $name
     select top cell
     set bbox [box values]
@@ -157,7 +160,7 @@ proc mos {kind sizekey d g s b} {
     set down {}
     set index 0
     foreach column $columns {
-        lappend down [list [expr {$index % 2 == 0 ? $d : $s}] $column $column_y]
+        lappend down [list [expr {$index % 2 == 0 ? $d : $s}] $column $column_y via1]
         incr index
     }
     lappend down [list $b $bulk_x $column_y]
@@ -521,8 +524,8 @@ foreach devices $rows {
         set height [expr {max($height, $y2 - $y1)}]
         set origin [expr {$x - $x1}]
         foreach pin $down {
-            lassign $pin net px py
-            lappend sd_pins [list $net [expr {$origin + $px}] [expr {$py - $y1}]]
+            lassign $pin net px py via
+            lappend sd_pins [list $net [expr {$origin + $px}] [expr {$py - $y1}] $via]
         }
         foreach pin $up {
             lassign $pin net px py
@@ -610,13 +613,19 @@ foreach name $channels {
     set half_stub [expr {$layer eq "metal2" ? 0.1 : 0.2}]
     set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
     foreach pin $channel_pins($name) {
-        lassign $pin net x y
+        lassign $pin net x y pin_via
         set y [expr {$y + $channel_offset($name)}]
+        # A source or drain via gets its Metal2 endcap sideways, so that the
+        # pad stays 0.21 um clear of the gate strip on narrow devices.
+        if {$pin_via ne ""} {
+            cut $pin_via $x $y 0.2
+            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        }
         set track_y [dict get $channel_tracks($name) $net]
         if {$channel_side($name) eq "above"} {
-            rect $layer [expr {$x - $half_stub}] [expr {$track_y - $half_track}] [expr {$x + $half_stub}] $y
+            rect $layer [expr {$x - $half_stub}] [expr {$track_y - $half_track}] [expr {$x + $half_stub}] [expr {$y + 0.08}]
         } else {
-            rect $layer [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] [expr {$track_y + $half_track}]
+            rect $layer [expr {$x - $half_stub}] [expr {$y - 0.08}] [expr {$x + $half_stub}] [expr {$track_y + $half_track}]
         }
         cut $via $x $track_y 0.2
         lappend track_x($name,$net) $x
