@@ -354,15 +354,8 @@ set size(park_p) {4 0.13 1}
 
 # int1core
 
-ota1 xota VGP VGN OUTP OUTN CMC IB FP FN VBC
-cmfb xcmfb OUTP OUTN CMC VCMO VBC P1 P2
-trimdac xtrim FP FN {T0 T1 T2 T3 T4 T5} CALM IBT
-
-foreach unit {0 1 2} {
-    dacunit xunit$unit D$unit P1D P2D CALM INP INN REFP REFN VCMO BP$unit BN$unit
-}
-dacunit xgunit VSS P1D P2D CALM X2P X2N VCMO VCMO VCMO GBP GBN
-
+# The top-plate and reset switches sit next to the array and the OTA, so
+# that the virtual grounds stay short.
 tgate xtop1p TP VCMI P1
 tgate xtop1n TN VCMI P1
 tgate xtop2p TP VGN P2
@@ -371,12 +364,19 @@ tgate xgtop1p GTP VCMI P1
 tgate xgtop1n GTN VCMI P1
 tgate xgtop2p GTP VGP P2
 tgate xgtop2n GTN VGN P2
-new_row
 tgate xrstout OUTP OUTN RST
 tgate xrstvg VGP VGN RST
 tgate xrstcmp VGP VCMI RST
 tgate xrstcmn VGN VCMI RST
 new_row
+
+ota1 xota VGP VGN OUTP OUTN CMC IB FP FN VBC
+cmfb xcmfb OUTP OUTN CMC VCMO VBC P1 P2
+foreach unit {0 1 2} {
+    dacunit xunit$unit D$unit P1D P2D CALM INP INN REFP REFN VCMO BP$unit BN$unit
+}
+dacunit xgunit VSS P1D P2D CALM X2P X2N VCMO VCMO VCMO GBP GBN
+trimdac xtrim FP FN {T0 T1 T2 T3 T4 T5} CALM IBT
 
 set ports {VDD VSS INP INN REFP REFN VCMI VCMO IB IBT P1 P1D P2 P2D CALM RST
     D0 D1 D2 T0 T1 T2 T3 T4 T5 X2P X2N OUTP OUTN}
@@ -556,16 +556,24 @@ foreach net [lsort [array names net_channels]] {
         lappend spine_nets $net
     }
 }
-set index 0
-foreach net $spine_nets {
-    set spine_x($net) [expr {-2.0 - $index * $spine_pitch}]
-    incr index
+# The virtual grounds and top plates take the spines nearest the rows, each
+# with an empty slot on both sides, to keep coupling from switching nets low.
+set quiet_nets {VGN VGP TP TN GTP GTN}
+set slot 0
+foreach net [concat $quiet_nets $spine_nets] {
+    if {[info exists spine_x($net)] || [lsearch -exact $spine_nets $net] < 0} {
+        continue
+    }
+    set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0}]
+    incr slot $quiet
+    set spine_x($net) [expr {-2.0 - $slot * $spine_pitch}]
+    incr slot [expr {1 + $quiet}]
 }
 
 # Vertical positions: the array's channel, then each row between its two
 
 proc place_channel {name y} {
-    global channel_pins channel_tracks channel_offset track_pitch channel_margin
+    global channel_pins channel_tracks channel_offset track_pitch channel_margin quiet_nets
     set nets {}
     foreach pin $channel_pins($name) {
         if {[lsearch -exact $nets [lindex $pin 0]] < 0} {
@@ -574,10 +582,12 @@ proc place_channel {name y} {
     }
     set index 0
     foreach net $nets {
+        set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0}]
+        incr index $quiet
         dict set channel_tracks($name) $net [expr {$y + $channel_margin + ($index + 0.5) * $track_pitch}]
-        incr index
+        incr index [expr {1 + $quiet}]
     }
-    return [expr {$y + 2 * $channel_margin + [llength $nets] * $track_pitch}]
+    return [expr {$y + 2 * $channel_margin + $index * $track_pitch}]
 }
 
 set channel_offset(caps) 0
