@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlists python layout signoff test clean
 
-all: netlists python
+all: netlists python layout
 
 # measurement code needs NumPy
 python:
@@ -36,7 +36,7 @@ build/layout/int1core.gds: layout/int1core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; done; exit $$status
 

@@ -56,7 +56,7 @@ Every row above is met, and the planted fault (resonator capacitor connected str
 Two commands set up and run everything on a machine with the tools below:
 
 ```
-make          # netlists the leaf schematics into build/ and installs NumPy
+make          # netlists the leaf schematics, draws the integ1 core and installs NumPy
 make test     # unit tests of the measurement code (installs pytest)
 ```
 
@@ -92,7 +92,8 @@ CI aims at.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (schematics and symbols) |
-| spice/ | integ1, integ2, quantizer and the top kawmod |
+| spice/ | integ1, integ2, quantizer and the top kawmod, and int1core, the drawn part of integ1 |
+| layout/ | the Magic script of the drawn core and its GDS fix-up |
 | benches/ | ngspice decks, one per bench |
 | kawmod/ | Python measurement code used by the benches |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
