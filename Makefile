@@ -33,7 +33,9 @@ layout: build/layout/int1core.gds
 
 # Magic writes rppd without its EXTBlock, so it is added to the GDS after
 build/layout/int1core.gds: layout/int1core.tcl layout/extblock.py
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
 signoff: netlists layout

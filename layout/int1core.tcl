@@ -48,6 +48,9 @@ set cap_cmfb_c 11.3
 set cap_cmfb_r 5.6
 set cap_g 2.02
 
+# virtual grounds, top plates and Cg, kept apart from other wires
+set quiet_nets {VGN VGP TP TN GTP GTN GBP GBN}
+
 # placement and wiring grid
 set row_width 260
 set device_gap 1.2
@@ -184,6 +187,71 @@ proc resistor {w l a b bulk} {
     set ring_y [expr {-$x1 - 0.46}]
     place $name 90 [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] \
         [list [list $a $end(R1) 0] [list $b $end(R2) 0]] [list [list $bulk 0 $ring_y]]
+}
+
+# Places one MIM unit centred at x y. Its bottom plate leaves through a
+# Metal5 tab and its top plate through a TopMetal1 tab, both on the right,
+# because Via4 must keep 0.81 um from the MIM. Returns the two Via4 points.
+proc mim {side x y {dummy 0}} {
+    global cells
+    if {![info exists cells(mim$side)]} {
+        set cells(mim$side) [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
+    }
+    set cell $cells(mim$side)
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+    set half [expr {$side / 2.0}]
+    set edge [expr {$x + $half}]
+    set low [expr {$y - $half + 1.5}]
+    set high [expr {$y + $half - 1.5}]
+    if {$dummy} {
+        # a dummy's plates are tied together
+        rect metal6 [expr {$edge - 0.6}] [expr {$high - 0.82}] [expr {$edge + 3.23}] [expr {$high + 0.82}]
+        rect metal5 [expr {$edge + 0.2}] [expr {$high - 0.5}] [expr {$edge + 3.1}] [expr {$high + 0.5}]
+        cut via5 [expr {$edge + 2.6}] $high 0.62
+        return {}
+    }
+    set bottom_x [expr {$edge + 1.2}]
+    if {$side < 4} {
+        # A small unit has its bottom tap on the far side, because the wires
+        # of its two taps couple as much as a sixth of its capacitance.
+        set bottom_x [expr {$x - $half - 1.2}]
+        set low $y
+        set high $y
+    }
+    rect metal5 [expr {$bottom_x - 1.0}] [expr {$low - 0.5}] [expr {$bottom_x + 1.0}] [expr {$low + 0.5}]
+    cut via4 $bottom_x $low 0.3
+    rect metal6 [expr {$edge - 0.6}] [expr {$high - 0.82}] [expr {$edge + 3.23}] [expr {$high + 0.82}]
+    rect metal5 [expr {$edge + 2.1}] [expr {$high - 0.5}] [expr {$edge + 3.1}] [expr {$high + 0.5}]
+    cut via5 [expr {$edge + 2.6}] $high 0.62
+    cut via4 [expr {$edge + 2.6}] $high 0.3
+    return [list [list $bottom_x $low] [list [expr {$edge + 2.6}] $high]]
+}
+
+# Cg as a device in a row, with its two taps brought down to Metal2
+proc mim_device {side top bottom} {
+    global cells
+    if {![info exists cells(device$side)]} {
+        set name mim_device_[string map {. _} $side]
+        cellname create $name
+        load $name
+        set points [mim $side 0 0]
+        foreach point $points {
+            lassign $point x y
+            rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            cut via3 $x $y 0.2
+            rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            cut via2 $x $y 0.2
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+        load int1core
+        set half [expr {$side / 2.0}]
+        set bbox [list [expr {-$half - 2.3}] [expr {-$half - 0.6}] [expr {$half + 3.3}] [expr {$half + 0.6}]]
+        set cells(device$side) [list $name $bbox $points]
+    }
+    lassign $cells(device$side) name bbox points
+    lassign $points bottom_point top_point
+    place $name 0 $bbox [list [concat $bottom $bottom_point] [concat $top $top_point]] {}
 }
 
 # Blocks, in the order of the schematic
@@ -335,7 +403,6 @@ proc dacunit {x d p1d p2d calm inp inn refp refn cm bp bn} {
     mos pmos park_p $x/PARK $x/CALMB $x/n7 VDD
     mos nmos drv_n $x/PARK $x/IDLE VSS VSS
     mos nmos drv_n $x/PARK $x/CALMB VSS VSS
-    new_row
     tgate $x/x1 $inp $bp $x/SAMPLE
     tgate $x/x2 $refp $bp $x/DPOS
     tgate $x/x3 $refn $bp $x/DNEG
@@ -344,7 +411,6 @@ proc dacunit {x d p1d p2d calm inp inn refp refn cm bp bn} {
     tgate $x/x6 $refn $bn $x/DPOS
     tgate $x/x7 $refp $bn $x/DNEG
     tgate $x/x8 $cm $bn $x/PARK
-    new_row
 }
 set size(nand_n) {0.75 0.13 1}
 set size(nand3_n) {1 0.13 1}
@@ -360,14 +426,21 @@ tgate xtop1p TP VCMI P1
 tgate xtop1n TN VCMI P1
 tgate xtop2p TP VGN P2
 tgate xtop2n TN VGP P2
-tgate xgtop1p GTP VCMI P1
-tgate xgtop1n GTN VCMI P1
-tgate xgtop2p GTP VGP P2
-tgate xgtop2n GTN VGN P2
 tgate xrstout OUTP OUTN RST
 tgate xrstvg VGP VGN RST
 tgate xrstcmp VGP VCMI RST
 tgate xrstcmn VGN VCMI RST
+new_row
+
+# Cg between its top-plate switches and its DAC unit, so that its wires
+# stay a few um long: a femtofarad between them is a sixth of Cg.
+tgate xgtop1p GTP VCMI P1
+tgate xgtop2p GTP VGP P2
+tgate xgtop1n GTN VCMI P1
+tgate xgtop2n GTN VGN P2
+mim_device $cap_g GTP GBP
+mim_device $cap_g GTN GBN
+dacunit xgunit VSS P1D P2D CALM X2P X2N VCMO VCMO VCMO GBP GBN
 new_row
 
 ota1 xota VGP VGN OUTP OUTN CMC IB FP FN VBC
@@ -375,7 +448,7 @@ cmfb xcmfb OUTP OUTN CMC VCMO VBC P1 P2
 foreach unit {0 1 2} {
     dacunit xunit$unit D$unit P1D P2D CALM INP INN REFP REFN VCMO BP$unit BN$unit
 }
-dacunit xgunit VSS P1D P2D CALM X2P X2N VCMO VCMO VCMO GBP GBN
+new_row
 trimdac xtrim FP FN {T0 T1 T2 T3 T4 T5} CALM IBT
 
 set ports {VDD VSS INP INN REFP REFN VCMI VCMO IB IBT P1 P1D P2 P2D CALM RST
@@ -402,41 +475,6 @@ array set cap_nets {
 set cap_gap_x 5.0
 set cap_gap_y 2.5
 
-# Places one MIM unit centred at x y. Its bottom plate leaves through a
-# Metal5 tab and its top plate through a TopMetal1 tab, both on the right,
-# because Via4 must keep 0.81 um from the MIM. Returns the two Via4 points.
-proc mim {side x y {dummy 0}} {
-    global cells
-    if {![info exists cells(mim$side)]} {
-        set cells(mim$side) [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
-    }
-    set cell $cells(mim$side)
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0
-    set half [expr {$side / 2.0}]
-    set edge [expr {$x + $half}]
-    if {$side < 4} {
-        set low [expr {$y - $half - 0.3}]
-        set high $y
-    } else {
-        set low [expr {$y - $half + 1.5}]
-        set high [expr {$y + $half - 1.5}]
-    }
-    if {$dummy} {
-        # a dummy's plates are tied together
-        rect metal6 [expr {$edge - 0.6}] [expr {$high - 0.82}] [expr {$edge + 3.23}] [expr {$high + 0.82}]
-        rect metal5 [expr {$edge + 0.2}] [expr {$high - 0.5}] [expr {$edge + 3.1}] [expr {$high + 0.5}]
-        cut via5 [expr {$edge + 2.6}] $high 0.62
-        return {}
-    }
-    rect metal5 [expr {$edge + 0.2}] [expr {$low - 0.5}] [expr {$edge + 1.5}] [expr {$low + 0.5}]
-    cut via4 [expr {$edge + 1.2}] $low 0.3
-    rect metal6 [expr {$edge - 0.6}] [expr {$high - 0.82}] [expr {$edge + 3.23}] [expr {$high + 0.82}]
-    rect metal5 [expr {$edge + 2.1}] [expr {$high - 0.5}] [expr {$edge + 3.1}] [expr {$high + 0.5}]
-    cut via5 [expr {$edge + 2.6}] $high 0.62
-    cut via4 [expr {$edge + 2.6}] $high 0.3
-    return [list [list [expr {$edge + 1.2}] $low] [list [expr {$edge + 2.6}] $high]]
-}
 
 # Channels: each holds pins {net x y} that reach it on one layer, from one
 # side. Stubs from above end on the track's lower edge, stubs from below on
@@ -489,21 +527,24 @@ for {set row_index 0} {$row_index < $cap_count + 2} {incr row_index} {
     }
 }
 
-# CMFB and resonator capacitors in a column beside the array, top plate first
+# CMFB capacitors in a column beside the array, top plate first
 set side_caps [list \
     [list $cap_cmfb_c OUTP CMC] [list $cap_cmfb_c OUTN CMC] \
-    [list $cap_cmfb_r xcmfb/AP xcmfb/BP] [list $cap_cmfb_r xcmfb/AN xcmfb/BN] \
-    [list $cap_g GTP GBP] [list $cap_g GTN GBN]]
+    [list $cap_cmfb_r xcmfb/AP xcmfb/BP] [list $cap_cmfb_r xcmfb/AN xcmfb/BN]]
+set side_pitch 2.0
 set runs_x [expr {$array_right + 1.0}]
-set side_x [expr {$runs_x + 2 * [llength $side_caps] * 1.0 + 1.0 + $cap_cmfb_c / 2.0}]
-set y [expr {$pitch_y * 0.5}]
+set side_x [expr {$runs_x + 2 * [llength $side_caps] * $side_pitch + $cap_cmfb_c / 2.0}]
+set y [expr {$array_top - 2.0}]
+foreach cap $side_caps {
+    set y [expr {$y - [lindex $cap 0] - 4.0}]
+}
 set index 0
 foreach cap $side_caps {
     lassign $cap side top bottom
     set y [expr {$y + $side / 2.0 + 2.0}]
     lassign [mim $side $side_x $y] bottom_point top_point
-    cap_run $bottom [expr {$runs_x + 2 * $index}] $bottom_point
-    cap_run $top [expr {$runs_x + 2 * $index + 1}] $top_point
+    cap_run $bottom [expr {$runs_x + 2 * $index * $side_pitch}] $bottom_point
+    cap_run $top [expr {$runs_x + (2 * $index + 1) * $side_pitch}] $top_point
     set y [expr {$y + $side / 2.0 + 2.0}]
     incr index
 }
@@ -556,20 +597,6 @@ foreach net [lsort [array names net_channels]] {
         lappend spine_nets $net
     }
 }
-# The virtual grounds and top plates take the spines nearest the rows, each
-# with an empty slot on both sides, to keep coupling from switching nets low.
-set quiet_nets {VGN VGP TP TN GTP GTN}
-set slot 0
-foreach net [concat $quiet_nets $spine_nets] {
-    if {[info exists spine_x($net)] || [lsearch -exact $spine_nets $net] < 0} {
-        continue
-    }
-    set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0}]
-    incr slot $quiet
-    set spine_x($net) [expr {-2.0 - $slot * $spine_pitch}]
-    incr slot [expr {1 + $quiet}]
-}
-
 # Vertical positions: the array's channel, then each row between its two
 
 proc place_channel {name y} {
@@ -601,6 +628,52 @@ for {set index 0} {$index < $row_count} {incr index} {
     set y [place_channel above$index $y]
 }
 set top_edge $y
+
+# Spine slots: the virtual grounds and top plates take the slots nearest the
+# rows, each with an empty slot on both sides, to keep coupling from
+# switching nets low. Other spines share a slot where their spans do not
+# overlap.
+foreach net $spine_nets {
+    set ys {}
+    foreach name $net_channels($net) {
+        lappend ys [dict get $channel_tracks($name) $net]
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set span($net) [list $low [expr {max([tcl::mathfunc::max {*}$ys], $low + 2.0)}]]
+}
+set slot 0
+foreach net $quiet_nets {
+    if {[lsearch -exact $spine_nets $net] >= 0} {
+        set spine_x($net) [expr {-2.0 - ($slot + 1) * $spine_pitch}]
+        incr slot 3
+    }
+}
+set slot_ends {}
+foreach net [lsort -real -command {apply {{a b} {
+    global span
+    expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}
+}}} $spine_nets] {
+    if {[info exists spine_x($net)]} {
+        continue
+    }
+    lassign $span($net) low high
+    set free -1
+    set index 0
+    foreach end $slot_ends {
+        if {$end < $low - 1.0} {
+            set free $index
+            break
+        }
+        incr index
+    }
+    if {$free < 0} {
+        set free [llength $slot_ends]
+        lappend slot_ends $high
+    } else {
+        lset slot_ends $free $high
+    }
+    set spine_x($net) [expr {-2.0 - ($slot + $free) * $spine_pitch}]
+}
 
 # Devices
 
@@ -645,7 +718,6 @@ foreach name $channels {
         if {[info exists spine_x($net)]} {
             lappend xs $spine_x($net)
             cut via3 $spine_x($net) $track_y 0.2
-            lappend spine_y($net) $track_y
         }
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 1.0)}]
@@ -655,8 +727,9 @@ foreach name $channels {
 
 foreach net $spine_nets {
     set x $spine_x($net)
-    set low [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.15}]
-    set high [expr {max([tcl::mathfunc::max {*}$spine_y($net)] + 0.15, $low + 2.0)}]
+    lassign $span($net) low high
+    set low [expr {$low - 0.15}]
+    set high [expr {$high + 0.15}]
     rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
     if {[lsearch -exact $ports $net] >= 0} {
         box values [snap [expr {$x - 0.15}]]um [snap [expr {$high - 1.0}]]um [snap [expr {$x + 0.15}]]um [snap $high]um
