@@ -514,8 +514,23 @@ for {set row_index 0} {$row_index < $cap_count + 2} {incr row_index} {
         set y [expr {($row_index + 0.5) * $pitch_y}]
         set inner_row [expr {$row_index - 1}]
         set inner_column [expr {$column - 1}]
-        if {$inner_row < 0 || $inner_row >= $cap_count || $inner_column < 0 || $inner_column >= $cap_columns} {
+        set edge_row [expr {$inner_row < 0 || $inner_row >= $cap_count}]
+        set edge_column [expr {$inner_column < 0 || $inner_column >= $cap_columns}]
+        if {$edge_row || $edge_column} {
+            # The dummies are joined in Metal5 along the ring and tied to VSS
+            # at the top right corner, so that none of them floats.
             mim $cap_unit $x $y 1
+            if {$edge_row && $column < $cap_columns + 1} {
+                rect metal5 [expr {$x + $cap_half}] [expr {$y - 1.0}] [expr {$x + $pitch_x - $cap_half}] [expr {$y + 1.0}]
+            }
+            if {$edge_column && $row_index < $cap_count + 1} {
+                rect metal5 [expr {$x - 1.0}] [expr {$y + $cap_half}] [expr {$x + 1.0}] [expr {$y + $pitch_y - $cap_half}]
+            }
+            if {$row_index == $cap_count + 1 && $column == $cap_columns + 1} {
+                set tie [list [expr {$x + $cap_half + 2.6}] [expr {$y + $cap_half - 1.5}]]
+                cut via4 {*}$tie 0.3
+                cap_run VSS [lindex $tie 0] $tie
+            }
             continue
         }
         set kind [lindex $cap_rows $inner_row $inner_column]
