@@ -251,7 +251,7 @@ proc mim_device {side top bottom} {
     }
     lassign $cells(device$side) name bbox points
     lassign $points bottom_point top_point
-    place $name 0 $bbox [list [concat $bottom $bottom_point] [concat $top $top_point]] {}
+    place $name 0 $bbox [list [concat $bottom $bottom_point stack] [concat $top $top_point stack]] {}
 }
 
 # Blocks, in the order of the schematic
@@ -644,10 +644,10 @@ for {set index 0} {$index < $row_count} {incr index} {
 }
 set top_edge $y
 
-# Spine slots: the virtual grounds and top plates take the slots nearest the
-# rows, each with an empty slot on both sides, to keep coupling from
-# switching nets low. Other spines share a slot where their spans do not
-# overlap.
+# Spine places. Each spine runs in the free slot nearest the middle of its
+# pins, where no other Metal4 crosses its span, so that its tracks stay
+# short. The virtual grounds, top plates and Cg keep both neighbouring slots
+# empty, to keep coupling from switching nets low.
 foreach net $spine_nets {
     set ys {}
     foreach name $net_channels($net) {
@@ -656,38 +656,84 @@ foreach net $spine_nets {
     set low [tcl::mathfunc::min {*}$ys]
     set span($net) [list $low [expr {max([tcl::mathfunc::max {*}$ys], $low + 2.0)}]]
 }
-set slot 0
-foreach net $quiet_nets {
-    if {[lsearch -exact $spine_nets $net] >= 0} {
-        set spine_x($net) [expr {-2.0 - ($slot + 1) * $spine_pitch}]
-        incr slot 3
+
+proc occupy {slot low high} {
+    global occupied
+    lappend occupied($slot) [list $low $high]
+}
+
+proc slot_free {slot low high} {
+    global occupied
+    if {![info exists occupied($slot)]} {
+        return 1
+    }
+    foreach taken $occupied($slot) {
+        lassign $taken a b
+        if {$low < $b + 1.0 && $high > $a - 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc occupy_near {x low high} {
+    global spine_pitch
+    set first [expr {int(ceil(($x - 0.8) / $spine_pitch))}]
+    for {set slot $first} {$slot * $spine_pitch < $x + 0.8} {incr slot} {
+        occupy $slot $low $high
     }
 }
-set slot_ends {}
-foreach net [lsort -real -command {apply {{a b} {
+
+# the array's Metal4 runs and Cg's Metal4 pads come first
+foreach pin $channel_pins(caps) {
+    lassign $pin net x y
+    occupy_near $x $y [expr {[dict get $channel_tracks(caps) $net] + 0.5}]
+}
+foreach name $channels {
+    foreach pin $channel_pins($name) {
+        lassign $pin net x y pin_via
+        if {$pin_via eq "stack"} {
+            set y [expr {$y + $channel_offset($name)}]
+            occupy_near $x [expr {$y - 0.5}] [expr {$y + 0.5}]
+        }
+    }
+}
+
+foreach name $channels {
+    foreach pin $channel_pins($name) {
+        lappend net_x([lindex $pin 0]) [lindex $pin 1]
+    }
+}
+set ordered [concat $quiet_nets [lsort -command {apply {{a b} {
     global span
-    expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}
-}}} $spine_nets] {
-    if {[info exists spine_x($net)]} {
+    set da [expr {[lindex $span($a) 1] - [lindex $span($a) 0]}]
+    set db [expr {[lindex $span($b) 1] - [lindex $span($b) 0]}]
+    expr {$da > $db ? -1 : ($da < $db ? 1 : [string compare $a $b])}
+}}} $spine_nets]]
+foreach net $ordered {
+    if {[info exists spine_x($net)] || [lsearch -exact $spine_nets $net] < 0} {
         continue
     }
     lassign $span($net) low high
-    set free -1
-    set index 0
-    foreach end $slot_ends {
-        if {$end < $low - 1.0} {
-            set free $index
+    set xs [lsort -real $net_x($net)]
+    set middle [expr {int(round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch))}]
+    set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0}]
+    for {set step 0} {1} {incr step} {
+        set slot [expr {$middle + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        set ok 1
+        for {set near -$quiet} {$near <= $quiet} {incr near} {
+            if {![slot_free [expr {$slot + $near}] $low $high]} {
+                set ok 0
+            }
+        }
+        if {$ok} {
             break
         }
-        incr index
     }
-    if {$free < 0} {
-        set free [llength $slot_ends]
-        lappend slot_ends $high
-    } else {
-        lset slot_ends $free $high
+    for {set near -$quiet} {$near <= $quiet} {incr near} {
+        occupy [expr {$slot + $near}] $low $high
     }
-    set spine_x($net) [expr {-2.0 - ($slot + $free) * $spine_pitch}]
+    set spine_x($net) [expr {$slot * $spine_pitch}]
 }
 
 # Devices
@@ -715,7 +761,7 @@ foreach name $channels {
         set y [expr {$y + $channel_offset($name)}]
         # A source or drain via gets its Metal2 endcap sideways, so that the
         # pad stays 0.21 um clear of the gate strip on narrow devices.
-        if {$pin_via ne ""} {
+        if {$pin_via eq "via1"} {
             cut $pin_via $x $y 0.2
             rect metal2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
         }
