@@ -48,8 +48,10 @@ set cap_cmfb_c 11.3
 set cap_cmfb_r 5.6
 set cap_g 2.02
 
-# virtual grounds, top plates and Cg, kept apart from other wires
-set quiet_nets {VGN VGP TP TN GTP GTN GBP GBN}
+# virtual grounds, top plates, Cg and the OTA outputs and folding nodes,
+# kept apart from other wires
+set quiet_nets {VGN VGP TP TN GTP GTN GBP GBN OUTP OUTN FP FN CMC}
+set quiet_space 2
 
 # placement and wiring grid
 set row_width 260
@@ -615,7 +617,7 @@ foreach net [lsort [array names net_channels]] {
 # Vertical positions: the array's channel, then each row between its two
 
 proc place_channel {name y} {
-    global channel_pins channel_tracks channel_offset track_pitch channel_margin quiet_nets
+    global channel_pins channel_tracks channel_offset track_pitch channel_margin quiet_nets quiet_space
     set nets {}
     foreach pin $channel_pins($name) {
         if {[lsearch -exact $nets [lindex $pin 0]] < 0} {
@@ -624,7 +626,7 @@ proc place_channel {name y} {
     }
     set index 0
     foreach net $nets {
-        set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0}]
+        set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : 0}]
         incr index $quiet
         dict set channel_tracks($name) $net [expr {$y + $channel_margin + ($index + 0.5) * $track_pitch}]
         incr index [expr {1 + $quiet}]
@@ -717,7 +719,7 @@ foreach net $ordered {
     lassign $span($net) low high
     set xs [lsort -real $net_x($net)]
     set middle [expr {int(round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch))}]
-    set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0}]
+    set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : 0}]
     for {set step 0} {1} {incr step} {
         set slot [expr {$middle + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
         set ok 1
