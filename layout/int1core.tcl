@@ -801,6 +801,45 @@ foreach net $spine_nets {
     }
 }
 
+# VSS shields two slots either side of each quiet spine, tied down where
+# they cross a VSS track
+set vss_tracks {}
+foreach name $channels {
+    if {[dict exists $channel_tracks($name) VSS]} {
+        set xs $track_x($name,VSS)
+        if {[info exists spine_x(VSS)]} {
+            lappend xs $spine_x(VSS)
+        }
+        lappend vss_tracks [list [dict get $channel_tracks($name) VSS] \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+}
+foreach net $quiet_nets {
+    if {![info exists spine_x($net)]} {
+        continue
+    }
+    lassign $span($net) low high
+    foreach side {-1 1} {
+        set x [expr {$spine_x($net) + 2 * $side * $spine_pitch}]
+        set ties {}
+        foreach track $vss_tracks {
+            lassign $track y left right
+            if {$y > $low - 0.5 && $y < $high + 0.5 && $x > $left && $x < $right} {
+                lappend ties $y
+            }
+        }
+        if {[llength $ties] == 0} {
+            continue
+        }
+        set bottom [expr {min($low, [tcl::mathfunc::min {*}$ties]) - 0.15}]
+        set top [expr {max($high, [tcl::mathfunc::max {*}$ties]) + 0.15}]
+        rect metal4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+        foreach y $ties {
+            cut via3 $x $y 0.2
+        }
+    }
+}
+
 # Output
 
 select top cell
