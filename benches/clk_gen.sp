@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
 
-xdut vdd 0 clk p1 p1d p2 p2d lat clkgen
+xdut vdd 0 clk p1 p1d p2 p2d lat p1b p1db p2b clkgen
 c1 p1 0 0.5p
 c1d p1d 0 0.5p
 c2 p2 0 0.5p

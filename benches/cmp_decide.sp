@@ -9,7 +9,7 @@ vcm cm 0 {vdd/2}
 * clock through 50 Ohm; the DC value holds the comparators in reset for the threshold sweep
 vclk clks 0 dc {vdd} pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
-xclk vdd 0 clk p1 p1d p2 p2d lat clkgen
+xclk vdd 0 clk p1 p1d p2 p2d lat p1b p1db p2b clkgen
 cp1 p1 0 0.5p
 cp1d p1d 0 0.5p
 cp2 p2 0 0.5p
@@ -47,17 +47,18 @@ rx2n x2ns x2n 10k
 cx2p x2p 0 0.1p
 cx2n x2n 0 0.1p
 
-xq vddq 0 x2p x2n refp refn lat ib d0 d1 d2 quantizer
+xq vddq 0 x2p x2n refp refn lat ib d0 d0b d1 d1b d2 d2b quantizer
 
-* next stage: every D feeds one DAC unit in each integrator
+* next stage: every D and DB feeds one DAC unit in each integrator
 vrefl refl 0 0.35
 vrefh refh 0 0.85
-xu0a vdd 0 d0 p1d p2d 0 cm cm refh refl cm b0ap b0an dacunit
-xu0b vdd 0 d0 p1d p2d 0 cm cm refh refl cm b0bp b0bn dacunit
-xu1a vdd 0 d1 p1d p2d 0 cm cm refh refl cm b1ap b1an dacunit
-xu1b vdd 0 d1 p1d p2d 0 cm cm refh refl cm b1bp b1bn dacunit
-xu2a vdd 0 d2 p1d p2d 0 cm cm refh refl cm b2ap b2an dacunit
-xu2b vdd 0 d2 p1d p2d 0 cm cm refh refl cm b2bp b2bn dacunit
+xdrive vdd 0 p1d p2d 0 0 sample sampleb ref park parkb rstb swdrive
+xu0a vdd 0 d0 d0b sample sampleb ref park parkb cm cm refh refl cm b0ap b0an dacunit
+xu0b vdd 0 d0 d0b sample sampleb ref park parkb cm cm refh refl cm b0bp b0bn dacunit
+xu1a vdd 0 d1 d1b sample sampleb ref park parkb cm cm refh refl cm b1ap b1an dacunit
+xu1b vdd 0 d1 d1b sample sampleb ref park parkb cm cm refh refl cm b1bp b1bn dacunit
+xu2a vdd 0 d2 d2b sample sampleb ref park parkb cm cm refh refl cm b2ap b2an dacunit
+xu2b vdd 0 d2 d2b sample sampleb ref park parkb cm cm refh refl cm b2bp b2bn dacunit
 cb0ap b0ap 0 0.1p
 cb0an b0an 0 0.1p
 cb0bp b0bp 0 0.1p

@@ -1,4 +1,4 @@
-* dacunit selection and settling on a 0.667 pF unit
+* dacunit selection and settling on a 0.667 pF unit, with int1's shared decoder
 
 vdd vdd 0 {vdd}
 vvg vg 0 {vdd/4}
@@ -17,7 +17,7 @@ rrefn refns refn 100
 * phases from the clock generator, CLK through 50 Ohm, 781.25 ns period
 vclk clks 0 pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
-xclk vdd 0 clk p1 p1d p2 p2d lat clkgen
+xclk vdd 0 clk p1 p1d p2 p2d lat p1b p1db p2b clkgen
 cp1 p1 0 0.5p
 cp1d p1d 0 0.5p
 cp2 p2 0 0.5p
@@ -27,10 +27,22 @@ cp2d p2d 0 0.5p
 * D changes just after P1 falls, as the comparators do; CALM at the rise of CLK.
 vd d 0 pwl(0 {vdd} 1272n {vdd} 1273n 0 2053n 0 2054n {vdd} 2834n {vdd} 2835n 0)
 vcalm calm 0 pwl(0 0 1662.5n 0 1663.5n {vdd})
+edb db 0 vdd d 1
 
-xdut vdd 0 d p1d p2d calm inp inn refp refn cm bp bn dacunit
+* the decoder carries four units in int1, so three more load it
+xdrive vdd 0 p1d p2d calm 0 sample sampleb ref park parkb rstb swdrive
+xdut vdd 0 d db sample sampleb ref park parkb inp inn refp refn cm bp bn dacunit
 cbp bp vg 0.667p
 cbn bn vg 0.667p
+xload1 vdd 0 d db sample sampleb ref park parkb inp inn refp refn cm bp1 bn1 dacunit
+xload2 vdd 0 db d sample sampleb ref park parkb inp inn refp refn cm bp2 bn2 dacunit
+xload3 vdd 0 0 vdd sample sampleb ref park parkb cm cm cm cm cm bp3 bn3 dacunit
+cbp1 bp1 vg 0.667p
+cbn1 bn1 vg 0.667p
+cbp2 bp2 vg 0.667p
+cbn2 bn2 vg 0.667p
+cbp3 bp3 vg 6.4f
+cbn3 bn3 vg 6.4f
 
 .control
 tran 0.1n 3225n

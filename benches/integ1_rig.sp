@@ -26,9 +26,14 @@ rclk clk_s clk 50
 vt5 t5 0 {vdd}
 
 xbias VDD 0 ib1 ib2 ibc ibt vcmo vcmi bias
-xclk VDD 0 clk P1 p1d P2 P2D lat clkgen
-xint1 VDD 0 inp inn refp refn vcmi vcmo ib1 ibt P1 p1d P2 P2D CALM RST1
-+ D0 D1 D2 0 0 0 0 0 t5 x2p x2n X1P X1N integ1
-xint2 VDD 0 X1P X1N refp refn vcmi vcmo ib2 P1 p1d P2 P2D CALM VDD
-+ 0 0 0 x2load_p x2load_n integ2
+xclk VDD 0 clk P1 p1d P2 P2D lat p1b p1db p2b clkgen
+xint1 VDD 0 inp inn refp refn vcmi vcmo ib1 ibt P1 p1b p1d P2 p2b P2D CALM RST1
++ D0 d0b D1 d1b D2 d2b 0 0 0 0 0 t5 x2p x2n X1P X1N integ1
+xint2 VDD 0 X1P X1N refp refn vcmi vcmo ib2 P1 p1b p1d p1db P2 p2b P2D CALM VDD
++ 0 VDD 0 VDD 0 VDD x2load_p x2load_n integ2
+
+* complements of the DAC bits, as the comparators' QB outputs give them
+ed0b d0b 0 VDD D0 1
+ed1b d1b 0 VDD D1 1
+ed2b d2b 0 VDD D2 1
 .ends integ1_rig

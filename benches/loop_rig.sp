@@ -18,16 +18,19 @@ vp1 p1 0 0
 vp1d p1d 0 0
 vp2 p2 0 {vdd}
 vp2d p2d 0 {vdd}
+ep1b p1b 0 vdd p1 1
+ep1db p1db 0 vdd p1d 1
+ep2b p2b 0 vdd p2 1
 
 * DAC code +1/3, trim at mid code
 vdhigh dhigh 0 {vdd}
 vt5 t5 0 {vdd}
 
-xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 ibt p1 p1d p2 p2d 0 0
-+ dhigh dhigh 0 0 0 0 0 0 t5 x2p x2n x1p x1n
-+ vg1p vg1n g1p g1n cmc1 cmc1g integ1_probed
-xint2 vdd 0 x1p x1n refp refn vcmi vcmo ib2 p1 p1d p2 p2d 0 0
-+ dhigh dhigh 0 x2p x2n
+xint1 vdd 0 inp inn refp refn vcmi vcmo ib1 ibt p1 p1b p1d p2 p2b p2d 0 0
++ dhigh 0 dhigh 0 0 vdd 0 0 0 0 0 t5 x2p x2n x1p x1n
++ vg1p vg1n g1p g1n cmc1 cmc1g int1core_probed
+xint2 vdd 0 x1p x1n refp refn vcmi vcmo ib2 p1 p1b p1d p1db p2 p2b p2d 0 0
++ dhigh 0 dhigh 0 0 vdd x2p x2n
 + vg2p vg2n g2p g2n cmc2 cmc2g integ2_probed
 
 * three comparator inputs, each about 30 fF, stand in for the quantizer

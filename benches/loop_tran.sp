@@ -15,20 +15,20 @@ xrig vdd vin x2 d0 d1 0 0 0 x1p x1n p1 p2 p2d integ1_rig
 * Both CMFBs start at their balance and both integrators at their common
 * modes. Charge injection still moves the output common mode by a few mV
 * over the first cycles, so ten cycles are run.
-.ic v(x1p)={vcmo_seed} v(x1n)={vcmo_seed} v(xrig.xint1.vgp)={vcmi_seed} v(xrig.xint1.vgn)={vcmi_seed}
-.ic v(xrig.xint1.cmc)={vbc1_seed}
+.ic v(x1p)={vcmo_seed} v(x1n)={vcmo_seed} v(xrig.xint1.xcore.vgp)={vcmi_seed} v(xrig.xint1.xcore.vgn)={vcmi_seed}
+.ic v(xrig.xint1.xcore.cmc)={vbc1_seed}
 .ic v(xrig.x2load_p)={vcmo_seed} v(xrig.x2load_n)={vcmo_seed} v(xrig.xint2.vgp)={vcmi_seed} v(xrig.xint2.vgn)={vcmi_seed}
 .ic v(xrig.xint2.cmc)={vbc2_seed}
 
-.save v(x1p) v(x1n) v(p2) v(xrig.xint1.vgp) v(xrig.xint1.vgn) v(xrig.xint1.cmc)
+.save v(x1p) v(x1n) v(p2) v(xrig.xint1.xcore.vgp) v(xrig.xint1.xcore.vgn) v(xrig.xint1.xcore.cmc)
 + v(xrig.x2load_p) v(xrig.x2load_n) v(xrig.xint2.cmc) v(vdd)
 .tran 0.5n 7.07u 0 2n
 
 .control
 run
-let vg1_cm = (v(xrig.xint1.vgp) + v(xrig.xint1.vgn)) / 2
+let vg1_cm = (v(xrig.xint1.xcore.vgp) + v(xrig.xint1.xcore.vgn)) / 2
 let out1_cm = (v(x1p) + v(x1n)) / 2
-let cc1 = out1_cm - v(xrig.xint1.cmc)
+let cc1 = out1_cm - v(xrig.xint1.xcore.cmc)
 let cc2 = (v(xrig.x2load_p) + v(xrig.x2load_n)) / 2 - v(xrig.xint2.cmc)
 let half = v(vdd)[0] / 2
 

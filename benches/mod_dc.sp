@@ -34,8 +34,8 @@ xdut vdd 0 inp inn refp refn clk rst rst calm t5 t4 t3 t2 t1 t0 d2 d1 d0 kawmod
 * operating point starts the CMFB capacitors with their working charge.
 * 1 GOhm outweighs the leakage of the CMFB switches yet moves CMC by
 * microvolts within the run.
-ecm1 cm1 0 vol='(v(xdut.x1p) + v(xdut.x1n))/2 - v(xdut.vcmo) + v(xdut.xint1.vbc)'
-rcm1 cm1 xdut.xint1.cmc 1e9
+ecm1 cm1 0 vol='(v(xdut.x1p) + v(xdut.x1n))/2 - v(xdut.vcmo) + v(xdut.xint1.xcore.vbc)'
+rcm1 cm1 xdut.xint1.xcore.cmc 1e9
 ecm2 cm2 0 vol='(v(xdut.x2p) + v(xdut.x2n))/2 - v(xdut.vcmo) + v(xdut.xint2.vbc)'
 rcm2 cm2 xdut.xint2.cmc 1e9
 

@@ -7,15 +7,15 @@ ven en 0 {vdd}
 va a 0 0.15
 eb bx 0 a 0 1
 vb b bx -0.01
-xon a b en vdd 0 tgate
+xon a b en 0 vdd 0 tgate
 
 * open, signal range ends across it both ways
 vhi1 hi1 0 0.95
 vlo1 lo1 0 0.15
 vhi2 hi2 0 0.95
 vlo2 lo2 0 0.15
-xoff1 hi1 lo1 0 vdd 0 tgate
-xoff2 lo2 hi2 0 vdd 0 tgate
+xoff1 hi1 lo1 0 vdd vdd 0 tgate
+xoff2 lo2 hi2 0 vdd vdd 0 tgate
 
 .control
 dc va 0.15 0.95 0.005

@@ -13,7 +13,7 @@ from kawmod import loop
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SPLIT_PORTS = ("INP", "INN", "CMC")
-INTEGRATORS = {"integ1": "ota1", "integ2": "ota2"}
+INTEGRATORS = {"int1core": "ota1", "integ2": "ota2"}
 OTA_PORTS = {
     "ota1": "VDD VSS INP INN OUTP OUTN CMC IB FP FN VBC".split(),
     "ota2": "VDD VSS INP INN OUTP OUTN CMC IB VBC".split(),

@@ -1,6 +1,6 @@
 * quantizer: three comparators on an rppd ladder across the reference
 
-.subckt quantizer VDD VSS INP INN REFP REFN LAT IB D0 D1 D2
+.subckt quantizer VDD VSS INP INN REFP REFN LAT IB D0 D0B D1 D1B D2 D2B
 
 * ladder, 12 segments of 19.9 kOhm
 * Its 2.1 uA flows through the reference's source resistance and scales the

@@ -49,20 +49,20 @@ C {lab_pin.sym} 620 -700 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MP12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -700 0 0 {name=l33 lab=A1}
 C {lab_pin.sym} 820 -730 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 820 -670 0 1 {name=l35 lab=P1B}
+C {lab_pin.sym} 820 -670 0 1 {name=l35 lab=P1PRE}
 C {lab_pin.sym} 820 -700 0 1 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -700 0 0 {name=MN12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -700 0 0 {name=l37 lab=A1}
-C {lab_pin.sym} 1020 -730 0 1 {name=l38 lab=P1B}
+C {lab_pin.sym} 1020 -730 0 1 {name=l38 lab=P1PRE}
 C {lab_pin.sym} 1020 -670 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1020 -700 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -700 0 0 {name=MP13 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -700 0 0 {name=l41 lab=P1B}
+C {lab_pin.sym} 1180 -700 0 0 {name=l41 lab=P1PRE}
 C {lab_pin.sym} 1220 -730 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1220 -670 0 1 {name=l43 lab=P1}
 C {lab_pin.sym} 1220 -700 0 1 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -700 0 0 {name=MN13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 -700 0 0 {name=l45 lab=P1B}
+C {lab_pin.sym} 1380 -700 0 0 {name=l45 lab=P1PRE}
 C {lab_pin.sym} 1420 -730 0 1 {name=l46 lab=P1}
 C {lab_pin.sym} 1420 -670 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1420 -700 0 1 {name=l48 lab=VSS}
@@ -93,20 +93,20 @@ C {lab_pin.sym} 820 -500 0 1 {name=l66 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MP16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -500 0 0 {name=l67 lab=S1B}
 C {lab_pin.sym} 1020 -530 0 1 {name=l68 lab=VDD}
-C {lab_pin.sym} 1020 -470 0 1 {name=l69 lab=P1DB}
+C {lab_pin.sym} 1020 -470 0 1 {name=l69 lab=P1DPRE}
 C {lab_pin.sym} 1020 -500 0 1 {name=l70 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=MN16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -500 0 0 {name=l71 lab=S1B}
-C {lab_pin.sym} 1220 -530 0 1 {name=l72 lab=P1DB}
+C {lab_pin.sym} 1220 -530 0 1 {name=l72 lab=P1DPRE}
 C {lab_pin.sym} 1220 -470 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1220 -500 0 1 {name=l74 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MP17 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 -500 0 0 {name=l75 lab=P1DB}
+C {lab_pin.sym} 1380 -500 0 0 {name=l75 lab=P1DPRE}
 C {lab_pin.sym} 1420 -530 0 1 {name=l76 lab=VDD}
 C {lab_pin.sym} 1420 -470 0 1 {name=l77 lab=P1D}
 C {lab_pin.sym} 1420 -500 0 1 {name=l78 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -500 0 0 {name=MN17 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -500 0 0 {name=l79 lab=P1DB}
+C {lab_pin.sym} 1580 -500 0 0 {name=l79 lab=P1DPRE}
 C {lab_pin.sym} 1620 -530 0 1 {name=l80 lab=P1D}
 C {lab_pin.sym} 1620 -470 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1620 -500 0 1 {name=l82 lab=VSS}
@@ -158,20 +158,20 @@ C {lab_pin.sym} 620 100 0 1 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MP32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 100 0 0 {name=l117 lab=A2}
 C {lab_pin.sym} 820 70 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 820 130 0 1 {name=l119 lab=P2B}
+C {lab_pin.sym} 820 130 0 1 {name=l119 lab=P2PRE}
 C {lab_pin.sym} 820 100 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MN32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=l121 lab=A2}
-C {lab_pin.sym} 1020 70 0 1 {name=l122 lab=P2B}
+C {lab_pin.sym} 1020 70 0 1 {name=l122 lab=P2PRE}
 C {lab_pin.sym} 1020 130 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1020 100 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MP33 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 100 0 0 {name=l125 lab=P2B}
+C {lab_pin.sym} 1180 100 0 0 {name=l125 lab=P2PRE}
 C {lab_pin.sym} 1220 70 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 1220 130 0 1 {name=l127 lab=P2}
 C {lab_pin.sym} 1220 100 0 1 {name=l128 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MN33 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 100 0 0 {name=l129 lab=P2B}
+C {lab_pin.sym} 1380 100 0 0 {name=l129 lab=P2PRE}
 C {lab_pin.sym} 1420 70 0 1 {name=l130 lab=P2}
 C {lab_pin.sym} 1420 130 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1420 100 0 1 {name=l132 lab=VSS}
@@ -202,20 +202,20 @@ C {lab_pin.sym} 820 300 0 1 {name=l150 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MP36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 300 0 0 {name=l151 lab=S2B}
 C {lab_pin.sym} 1020 270 0 1 {name=l152 lab=VDD}
-C {lab_pin.sym} 1020 330 0 1 {name=l153 lab=P2DB}
+C {lab_pin.sym} 1020 330 0 1 {name=l153 lab=P2DPRE}
 C {lab_pin.sym} 1020 300 0 1 {name=l154 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MN36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l155 lab=S2B}
-C {lab_pin.sym} 1220 270 0 1 {name=l156 lab=P2DB}
+C {lab_pin.sym} 1220 270 0 1 {name=l156 lab=P2DPRE}
 C {lab_pin.sym} 1220 330 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l158 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MP37 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 300 0 0 {name=l159 lab=P2DB}
+C {lab_pin.sym} 1380 300 0 0 {name=l159 lab=P2DPRE}
 C {lab_pin.sym} 1420 270 0 1 {name=l160 lab=VDD}
 C {lab_pin.sym} 1420 330 0 1 {name=l161 lab=P2D}
 C {lab_pin.sym} 1420 300 0 1 {name=l162 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN37 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 300 0 0 {name=l163 lab=P2DB}
+C {lab_pin.sym} 1580 300 0 0 {name=l163 lab=P2DPRE}
 C {lab_pin.sym} 1620 270 0 1 {name=l164 lab=P2D}
 C {lab_pin.sym} 1620 330 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=l166 lab=VSS}
@@ -295,3 +295,38 @@ C {opin.sym} -600 -720 0 0 {name=p5 lab=P1D}
 C {opin.sym} -600 -700 0 0 {name=p6 lab=P2}
 C {opin.sym} -600 -680 0 0 {name=p7 lab=P2D}
 C {opin.sym} -600 -660 0 0 {name=p8 lab=LAT}
+T {complements for the transmission gates: one inverter each, in place of the one that every gate had} 1800 -780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -700 0 0 {name=MP60 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -700 0 0 {name=l1001 lab=P1}
+C {lab_pin.sym} 1820 -730 0 1 {name=l1002 lab=VDD}
+C {lab_pin.sym} 1820 -670 0 1 {name=l1003 lab=P1B}
+C {lab_pin.sym} 1820 -700 0 1 {name=l1004 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MN60 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -700 0 0 {name=l1005 lab=P1}
+C {lab_pin.sym} 2020 -730 0 1 {name=l1006 lab=P1B}
+C {lab_pin.sym} 2020 -670 0 1 {name=l1007 lab=VSS}
+C {lab_pin.sym} 2020 -700 0 1 {name=l1008 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MP61 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -500 0 0 {name=l1009 lab=P1D}
+C {lab_pin.sym} 1820 -530 0 1 {name=l1010 lab=VDD}
+C {lab_pin.sym} 1820 -470 0 1 {name=l1011 lab=P1DB}
+C {lab_pin.sym} 1820 -500 0 1 {name=l1012 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -500 0 0 {name=MN61 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -500 0 0 {name=l1013 lab=P1D}
+C {lab_pin.sym} 2020 -530 0 1 {name=l1014 lab=P1DB}
+C {lab_pin.sym} 2020 -470 0 1 {name=l1015 lab=VSS}
+C {lab_pin.sym} 2020 -500 0 1 {name=l1016 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MP62 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 100 0 0 {name=l1017 lab=P2}
+C {lab_pin.sym} 1820 70 0 1 {name=l1018 lab=VDD}
+C {lab_pin.sym} 1820 130 0 1 {name=l1019 lab=P2B}
+C {lab_pin.sym} 1820 100 0 1 {name=l1020 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MN62 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 100 0 0 {name=l1021 lab=P2}
+C {lab_pin.sym} 2020 70 0 1 {name=l1022 lab=P2B}
+C {lab_pin.sym} 2020 130 0 1 {name=l1023 lab=VSS}
+C {lab_pin.sym} 2020 100 0 1 {name=l1024 lab=VSS}
+T {P1B and P2B carry the PMOS gates of 16 transmission gates each, P1DB only the two of the x branch} 1800 -760 0 0 0.2 0.2 {}
+C {opin.sym} -600 -640 0 0 {name=p9 lab=P1B}
+C {opin.sym} -600 -620 0 0 {name=p10 lab=P1DB}
+C {opin.sym} -600 -600 0 0 {name=p11 lab=P2B}

@@ -4,19 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {own enable inverter} -200 -240 0 0 0.3 0.3 {}
 T {NMOS L 0.4u and PMOS L 0.2u: the longer channels have the lower VT in this kit and close the mid-rail dead band at ss_cold} 100 -130 0 0 0.2 0.2 {}
 T {W 4u / 6.5u: smallest gate area that keeps R_on under 4.5 kOhm from 0.15 to 0.95 V at ss_cold} 100 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -200 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -160 -200 0 0 {name=l1 lab=EN}
-C {lab_pin.sym} -120 -230 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} -120 -170 0 1 {name=l3 lab=ENB}
-C {lab_pin.sym} -120 -200 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 -100 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -160 -100 0 0 {name=l5 lab=EN}
-C {lab_pin.sym} -120 -130 0 1 {name=l6 lab=ENB}
-C {lab_pin.sym} -120 -70 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} -120 -100 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -100 0 0 {name=MN2 l=0.4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -100 0 0 {name=l9 lab=EN}
 C {lab_pin.sym} 80 -130 0 1 {name=l10 lab=A}
@@ -30,5 +19,6 @@ C {lab_pin.sym} 80 0 0 1 {name=l16 lab=VDD}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=A}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=B}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=EN}
+C {ipin.sym} -300 -250 0 0 {name=p6 lab=ENB}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VSS}
