@@ -19,14 +19,16 @@ iibt ibt 0 2u
 
 * phases of a 781.25 ns period: top plates open 3 ns before the bottom plates
 vp1 p1 0 pulse(0 {vdd} 1n 1n 1n 378n 781.25n)
+vp1b p1b 0 pulse({vdd} 0 1n 1n 1n 378n 781.25n)
 vp1d p1d 0 pulse(0 {vdd} 1n 1n 1n 381n 781.25n)
 vp2 p2 0 pulse(0 {vdd} 392n 1n 1n 378n 781.25n)
+vp2b p2b 0 pulse({vdd} 0 392n 1n 1n 378n 781.25n)
 vp2d p2d 0 pulse(0 {vdd} 395n 1n 1n 375n 781.25n)
 vrst rst 0 pwl(0 {vdd} 785n {vdd} 786n 0)
 vt5 t5 0 {vdd}
 
-xcore vdd 0 inp inn refp refn vcmi vcmo ib ibt p1 p1d p2 p2d 0 rst
-+ 0 0 0 0 0 0 0 0 t5 vcmo vcmo outp outn int1core
+xcore vdd 0 inp inn refp refn vcmi vcmo ib ibt p1 p1b p1d p2 p2b p2d 0 rst
++ 0 vdd 0 vdd 0 vdd 0 0 0 0 0 t5 vcmo vcmo outp outn int1core
 
 * Bench-only start: CMC gets the DC path that the switched CMFB stands for,
 * so the operating point charges the CMFB capacitors as they run.

@@ -258,10 +258,7 @@ proc mim_device {side top bottom} {
 
 # Blocks, in the order of the schematic
 
-proc tgate {name a b en} {
-    set enb $name/ENB
-    mos pmos inv_p $enb $en VDD VDD
-    mos nmos inv_n $enb $en VSS VSS
+proc tgate {a b en enb} {
     mos nmos tg_n $a $en $b VSS
     mos pmos tg_p $b $enb $a VDD
 }
@@ -318,15 +315,15 @@ proc ota1 {x inp inn outp outn cmc ib fp fn vbc} {
     new_row
 }
 
-proc cmfb {x outp outn cmc vcmo vbc p1 p2} {
-    tgate $x/xs1 $outp $x/AP $p1
-    tgate $x/xs2 $cmc $x/BP $p1
-    tgate $x/xs3 $outn $x/AN $p1
-    tgate $x/xs4 $cmc $x/BN $p1
-    tgate $x/xs5 $vcmo $x/AP $p2
-    tgate $x/xs6 $vbc $x/BP $p2
-    tgate $x/xs7 $vcmo $x/AN $p2
-    tgate $x/xs8 $vbc $x/BN $p2
+proc cmfb {x outp outn cmc vcmo vbc p1 p1b p2 p2b} {
+    tgate $outp $x/AP $p1 $p1b
+    tgate $cmc $x/BP $p1 $p1b
+    tgate $outn $x/AN $p1 $p1b
+    tgate $cmc $x/BN $p1 $p1b
+    tgate $vcmo $x/AP $p2 $p2b
+    tgate $vbc $x/BP $p2 $p2b
+    tgate $vcmo $x/AN $p2 $p2b
+    tgate $vbc $x/BN $p2 $p2b
     new_row
 }
 
@@ -375,86 +372,103 @@ proc trimdac {x fp fn t calm ib} {
     new_row
 }
 
-proc dacunit {x d p1d p2d calm inp inn refp refn cm bp bn} {
+# shared decoder of the DAC units
+proc swdrive {x p1d p2d calm rst sample sampleb ref park parkb rstb} {
     inverter $x/CALMB $calm
-    inverter $x/DB $d
-    # sample select, NAND of P1D and CALMB
-    mos pmos inv_p $x/SAMPLEB $p1d VDD VDD
-    mos pmos inv_p $x/SAMPLEB $x/CALMB VDD VDD
-    mos nmos nand_n $x/SAMPLEB $p1d $x/n1 VSS
+    # sample, NAND of P1D and CALMB, then two drivers
+    mos pmos nand_p $x/SAMPLEN $p1d VDD VDD
+    mos pmos nand_p $x/SAMPLEN $x/CALMB VDD VDD
+    mos nmos nand_n $x/SAMPLEN $p1d $x/n1 VSS
     mos nmos nand_n $x/n1 $x/CALMB VSS VSS
-    mos pmos drv_p $x/SAMPLE $x/SAMPLEB VDD VDD
-    mos nmos drv_n $x/SAMPLE $x/SAMPLEB VSS VSS
-    # reference selects, NAND3 each
-    foreach {sel data n1 n2} [list DPOS $d n2 n3 DNEG $x/DB n4 n5] {
-        mos pmos inv_p $x/${sel}B $p2d VDD VDD
-        mos pmos inv_p $x/${sel}B $data VDD VDD
-        mos pmos inv_p $x/${sel}B $x/CALMB VDD VDD
-        mos nmos nand3_n $x/${sel}B $p2d $x/$n1 VSS
-        mos nmos nand3_n $x/$n1 $data $x/$n2 VSS
-        mos nmos nand3_n $x/$n2 $x/CALMB VSS VSS
-        mos pmos drv_p $x/$sel $x/${sel}B VDD VDD
-        mos nmos drv_n $x/$sel $x/${sel}B VSS VSS
-    }
-    # idle between phases, then park
-    mos pmos drv_p $x/n6 $p1d VDD VDD
-    mos pmos drv_p $x/IDLE $p2d $x/n6 VDD
+    mos pmos drive_p $sample $x/SAMPLEN VDD VDD
+    mos nmos drive_n $sample $x/SAMPLEN VSS VSS
+    mos pmos drive_p $sampleb $sample VDD VDD
+    mos nmos drive_n $sampleb $sample VSS VSS
+    # reference phase, NAND of P2D and CALMB
+    mos pmos nand_p $x/REFN $p2d VDD VDD
+    mos pmos nand_p $x/REFN $x/CALMB VDD VDD
+    mos nmos nand_n $x/REFN $p2d $x/n2 VSS
+    mos nmos nand_n $x/n2 $x/CALMB VSS VSS
+    mos pmos buffer_p $ref $x/REFN VDD VDD
+    mos nmos buffer_n $ref $x/REFN VSS VSS
+    # idle between the phases, then park
+    mos pmos nand_p $x/n3 $p1d VDD VDD
+    mos pmos nand_p $x/IDLE $p2d $x/n3 VDD
     mos nmos inv_n $x/IDLE $p1d VSS VSS
     mos nmos inv_n $x/IDLE $p2d VSS VSS
-    mos pmos park_p $x/n7 $x/IDLE VDD VDD
-    mos pmos park_p $x/PARK $x/CALMB $x/n7 VDD
-    mos nmos drv_n $x/PARK $x/IDLE VSS VSS
-    mos nmos drv_n $x/PARK $x/CALMB VSS VSS
-    tgate $x/x1 $inp $bp $x/SAMPLE
-    tgate $x/x2 $refp $bp $x/DPOS
-    tgate $x/x3 $refn $bp $x/DNEG
-    tgate $x/x4 $cm $bp $x/PARK
-    tgate $x/x5 $inn $bn $x/SAMPLE
-    tgate $x/x6 $refn $bn $x/DPOS
-    tgate $x/x7 $refp $bn $x/DNEG
-    tgate $x/x8 $cm $bn $x/PARK
+    mos pmos drive_p $x/n4 $x/IDLE VDD VDD
+    mos pmos drive_p $park $x/CALMB $x/n4 VDD
+    mos nmos nand_n $park $x/IDLE VSS VSS
+    mos nmos nand_n $park $x/CALMB VSS VSS
+    mos pmos buffer_p $parkb $park VDD VDD
+    mos nmos buffer_n $parkb $park VSS VSS
+    mos pmos buffer_p $rstb $rst VDD VDD
+    mos nmos buffer_n $rstb $rst VSS VSS
 }
-set size(nand_n) {0.75 0.13 1}
-set size(nand3_n) {1 0.13 1}
-set size(drv_p) {2 0.13 1}
-set size(drv_n) {1 0.13 1}
-set size(park_p) {4 0.13 1}
+set size(nand_p) {2 0.13 1}
+set size(nand_n) {2 0.13 1}
+set size(drive_p) {8 0.13 2}
+set size(drive_n) {4 0.13 2}
+set size(buffer_p) {4 0.13 1}
+set size(buffer_n) {2 0.13 1}
+
+# one DAC unit: its bit gates the shared reference phase
+proc dacunit {x d db sample sampleb ref park parkb inp inn refp refn cm bp bn} {
+    foreach {sel data mid} [list DPOS $d n1 DNEG $db n2] {
+        mos pmos nand_p $x/${sel}B $ref VDD VDD
+        mos pmos nand_p $x/${sel}B $data VDD VDD
+        mos nmos nand_n $x/${sel}B $ref $x/$mid VSS
+        mos nmos nand_n $x/$mid $data VSS VSS
+        mos pmos nand_p $x/$sel $x/${sel}B VDD VDD
+        mos nmos unit_n $x/$sel $x/${sel}B VSS VSS
+    }
+    tgate $inp $bp $sample $sampleb
+    tgate $refp $bp $x/DPOS $x/DPOSB
+    tgate $refn $bp $x/DNEG $x/DNEGB
+    tgate $cm $bp $park $parkb
+    tgate $inn $bn $sample $sampleb
+    tgate $refn $bn $x/DPOS $x/DPOSB
+    tgate $refp $bn $x/DNEG $x/DNEGB
+    tgate $cm $bn $park $parkb
+}
+set size(unit_n) {1 0.13 1}
 
 # int1core
 
 # The top-plate and reset switches sit next to the array and the OTA, so
 # that the virtual grounds stay short.
-tgate xtop1p TP VCMI P1
-tgate xtop1n TN VCMI P1
-tgate xtop2p TP VGN P2
-tgate xtop2n TN VGP P2
-tgate xrstout OUTP OUTN RST
-tgate xrstvg VGP VGN RST
-tgate xrstcmp VGP VCMI RST
-tgate xrstcmn VGN VCMI RST
+tgate TP VCMI P1 P1B
+tgate TN VCMI P1 P1B
+tgate TP VGN P2 P2B
+tgate TN VGP P2 P2B
+tgate OUTP OUTN RST RSTB
+tgate VGP VGN RST RSTB
+tgate VGP VCMI RST RSTB
+tgate VGN VCMI RST RSTB
 new_row
 
 # Cg between its top-plate switches and its DAC unit, so that its wires
 # stay a few um long: a femtofarad between them is a sixth of Cg.
-tgate xgtop1p GTP VCMI P1
-tgate xgtop2p GTP VGP P2
-tgate xgtop1n GTN VCMI P1
-tgate xgtop2n GTN VGN P2
+tgate GTP VCMI P1 P1B
+tgate GTP VGP P2 P2B
+tgate GTN VCMI P1 P1B
+tgate GTN VGN P2 P2B
 mim_device $cap_g GTP GBP
 mim_device $cap_g GTN GBN
-dacunit xgunit VSS P1D P2D CALM X2P X2N VCMO VCMO VCMO GBP GBN
+dacunit xgunit VSS VDD SAMPLE SAMPLEB REF PARK PARKB X2P X2N VCMO VCMO VCMO GBP GBN
 new_row
 
 ota1 xota VGP VGN OUTP OUTN CMC IB FP FN VBC
-cmfb xcmfb OUTP OUTN CMC VCMO VBC P1 P2
+cmfb xcmfb OUTP OUTN CMC VCMO VBC P1 P1B P2 P2B
+swdrive xdrive P1D P2D CALM RST SAMPLE SAMPLEB REF PARK PARKB RSTB
 foreach unit {0 1 2} {
-    dacunit xunit$unit D$unit P1D P2D CALM INP INN REFP REFN VCMO BP$unit BN$unit
+    dacunit xunit$unit D$unit D${unit}B SAMPLE SAMPLEB REF PARK PARKB INP INN REFP REFN VCMO BP$unit BN$unit
 }
 new_row
 trimdac xtrim FP FN {T0 T1 T2 T3 T4 T5} CALM IBT
 
-set ports {VDD VSS INP INN REFP REFN VCMI VCMO IB IBT P1 P1D P2 P2D CALM RST
-    D0 D1 D2 T0 T1 T2 T3 T4 T5 X2P X2N OUTP OUTN}
+set ports {VDD VSS INP INN REFP REFN VCMI VCMO IB IBT P1 P1B P1D P2 P2B P2D CALM RST
+    D0 D0B D1 D1B D2 D2B T0 T1 T2 T3 T4 T5 X2P X2N OUTP OUTN}
 
 # MIM array
 
