@@ -51,6 +51,23 @@ Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone, commit 111d0f
 
 Every row above is met, and the planted fault (resonator capacitor connected straight instead of crossed) was caught by resonator_g. In that run the verdict was SIGNOFF FAIL for one reason only: the pending list still held the stretch row sndr_stretch, under which nothing fails because a stretch row gates nothing, and signoff asks for such a row to be removed. It has been removed since, and CI has not been run again after that change. The noise estimate misses the 18 µV stretch value (23.27 to 23.44 µV). The whole CI run took 58 minutes on the machine's cores (326 CPU minutes), mostly the five 144-cycle runs of the modulator.
 
+## Drawn core
+
+The first integrator's core (int1core: OTA1, its CMFB, the trim DAC, the
+switches with their decoder and every capacitor of integ1) is drawn by
+`layout/int1core.tcl`, a Magic script that places the kit's own device
+generators in rows and wires them on fixed tracks. `make layout` writes
+`build/layout/int1core.gds`, and `signoff/int1core.toml` holds its DRC,
+LVS and extraction with one step bench on the extracted netlist. The
+30 MIM units sit in a common-centroid array inside a ring of dummies tied
+to VSS, with the CMFB capacitors beside it. Cg is drawn next to its own
+switches, because a femtofarad of wiring between its plates moves g by
+several percent. The virtual grounds, top plates, outputs, folding nodes
+and CMC keep two empty tracks from other wires and run between VSS
+shields. `doc/int1core_png.py` draws the picture below.
+
+![int1core](doc/int1core.png)
+
 ## Build and test
 
 Two commands set up and run everything on a machine with the tools below:
