@@ -52,6 +52,7 @@ set cap_g 2.02
 # kept apart from other wires
 set quiet_nets {VGN VGP TP TN GTP GTN GBP GBN OUTP OUTN FP FN CMC}
 set quiet_space 2
+set cg_nets {GTP GTN GBP GBN}
 
 # placement and wiring grid
 set row_width 260
@@ -231,7 +232,7 @@ proc mim {side x y {dummy 0}} {
 }
 
 # Cg as a device in a row, with its two taps brought down to Metal2
-proc mim_device {side top bottom} {
+proc mim_device {side top bottom {flip 0}} {
     global cells
     if {![info exists cells(device$side)]} {
         set name mim_device_[string map {. _} $side]
@@ -253,7 +254,16 @@ proc mim_device {side top bottom} {
     }
     lassign $cells(device$side) name bbox points
     lassign $points bottom_point top_point
-    place $name 0 $bbox [list [concat $bottom $bottom_point stack] [concat $top $top_point stack]] {}
+    set orient 0
+    if {$flip} {
+        # mirrored, top tap on the left
+        set orient h
+        lassign $bbox x1 y1 x2 y2
+        set bbox [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+        lset bottom_point 0 [expr {-[lindex $bottom_point 0]}]
+        lset top_point 0 [expr {-[lindex $top_point 0]}]
+    }
+    place $name $orient $bbox [list [concat $bottom $bottom_point stack] [concat $top $top_point stack]] {}
 }
 
 # Blocks, in the order of the schematic
@@ -447,15 +457,17 @@ tgate VGP VCMI RST RSTB
 tgate VGN VCMI RST RSTB
 new_row
 
-# Cg between its top-plate switches and its DAC unit, so that its wires
-# stay a few um long: a femtofarad between them is a sixth of Cg.
+# Each Cg unit sits between its top-plate switches and its DAC unit, with
+# its top tap towards the switches and its bottom tap towards the unit, so
+# that its wires stay a few um long and no virtual ground runs beside its
+# bottom plate: a femtofarad there is a sixth of Cg.
 tgate GTP VCMI P1 P1B
 tgate GTP VGP P2 P2B
+mim_device $cap_g GTP GBP 1
+dacunit xgunit VSS VDD SAMPLE SAMPLEB REF PARK PARKB X2P X2N VCMO VCMO VCMO GBP GBN
+mim_device $cap_g GTN GBN
 tgate GTN VCMI P1 P1B
 tgate GTN VGN P2 P2B
-mim_device $cap_g GTP GBP
-mim_device $cap_g GTN GBN
-dacunit xgunit VSS VDD SAMPLE SAMPLEB REF PARK PARKB X2P X2N VCMO VCMO VCMO GBP GBN
 new_row
 
 ota1 xota VGP VGN OUTP OUTN CMC IB FP FN VBC
@@ -632,11 +644,24 @@ foreach net [lsort [array names net_channels]] {
 
 proc place_channel {name y} {
     global channel_pins channel_tracks channel_offset track_pitch channel_margin quiet_nets quiet_space
+    global channel_side cg_nets
     set nets {}
+    set near {}
     foreach pin $channel_pins($name) {
-        if {[lsearch -exact $nets [lindex $pin 0]] < 0} {
-            lappend nets [lindex $pin 0]
+        set net [lindex $pin 0]
+        if {[lsearch -exact [concat $nets $near] $net] < 0} {
+            if {[lsearch -exact $cg_nets $net] >= 0} {
+                lappend near $net
+            } else {
+                lappend nets $net
+            }
         }
+    }
+    # Cg's tracks lie next to the row, so that no other stub crosses them
+    if {$channel_side($name) eq "above"} {
+        set nets [concat $nets $near]
+    } else {
+        set nets [concat $near $nets]
     }
     set index 0
     foreach net $nets {
@@ -700,17 +725,22 @@ proc occupy_near {x low high} {
     }
 }
 
-# the array's Metal4 runs and Cg's Metal4 pads come first
+# the array's Metal4 runs come first
 foreach pin $channel_pins(caps) {
     lassign $pin net x y
     occupy_near $x $y [expr {[dict get $channel_tracks(caps) $net] + 0.5}]
 }
-foreach name $channels {
-    foreach pin $channel_pins($name) {
-        lassign $pin net x y pin_via
-        if {$pin_via eq "stack"} {
-            set y [expr {$y + $channel_offset($name)}]
-            occupy_near $x [expr {$y - 0.5}] [expr {$y + 0.5}]
+# No spine passes within 3 um of Cg: under its plates a spine couples to
+# the bottom plate as much as a tenth of Cg.
+for {set index 0} {$index < $row_count} {incr index} {
+    foreach device $row_devices($index) {
+        lassign $device name orient bbox x
+        if {[string match mim_device* $name]} {
+            set low [expr {$row_base($index) - 3.0}]
+            set high [expr {$row_base($index) + $row_height($index) + 3.0}]
+            for {set edge [expr {$x - 3.0}]} {$edge < $x + [lindex $bbox 2] - [lindex $bbox 0] + 3.0} {set edge [expr {$edge + 0.5}]} {
+                occupy_near $edge $low $high
+            }
         }
     }
 }
