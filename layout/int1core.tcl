@@ -1,11 +1,4 @@
-# Draws int1core into build/layout/int1core.gds (run by make layout)
-
-# Every device comes from the kit's generators. Transistors are placed in
-# rows. Each row has a channel below it, where the source, drain and bulk
-# stubs (Metal2) come down to one Metal3 track per net, and a channel above
-# it, where the gate stubs go up. Nets that reach more than one channel, and
-# the ports, run on Metal4 spines at the left edge. The MIM units sit in one
-# array under the rows and reach their own channel on Metal4.
+# int1core, the drawn core of the first integrator
 
 set outdir build/layout
 file mkdir $outdir
@@ -18,6 +11,13 @@ set size(tg_n)     {4 0.4 2}
 set size(tg_p)     {6.5 0.2 2}
 set size(inv_p)    {1 0.13 1}
 set size(inv_n)    {0.5 0.13 1}
+set size(nand_p)   {2 0.13 1}
+set size(nand_n)   {2 0.13 1}
+set size(drive_p)  {8 0.13 2}
+set size(drive_n)  {4 0.13 2}
+set size(buffer_p) {4 0.13 1}
+set size(buffer_n) {2 0.13 1}
+set size(unit_n)   {1 0.13 1}
 
 set size(ota_mpb)  {16 1 4}
 set size(ota_mpbc) {16 1 4}
@@ -36,8 +36,15 @@ set size(ota_mng)  {8 2 2}
 # input pair units, interleaved ABBA
 set ota_in_units 8
 
-set size(trim_unit) {2 16 1}
-set size(trim_switch) {0.5 0.5 1}
+# trim DAC: unit current source, switches of bits 0 to 5 and the half step
+set size(trim_unit)    {2 16 1}
+set size(trim_switch0) {0.5 0.5 1}
+set size(trim_switch1) {1 0.5 1}
+set size(trim_switch2) {2 0.5 1}
+set size(trim_switch3) {4 0.5 1}
+set size(trim_switch4) {8 0.5 2}
+set size(trim_switch5) {16 0.5 4}
+set size(trim_switch)  {0.5 0.5 1}
 
 # OTA1 bias resistor, rppd
 set ota_rbp {0.5 87.6}
@@ -360,12 +367,7 @@ proc trimdac {x fp fn t calm ib} {
     }
     new_row
 
-    # switches: bit k is 2^k units wide at 0.5 um
-    global size
     for {set bit 0} {$bit < 6} {incr bit} {
-        set w [expr {0.5 * (1 << $bit)}]
-        set ng [expr {$bit < 4 ? 1 : (1 << ($bit - 3))}]
-        set size(trim_switch$bit) [list $w 0.5 $ng]
         mos pmos trim_switch$bit $fp $x/t${bit}_low $x/cell$bit $x/cell$bit
         mos pmos trim_switch$bit $fn $x/t${bit}_high $x/cell$bit $x/cell$bit
     }
@@ -415,12 +417,6 @@ proc swdrive {x p1d p2d calm rst sample sampleb ref park parkb rstb} {
     mos pmos buffer_p $rstb $rst VDD VDD
     mos nmos buffer_n $rstb $rst VSS VSS
 }
-set size(nand_p) {2 0.13 1}
-set size(nand_n) {2 0.13 1}
-set size(drive_p) {8 0.13 2}
-set size(drive_n) {4 0.13 2}
-set size(buffer_p) {4 0.13 1}
-set size(buffer_n) {2 0.13 1}
 
 # one DAC unit: its bit gates the shared reference phase
 proc dacunit {x d db sample sampleb ref park parkb inp inn refp refn cm bp bn} {
@@ -441,7 +437,6 @@ proc dacunit {x d db sample sampleb ref park parkb inp inn refp refn cm bp bn} {
     tgate $refp $bn $x/DNEG $x/DNEGB
     tgate $cm $bn $park $parkb
 }
-set size(unit_n) {1 0.13 1}
 
 # int1core
 
@@ -504,9 +499,10 @@ set cap_gap_x 5.0
 set cap_gap_y 2.5
 
 
-# Channels: each holds pins {net x y} that reach it on one layer, from one
-# side. Stubs from above end on the track's lower edge, stubs from below on
-# its upper edge.
+# Channels. Each transistor row has one channel below it for the source,
+# drain and bulk stubs (Metal2) and one above it for the gate stubs, with
+# one Metal3 track per net. Nets in more than one channel, and the ports,
+# also run on a Metal4 spine. The array reaches its own channel on Metal4.
 
 set channels {}
 proc channel {name layer side pins} {
