@@ -53,9 +53,9 @@ Every row above is met, and the planted fault (resonator capacitor connected str
 
 ## Drawn core
 
-The first integrator's core (int1core: OTA1, its CMFB, the trim DAC, the
-switches with their decoder and every capacitor of integ1) is drawn by
-`layout/int1core.tcl`, a Magic script that places the kit's own device
+The first integrator's core, int1core, holds OTA1, its CMFB, the trim DAC,
+the switches with their decoder and every capacitor of integ1. It is drawn
+by `layout/int1core.tcl`, a Magic script that places the kit's own device
 generators in rows and wires them on fixed tracks. `make layout` writes
 `build/layout/int1core.gds`, and `signoff/int1core.toml` holds its DRC,
 LVS and extraction with one step bench on the extracted netlist. The
