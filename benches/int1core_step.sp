@@ -14,8 +14,8 @@ rinp inp_s inp 1k
 rinn inn_s inn 1k
 vcmo vcmo 0 {vdd/2}
 vcmi vcmi 0 {vdd/4}
-iib ib 0 4u
-iibt ibt 0 2u
+iib ib 0 {ib1}
+iibt ibt 0 {ibt}
 
 * phases of a 781.25 ns period: top plates open 3 ns before the bottom plates
 vp1 p1 0 pulse(0 {vdd} 1n 1n 1n 378n 781.25n)
