@@ -44,18 +44,8 @@ def _joined(text):
     return re.sub(r"\n\+", " ", text)
 
 
-def probed_copy(text, cell, ota):
-    """Return the integrator `cell` from `text` as `cell`_probed with its OTA's inputs split.
-
-    The gates of an OTA's input pair are one net with the virtual ground in
-    the integrator, so a Tian probe needs this copy, written into the run
-    folder from the integrator file itself so that it never drifts from it.
-
-    The OTA instance keeps its own names for VDD, OUTP and the rest. Its INP,
-    INN and CMC nets become new nets on the OTA side, and the extra ports are,
-    in order, the virtual grounds (INP side, INN side), the OTA's gates on the
-    same sides, CMC on the CMFB side and CMC on the OTA side.
-    """
+def subckt_body(text, cell):
+    """The joined lines of `cell` in `text`, from its .subckt line to its .ends."""
     lines = _joined(text).split("\n")
     start = next((k for k, line in enumerate(lines)
                   if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
@@ -64,30 +54,85 @@ def probed_copy(text, cell, ota):
     end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
     if end is None:
         raise BenchError(f"subcircuit {cell} never ends")
-    body = lines[start + 1:end]
+    return lines[start:end]
+
+
+def ota_nets(text, cell, ota):
+    """Index of the OTA instance in `cell` and its nodes by port name."""
+    body = subckt_body(text, cell)[1:]
     instances = [k for k, line in enumerate(body)
                  if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == ota]
     if len(instances) != 1:
         raise BenchError(f"{cell} holds {len(instances)} instances of {ota}, expected one")
-    words = body[instances[0]].split()
-    nodes = words[1:-1]
+    nodes = body[instances[0]].split()[1:-1]
     ports = OTA_PORTS[ota]
     if len(nodes) != len(ports):
         raise BenchError(f"{ota} in {cell} has {len(nodes)} nodes, its symbol {len(ports)}")
-    named = dict(zip(ports, nodes))
-    used = {word.lower() for line in lines[start:end] for word in line.split()}
+    return instances[0], dict(zip(ports, nodes))
+
+
+def probed_copy(text, cell, ota, schematic=None):
+    """Return the integrator `cell` from `text` as `cell`_probed with its OTA's inputs split.
+
+    The gates of an OTA's input pair are one net with the virtual ground in
+    the integrator, so a Tian probe needs this copy, written into the run
+    folder from the netlist that is simulated so that it never drifts from it.
+    In a hierarchical netlist the OTA instance gets new nets. An extracted
+    cell is flat: there the transistors whose gates sit on the nets that the
+    schematic's OTA instance names get them, and `schematic` gives those names.
+
+    The OTA keeps its own names for VDD, OUTP and the rest. Its INP, INN and
+    CMC nets become new nets on the OTA side, and the extra ports are, in
+    order, the virtual grounds (INP side, INN side), the OTA's gates on the
+    same sides, CMC on the CMFB side and CMC on the OTA side.
+    """
+    lines = subckt_body(text, cell)
+    body = lines[1:]
+    used = {word.lower() for line in lines for word in line.split()}
+    flat = not any(line.split() and line.split()[-1].lower() == ota for line in body)
+    if flat:
+        if schematic is None:
+            raise BenchError(f"{cell} holds no instance of {ota}")
+        named = ota_nets(schematic, cell, ota)[1]
+    else:
+        index, named = ota_nets(text, cell, ota)
     fresh = {}
     for port in SPLIT_PORTS:
         name = f"{named[port]}_ota"
         if name.lower() in used:
             raise BenchError(f"{cell} already has a net {name}")
         fresh[port] = name
-    nodes = [fresh.get(port, node) for port, node in zip(ports, nodes)]
-    body[instances[0]] = " ".join([words[0], *nodes, words[-1]])
-    header = lines[start].split()
+    if flat:
+        gates = {named[port].lower(): fresh[port] for port in SPLIT_PORTS}
+        moved = dict.fromkeys(gates.values(), 0)
+        for k, line in enumerate(body):
+            words = line.split()
+            nodes = [word for word in words[1:] if "=" not in word]
+            if words and words[0][0] in "xX" and nodes[-1].startswith("sg13_") and len(nodes) == 5 \
+                    and nodes[1].lower() in gates:
+                new_gate = gates[nodes[1].lower()]
+                moved[new_gate] += 1
+                position = words.index(nodes[1], 2)
+                body[k] = " ".join(words[:position] + [new_gate] + words[position + 1:])
+        if missing := [net for net, count in moved.items() if count == 0]:
+            raise BenchError(f"{cell}: no transistor gate on the nets that become {', '.join(missing)}")
+    else:
+        words = body[index].split()
+        ports = OTA_PORTS[ota]
+        nodes = [fresh.get(port, named[port]) for port in ports]
+        body[index] = " ".join([words[0], *nodes, words[-1]])
+    header = lines[0].split()
     extra = [named["INP"], named["INN"], fresh["INP"], fresh["INN"], named["CMC"], fresh["CMC"]]
     header = [".subckt", f"{cell}_probed", *header[2:], *extra]
     return "\n".join([" ".join(header), *body, f".ends {cell}_probed"]) + "\n"
+
+
+def integrator_copy(netlist, cell, ota):
+    """The probed copy from the simulated netlist where it holds the cell (drawn), else from spice/."""
+    schematic = (ROOT / "spice" / f"{cell}.sp").read_text()
+    if re.search(rf"^\.subckt\s+{cell}\s", netlist, re.I | re.M):
+        return probed_copy(netlist, cell, ota, schematic)
+    return probed_copy(schematic, cell, ota)
 
 
 def check_log(text, where):
@@ -183,7 +228,7 @@ def main(argv=None):
         environment = dict(os.environ)
 
         probed = folder / "integ_probed.sp"
-        probed.write_text("".join(probed_copy((ROOT / "spice" / f"{cell}.sp").read_text(), cell, ota)
+        probed.write_text("".join(integrator_copy(netlist.read_text(), cell, ota)
                                   for cell, ota in INTEGRATORS.items()))
         levels = switched_levels(folder, header, netlist, environment)
         parts = [f"{name}: loop gains inside the integrators", f'.include "{header}"', f'.include "{netlist}"',

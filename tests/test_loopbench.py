@@ -119,3 +119,32 @@ def test_main_fails_without_a_run_folder(monkeypatch, capsys):
     assert loopbench.main(["ota1_ac"]) == 1
     assert "Error" in capsys.readouterr().out
     assert loopbench.main([]) == 2
+
+
+FLAT = """* extracted integ9
+.subckt integ9 VDD VSS IN OUTP OUTN IB
+X1 tail vgp fp tail sg13_lv_pmos w=6u l=1u
+X2 fn vgn tail tail sg13_lv_pmos w=6u l=1u
+X3 fp cmc VSS VSS sg13_lv_nmos w=4u l=4u
+X4 vgp rst vgn VSS sg13_lv_nmos w=2u l=0.4u
+Cw1 vgp OUTN 1f
+.ends
+"""
+
+
+def test_probed_copy_of_a_flat_cell_moves_only_the_gates():
+    text = loopbench.probed_copy(FLAT, "integ9", "ota2", INTEGRATOR)
+    lines = text.strip().split("\n")
+    assert lines[0].split()[-6:] == ["VGP", "VGN", "VGP_ota", "VGN_ota", "CMC", "CMC_ota"]
+    assert "X1 tail VGP_ota fp tail sg13_lv_pmos w=6u l=1u" in lines
+    assert "X2 fn VGN_ota tail tail sg13_lv_pmos w=6u l=1u" in lines
+    assert "X3 fp CMC_ota VSS VSS sg13_lv_nmos w=4u l=4u" in lines
+    assert "X4 vgp rst vgn VSS sg13_lv_nmos w=2u l=0.4u" in lines
+    assert "Cw1 vgp OUTN 1f" in lines
+
+
+def test_probed_copy_of_a_flat_cell_needs_the_gates_and_the_schematic():
+    with pytest.raises(loopbench.BenchError):
+        loopbench.probed_copy(FLAT, "integ9", "ota2")
+    with pytest.raises(loopbench.BenchError):
+        loopbench.probed_copy(FLAT.replace("fp cmc VSS", "fp vbc VSS"), "integ9", "ota2", INTEGRATOR)
