@@ -79,11 +79,4 @@ xrstvg VGP VGN RST RSTB VDD VSS tgate
 xrstcmp VGP VCMI RST RSTB VDD VSS tgate
 xrstcmn VGN VCMI RST RSTB VDD VSS tgate
 
-* estimated wire loads, until the core is drawn
-* virtual grounds: top-plate bus over the 15-unit array and its switches
-cwvgp VGP VSS 40f
-cwvgn VGN VSS 40f
-* outputs: Ci1 bus plus the route to int2 and the resonator
-cwoutp OUTP VSS 60f
-cwoutn OUTN VSS 60f
 .ends int1core
