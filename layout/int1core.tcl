@@ -294,11 +294,10 @@ proc ota1 {x inp inn outp outn cmc ib fp fn vbc} {
     resistor $w $l VDD $x/RP VSS
     mos pmos ota_mpbp $x/VCP $x/VCP $x/RP VDD
     mos nmos ota_mnbp $x/VCP $vbc VSS VSS
-    new_row
-
-    # tail and input pair, units interleaved
     mos pmos ota_mpt $x/TAIL $ib VDD VDD
     new_row
+
+    # input pair, units interleaved
     lassign $size(ota_in) w l ng
     set unit [list [expr {$w / $ota_in_units}] $l [expr {$ng / $ota_in_units}]]
     set size(ota_in_unit) $unit
@@ -317,19 +316,16 @@ proc ota1 {x inp inn outp outn cmc ib fp fn vbc} {
     mos pmos ota_mp56 $x/TOPP $ib VDD VDD
     mos pmos ota_mp78 $outn $x/VCP $x/TOPN VDD
     mos pmos ota_mp78 $outp $x/VCP $x/TOPP VDD
-    new_row
     mos nmos ota_mn34 $outn $x/BG3 $fp VSS
     mos nmos ota_mn34 $outp $x/BG4 $fn VSS
     mos nmos ota_mn1a $fp $vbc VSS VSS
     mos nmos ota_mn1a $fn $vbc VSS VSS
     mos nmos ota_mn1b $fp $cmc VSS VSS
     mos nmos ota_mn1b $fn $cmc VSS VSS
-    new_row
     mos pmos ota_mpg $x/BG3 $ib VDD VDD
     mos nmos ota_mng $x/BG3 $fp VSS VSS
     mos pmos ota_mpg $x/BG4 $ib VDD VDD
     mos nmos ota_mng $x/BG4 $fn VSS VSS
-    new_row
 }
 
 proc cmfb {x outp outn cmc vcmo vbc p1 p1b p2 p2b} {
@@ -341,7 +337,6 @@ proc cmfb {x outp outn cmc vcmo vbc p1 p1b p2 p2b} {
     tgate $vbc $x/BP $p2 $p2b
     tgate $vcmo $x/AN $p2 $p2b
     tgate $vbc $x/BN $p2 $p2b
-    new_row
 }
 
 proc trimdac {x fp fn t calm ib} {
