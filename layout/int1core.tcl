@@ -678,8 +678,7 @@ set top_edge $y
 
 # Spine places. Each spine runs in the free slot nearest the middle of its
 # pins, where no other Metal4 crosses its span, so that its tracks stay
-# short. The virtual grounds, top plates and Cg keep both neighbouring slots
-# empty, to keep coupling from switching nets low.
+# short. A quiet net keeps two slots free on either side.
 foreach net $spine_nets {
     set ys {}
     foreach name $net_channels($net) {
@@ -837,7 +836,8 @@ foreach net $spine_nets {
 }
 
 # VSS shields two slots either side of each quiet spine, tied down where
-# they cross a VSS track
+# they cross a VSS track. Without them, 30 fF from P2 to OUTP upset the
+# output at the end of phi2.
 set vss_tracks {}
 foreach name $channels {
     if {[dict exists $channel_tracks($name) VSS]} {
