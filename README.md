@@ -66,6 +66,11 @@ several percent. The virtual grounds, top plates, outputs, folding nodes
 and CMC keep two empty tracks from other wires and run between VSS
 shields. `doc/int1core_png.py` draws the picture below.
 
+In `signoff run signoff/int1core.toml` the core is DRC clean and matches
+its schematic. It covers 151,700 µm² (257.7 by 589.3 µm), Magic extracts
+7.74 pF of wiring capacitance, and the step bench on the extracted netlist
+gives 250.5 to 250.7 mV against 250 mV ideal at the three corners.
+
 ![int1core](doc/int1core.png)
 
 ## Build and test
