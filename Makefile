@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout signoff test clean
+.PHONY: all netlists python layout extracted signoff test clean
 
-all: netlists python layout
+all: netlists python layout extracted
 
 # measurement code needs NumPy
 python:
@@ -38,7 +38,15 @@ build/layout/int1core.gds: layout/int1core.tcl layout/extblock.py
 	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-signoff: netlists layout
+# Magic gives every drawn finger a transistor of its own, and the benches
+# simulate the copy with the parallel ones merged
+extracted: build/extracted/int1core_merged.spice
+
+build/extracted/int1core_merged.spice: build/layout/int1core.gds spice/int1core.sp kawmod/merge.py $(NETLISTS)
+	signoff extract signoff/int1core.toml int1core
+	$(PYTHON) -m kawmod.merge build/extracted/int1core.spice $@
+
+signoff: netlists layout extracted
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; done; exit $$status
 

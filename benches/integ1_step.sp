@@ -13,7 +13,8 @@ xrig vdd vin x2 0 0 0 rst 0 x1p x1n p1 p2 p2d integ1_rig
 
 .include integ1_rig_start.sp
 
-.save v(vdd) v(xrig.vcmo) v(x1p) v(x1n) v(p2) v(p2d) v(xrig.xint1.xcore.xota.tail)
+* The drawn core is extracted flat, so OTA1's tail is the net xota_tail.
+.save v(vdd) v(xrig.vcmo) v(x1p) v(x1n) v(p2) v(p2d) v(xrig.xint1.xcore.xota_tail)
 * Off switches leave the sampling plates without a DC path in the operating point.
 .option rshunt=1e15
 .tran 0.2n 1.6u 0 0.2n
@@ -23,7 +24,7 @@ let x1 = v(x1p) - v(x1n)
 wrdata integ1_step.txt x1 v(p2d) v(p2)
 
 * tail headroom of OTA1 through the reset and the step
-let tail_vds = v(vdd) - v(xrig.xint1.xcore.xota.tail)
+let tail_vds = v(vdd) - v(xrig.xint1.xcore.xota_tail)
 let tail_vds_mv = vecmin(tail_vds) * 1e3
 echo "tail_vds_mv = $&tail_vds_mv"
 .endc
