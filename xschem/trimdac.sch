@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {reference diode, 16 units, IBT / 16 per unit} -1000 -900 0 0 0.3 0.3 {}
+T {reference diode, 28 units, (IBT + 2 x I(RC)) / 28 per unit} -1000 -900 0 0 0.3 0.3 {}
 T {unit 2u/16u: sigma(Iu) about 0.7 % from the kit's mismatch, flat down to 0.3 V of Vsd.} -1000 -780 0 0 0.2 0.2 {}
 T {Each bit is one device of n units at w = n x 2u, ng = n: its sigma is that of the n units,} -1000 -762 0 0 0.2 0.2 {}
 T {and the layout draws the unit fingers, which LVS merges.} -1000 -744 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ T {Switch width scales with the weight so every cell node sits at the same volta
 T {always on, keeps halfa at the same drop as halfb} 800 -60 0 0 0.2 0.2 {}
 T {CALM high moves halfb to FP: a half-step shift} 800 100 0 0 0.2 0.2 {}
 T {control buffers} 1100 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -960 -840 0 0 {name=MD l=16u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -960 -840 0 0 {name=MD l=16u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -840 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} -940 -870 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -940 -810 0 1 {name=l3 lab=IB}
@@ -292,6 +292,56 @@ C {lab_pin.sym} 1240 470 0 0 {name=l501 lab=calm_low}
 C {lab_pin.sym} 1280 440 0 1 {name=l502 lab=calm_high}
 C {lab_pin.sym} 1280 500 0 1 {name=l503 lab=VSS}
 C {lab_pin.sym} 1280 470 0 1 {name=l504 lab=VSS}
+T {falling share of the reference} -1000 500 0 0 0.3 0.3 {}
+T {IBT is PTAT and the pair is in weak inversion, so IBT alone gave a step 1.73 times larger at ff_hot than at ss_cold.} -1000 520 0 0 0.2 0.2 {}
+T {The loop below holds the Vgs of MNCA across RC (about 0.9 uA at tt) and MNCO sinks twice that from the diode.} -1000 538 0 0 0.2 0.2 {}
+T {That current falls with temperature and from ss to ff, which brings the spread of the step down to about 1.2.} -1000 556 0 0 0.2 0.2 {}
+T {MPCT feeds one unit into the loop so that it can never rest at zero current.} -1000 574 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 700 0 0 {name=MNCA l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 700 0 0 {name=l501 lab=cs}
+C {lab_pin.sym} -940 670 0 1 {name=l502 lab=cfb}
+C {lab_pin.sym} -940 730 0 1 {name=l503 lab=VSS}
+C {lab_pin.sym} -940 700 0 1 {name=l504 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -840 700 0 0 {name=MNCO l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -860 700 0 0 {name=l505 lab=cs}
+C {lab_pin.sym} -820 670 0 1 {name=l506 lab=IB}
+C {lab_pin.sym} -820 730 0 1 {name=l507 lab=VSS}
+C {lab_pin.sym} -820 700 0 1 {name=l508 lab=VSS}
+T {2 x MNCA} -800 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 640 0 0 {name=MPCB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 640 0 0 {name=l509 lab=cb}
+C {lab_pin.sym} -580 610 0 1 {name=l510 lab=VDD}
+C {lab_pin.sym} -580 670 0 1 {name=l511 lab=cb}
+C {lab_pin.sym} -580 640 0 1 {name=l512 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -480 640 0 0 {name=MPCD l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -500 640 0 0 {name=l513 lab=cb}
+C {lab_pin.sym} -460 610 0 1 {name=l514 lab=VDD}
+C {lab_pin.sym} -460 670 0 1 {name=l515 lab=cfb}
+C {lab_pin.sym} -460 640 0 1 {name=l516 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 760 0 0 {name=MNCF l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -620 760 0 0 {name=l517 lab=cfb}
+C {lab_pin.sym} -580 730 0 1 {name=l518 lab=cb}
+C {lab_pin.sym} -580 790 0 1 {name=l519 lab=cs}
+C {lab_pin.sym} -580 760 0 1 {name=l520 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 640 0 0 {name=MPCT l=16u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 640 0 0 {name=l521 lab=IB}
+C {lab_pin.sym} -340 610 0 1 {name=l522 lab=VDD}
+C {lab_pin.sym} -340 670 0 1 {name=l523 lab=cfb}
+C {lab_pin.sym} -340 640 0 1 {name=l524 lab=VDD}
+T {one unit} -320 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 700 0 0 {name=RC1 w=0.5e-6 l=220e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 670 0 1 {name=l525 lab=cs}
+C {lab_pin.sym} -200 730 0 1 {name=l526 lab=rc1}
+C {sg13g2_pr/rppd.sym} -120 700 0 0 {name=RC2 w=0.5e-6 l=220e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -120 670 0 1 {name=l527 lab=rc1}
+C {lab_pin.sym} -120 730 0 1 {name=l528 lab=rc2}
+C {sg13g2_pr/rppd.sym} -40 700 0 0 {name=RC3 w=0.5e-6 l=220e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 670 0 1 {name=l529 lab=rc2}
+C {lab_pin.sym} -40 730 0 1 {name=l530 lab=rc3}
+C {sg13g2_pr/rppd.sym} 40 700 0 0 {name=RC4 w=0.5e-6 l=220e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 670 0 1 {name=l531 lab=rc3}
+C {lab_pin.sym} 40 730 0 1 {name=l532 lab=VSS}
+T {RC: 4 x 220u rppd, about 450 kOhm, the same material as the bias resistors so that the corners cancel} -200 760 0 0 0.2 0.2 {}
 C {iopin.sym} -1300 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1300 -880 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -1300 -860 0 0 {name=p3 lab=FP}
