@@ -51,12 +51,34 @@ Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone, commit 111d0f
 
 Every row above is met, and the planted fault (resonator capacitor connected straight instead of crossed) was caught by resonator_g. In that run the verdict was SIGNOFF FAIL for one reason only: the pending list still held the stretch row sndr_stretch, under which nothing fails because a stretch row gates nothing, and signoff asks for such a row to be removed. It has been removed since, and CI has not been run again after that change. The noise estimate misses the 18 µV stretch value (23.27 to 23.44 µV). The whole CI run took 58 minutes on the machine's cores (326 CPU minutes), mostly the five 144-cycle runs of the modulator.
 
+## Drawn core
+
+The first integrator's core, int1core, holds OTA1, its CMFB, the trim DAC,
+the switches with their decoder and every capacitor of integ1. It is drawn
+by `layout/int1core.tcl`, a Magic script that places the kit's own device
+generators in rows and wires them on fixed tracks. `make layout` writes
+`build/layout/int1core.gds`, and `signoff/int1core.toml` holds its DRC,
+LVS and extraction with one step bench on the extracted netlist. The
+30 MIM units sit in a common-centroid array inside a ring of dummies tied
+to VSS, with the CMFB capacitors beside it. Cg is drawn next to its own
+switches, because a femtofarad of wiring between its plates moves g by
+several percent. The virtual grounds, top plates, outputs, folding nodes
+and CMC keep two empty tracks from other wires and run between VSS
+shields. `doc/int1core_png.py` draws the picture below.
+
+In `signoff run signoff/int1core.toml` the core is DRC clean and matches
+its schematic. It covers 151,700 µm² (257.7 by 589.3 µm), Magic extracts
+7.74 pF of wiring capacitance, and the step bench on the extracted netlist
+gives 250.5 to 250.7 mV against 250 mV ideal at the three corners.
+
+![int1core](doc/int1core.png)
+
 ## Build and test
 
 Two commands set up and run everything on a machine with the tools below:
 
 ```
-make          # netlists the leaf schematics into build/ and installs NumPy
+make          # netlists the leaf schematics, draws the integ1 core and installs NumPy
 make test     # unit tests of the measurement code (installs pytest)
 ```
 
@@ -92,7 +114,8 @@ CI aims at.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (schematics and symbols) |
-| spice/ | integ1, integ2, quantizer and the top kawmod |
+| spice/ | integ1, integ2, quantizer and the top kawmod, and int1core, the drawn part of integ1 |
+| layout/ | the Magic script of the drawn core and its GDS fix-up |
 | benches/ | ngspice decks, one per bench |
 | kawmod/ | Python measurement code used by the benches |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
