@@ -10,7 +10,7 @@ C {lab_pin.sym} -920 -650 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} -880 -680 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -880 -620 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} -880 -650 0 1 {name=l4 lab=VDD}
-T {PMOS unit 16u/1u at 4 uA, every current below is a whole number of these} -840 -660 0 0 0.2 0.2 {}
+T {PMOS unit 16u/1u at 4 uA for the tail and VBC branch; NMOS unit 16u/8u at 4 uA for the sinks, VCP and PT} -840 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -520 0 0 {name=MPBC l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -920 -520 0 0 {name=l5 lab=IB}
 C {lab_pin.sym} -880 -550 0 1 {name=l6 lab=VDD}
