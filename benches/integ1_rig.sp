@@ -1,9 +1,9 @@
 * integ1_rig: first integrator with its bias, phases and int2 as its load
 * Shared by the integ1 benches. The caller drives the differential input
-* VIN, the DAC bits, the x2 level and RST1; int2 is held in reset so that it
-* loads x1 exactly as in the loop but stays at zero.
+* VIN, the DAC bits, the x2 level, RST1, CALM and the trim code; int2 is held
+* in reset so that it loads x1 exactly as in the loop but stays at zero.
 
-.subckt integ1_rig VDD VIN X2 D0 D1 D2 RST1 CALM X1P X1N P1 P2 P2D
+.subckt integ1_rig VDD VIN X2 D0 D1 D2 RST1 CALM T0 T1 T2 T3 T4 T5 X1P X1N P1 P2 P2D
 * reference and input through their source resistances
 vrefp refp_s 0 0.85
 vrefn refn_s 0 0.35
@@ -22,13 +22,10 @@ ex2n x2n 0 vol='v(vcmo) - v(X2)/2'
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 389.625n 781.25n)
 rclk clk_s clk 50
 
-* trim at mid code
-vt5 t5 0 {vdd}
-
 xbias VDD 0 ib1 ib2 ibc ibt vcmo vcmi bias
 xclk VDD 0 clk P1 p1d P2 P2D lat clkgen
 xint1 VDD 0 inp inn refp refn vcmi vcmo ib1 ibt P1 p1d P2 P2D CALM RST1
-+ D0 D1 D2 0 0 0 0 0 t5 x2p x2n X1P X1N integ1
++ D0 D1 D2 T0 T1 T2 T3 T4 T5 x2p x2n X1P X1N integ1
 xint2 VDD 0 X1P X1N refp refn vcmi vcmo ib2 P1 p1d P2 P2D CALM VDD
 + 0 0 0 x2load_p x2load_n integ2
 .ends integ1_rig

@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 vvin vin 0 0.5
 vx2 x2 0 0
 vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0)
-xrig vdd vin x2 0 0 0 rst 0 x1p x1n p1 p2 p2d integ1_rig
+* trim at mid code
+xrig vdd vin x2 0 0 0 rst 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 .include integ1_rig_start.sp
 

@@ -13,7 +13,8 @@ vvin vin 0 0
 vx2 x2 0 pwl(0 0.3 2.543u 0.3 2.544u -0.3)
 vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0)
 vd1 d1 0 pwl(0 {vdd} 1.761u {vdd} 1.762u 0 2.543u 0 2.544u {vdd} 3.324u {vdd} 3.325u 0)
-xrig vdd vin x2 vdd d1 0 rst 0 x1p x1n p1 p2 p2d integ1_rig
+* trim at mid code
+xrig vdd vin x2 vdd d1 0 rst 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 .include integ1_rig_start.sp
 

@@ -1,0 +1,81 @@
+* quantizer comparators: input-referred offsets from a clocked ramp
+
+.include ../spice/quantizer.sp
+
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd/2}
+
+* clock through 50 Ohm; the DC value holds the comparators in reset for the operating point
+vclk clks 0 dc {vdd} pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
+rclk clks clk 50
+xclk vdd 0 clk p1 p1d p2 p2d lat clkgen
+cp1 p1 0 0.5p
+cp1d p1d 0 0.5p
+cp2 p2 0 0.5p
+cp2d p2d 0 0.5p
+
+* reference through 100 Ohm, bias share of the three comparators
+vrefp refps 0 0.85
+vrefn refns 0 0.35
+rrefp refps refp 100
+rrefn refns refn 100
+iib vdd ib 6u
+
+* x2 ramps by 1 mV a cycle from 17 mV below to 17 mV above one nominal trip
+* point (-1/6, 0, +1/6 of the reference) over 35 latches, one comparator
+* after the other with a spare cycle between them. Latch k falls near
+* 490.6 ns + k * 781.25 ns, and the low, middle and high ramps take latches
+* 1 to 35, 37 to 71 and 73 to 107.
+vramp dp 0 pwl(0 -0.100833 881.25n -0.100833 28225n -0.065833 29006.25n -0.0175
++ 56350n 0.0175 57131.25n 0.065833 84475n 0.100833)
+
+* x2 from OTA2 in hold: about 1/gm behind Ci2 in series with its virtual ground
+ex2p x2ps cm dp 0 0.5
+ex2n x2ns cm dp 0 -0.5
+rx2p x2ps x2p 10k
+rx2n x2ns x2n 10k
+cx2p x2p 0 0.1p
+cx2n x2n 0 0.1p
+
+xq vdd 0 x2p x2n refp refn lat ib d0 d1 d2 quantizer
+
+* next stage: two DAC units' gates and the route to both integrators
+cd0 d0 0 30f
+cd1 d1 0 30f
+cd2 d2 0 30f
+
+.save v(vdd) v(d0) v(d1) v(d2) v(x2p) v(x2n)
+* Only the decisions count, and reltol = 1e-3 leaves them as they are.
+.option reltol=1e-3
+.tran 1n 84.9u 0 20n
+.control
+run
+
+* Every latch holds its decision for one period, so the mean of Q over 35
+* periods from 20 ns after the first latch counts the high decisions. The
+* first high one lies that many millivolts below the top of the ramp, and
+* the trip point half a step below it. Offsets at the ends (+-17.5 mV) mean
+* that the trip point lies at or beyond them.
+let vsupply = v(vdd)[0]
+meas tran mean_low avg v(d0) from=1291.875n to=28635.625n
+meas tran mean_mid avg v(d1) from=29416.875n to=56760.625n
+meas tran mean_high avg v(d2) from=57541.875n to=84885.625n
+let offset_low_mv = 17.5 - 35 * mean_low / vsupply
+let offset_mid_mv = 17.5 - 35 * mean_mid / vsupply
+let offset_high_mv = 17.5 - 35 * mean_high / vsupply
+
+* worst of three by magnitude, sign kept
+let offset_worst_mv = offset_low_mv
+if abs(offset_mid_mv) > abs(offset_worst_mv)
+  let offset_worst_mv = offset_mid_mv
+end
+if abs(offset_high_mv) > abs(offset_worst_mv)
+  let offset_worst_mv = offset_high_mv
+end
+echo "offset_low_mv = $&offset_low_mv"
+echo "offset_mid_mv = $&offset_mid_mv"
+echo "offset_high_mv = $&offset_high_mv"
+echo "offset_worst_mv = $&offset_worst_mv"
+rusage time
+.endc
+.end

@@ -1,0 +1,48 @@
+OTA1 offset before trim, integ1 in calibration mode
+.include ../spice/integ1.sp
+.include ../spice/integ2.sp
+.include integ1_rig.sp
+
+* With CALM high the bottom plates of Cs1 are parked and Cg is off, so every
+* phi2 moves Cs1 times the offset onto Ci1. Three runs of one reset cycle and
+* three integrating cycles each, at trim codes 32, 0 and 63 in that order. The
+* code changes while RST1 is high, and one transient keeps the sample's
+* mismatch for all three.
+vdd vdd 0 {vdd}
+vvin vin 0 0
+vx2 x2 0 0
+vcalm calm_s 0 {vdd}
+rcalm calm_s calm 100
+vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0
++ 3375n 0 3376n {vdd} 3915n {vdd} 3916n 0
++ 6500n 0 6501n {vdd} 7040n {vdd} 7041n 0)
+
+* trim code pins through 100 Ohm
+vlow low_s 0 pwl(0 0 6550n 0 6551n {vdd})
+vhigh high_s 0 pwl(0 {vdd} 3425n {vdd} 3426n 0 6550n 0 6551n {vdd})
+rt0 low_s t0 100
+rt1 low_s t1 100
+rt2 low_s t2 100
+rt3 low_s t3 100
+rt4 low_s t4 100
+rt5 high_s t5 100
+
+xrig vdd vin x2 0 0 0 rst calm t0 t1 t2 t3 t4 t5 x1p x1n p1 p2 p2d integ1_rig
+
+.include integ1_rig_start.sp
+
+.save v(vdd) v(x1p) v(x1n) v(p1) v(rst) v(calm) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+* Off switches leave the sampling plates without a DC path in the operating point.
+* The offsets are read from settled levels, and reltol = 1e-3 moved them by
+* 0.01 mV against 1e-4 at a third of the time.
+.option rshunt=1e15 reltol=1e-3
+.tran 1n 9.775u 0 20n
+.control
+run
+let vh = 0.5 * v(vdd)[0]
+let x1 = v(x1p) - v(x1n)
+let code = (v(t0) gt vh) + 2 * (v(t1) gt vh) + 4 * (v(t2) gt vh) + 8 * (v(t3) gt vh) + 16 * (v(t4) gt vh) + 32 * (v(t5) gt vh)
+wrdata ota1_offset.txt x1 v(p1) v(rst) code v(calm)
+rusage time
+.endc
+.end
