@@ -21,13 +21,13 @@ rrefp refps refp 100
 rrefn refns refn 100
 iib vdd ib 6u
 
-* x2 ramps by 1 mV a cycle from 17 mV below to 17 mV above one nominal trip
-* point (-1/6, 0, +1/6 of the reference) over 35 latches, one comparator
+* x2 ramps by 2 mV a cycle from 17 mV below to 17 mV above one nominal trip
+* point (-1/6, 0, +1/6 of the reference) over 18 latches, one comparator
 * after the other with a spare cycle between them. Latch k falls near
 * 490.6 ns + k * 781.25 ns, and the low, middle and high ramps take latches
-* 1 to 35, 37 to 71 and 73 to 107.
-vramp dp 0 pwl(0 -0.100833 881.25n -0.100833 28225n -0.065833 29006.25n -0.0175
-+ 56350n 0.0175 57131.25n 0.065833 84475n 0.100833)
+* 1 to 18, 20 to 37 and 39 to 56.
+vramp dp 0 pwl(0 -0.101333 881.25n -0.101333 14943.75n -0.065333 15725n -0.018
++ 29787.5n 0.018 30568.75n 0.065333 44631.25n 0.101333)
 
 * x2 from OTA2 in hold: about 1/gm behind Ci2 in series with its virtual ground
 ex2p x2ps cm dp 0 0.5
@@ -45,24 +45,25 @@ cd1 d1 0 30f
 cd2 d2 0 30f
 
 .save v(vdd) v(d0) v(d1) v(d2) v(x2p) v(x2n)
-* Only the decisions count, and reltol = 1e-3 leaves them as they are.
+* Only the decisions count. reltol = 1e-3 moved a trip point by less than
+* one step against 1e-4, at half the time.
 .option reltol=1e-3
-.tran 1n 84.9u 0 20n
+.tran 1n 45.1u 0 20n
 .control
 run
 
-* Every latch holds its decision for one period, so the mean of Q over 35
+* Every latch holds its decision for one period, so the mean of Q over 18
 * periods from 20 ns after the first latch counts the high decisions. The
-* first high one lies that many millivolts below the top of the ramp, and
-* the trip point half a step below it. Offsets at the ends (+-17.5 mV) mean
-* that the trip point lies at or beyond them.
+* first high one lies that many steps below the top of the ramp, and the
+* trip point half a step below it. Offsets at the ends (+-18 mV) mean that
+* the trip point lies at or beyond them.
 let vsupply = v(vdd)[0]
-meas tran mean_low avg v(d0) from=1291.875n to=28635.625n
-meas tran mean_mid avg v(d1) from=29416.875n to=56760.625n
-meas tran mean_high avg v(d2) from=57541.875n to=84885.625n
-let offset_low_mv = 17.5 - 35 * mean_low / vsupply
-let offset_mid_mv = 17.5 - 35 * mean_mid / vsupply
-let offset_high_mv = 17.5 - 35 * mean_high / vsupply
+meas tran mean_low avg v(d0) from=1291.875n to=15354.375n
+meas tran mean_mid avg v(d1) from=16135.625n to=30198.125n
+meas tran mean_high avg v(d2) from=30979.375n to=45041.875n
+let offset_low_mv = 18 - 36 * mean_low / vsupply
+let offset_mid_mv = 18 - 36 * mean_mid / vsupply
+let offset_high_mv = 18 - 36 * mean_high / vsupply
 
 * worst of three by magnitude, sign kept
 let offset_worst_mv = offset_low_mv
