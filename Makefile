@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists python signoff test clean
+.PHONY: all netlists python signoff test crossings clean
 
 all: netlists python
 
@@ -33,6 +33,11 @@ signoff: netlists
 test: netlists
 	$(PYTHON) -m pip install -q -r requirements-test.txt
 	$(PYTHON) -m pytest -q tests
+
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+# Writes doc/crossings.md; the runs take about an hour on three cores.
+crossings: netlists
+	$(PYTHON) -m kawmod.crossings
 
 clean:
 	rm -rf build

@@ -1,0 +1,33 @@
+import pytest
+
+from kawmod import samples
+
+
+def write(spec, bench, name, log, post=""):
+    folder = spec / bench / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log)
+    if post:
+        (folder / "post.log").write_text(post)
+
+
+def test_figures_by_corner_and_sample(tmp_path):
+    spec = tmp_path / "spec"
+    write(spec, "cmp_offset", "tt_sample_2", "noise line\noffset_mid_mv = -3.5\n")
+    write(spec, "cmp_offset", "tt_sample_10", "offset_mid_mv = 1.25\n", "spare_steps = 30.1\n")
+    write(spec, "cmp_offset", "ss_cold_sample_1", "offset_mid_mv = x\n")
+    found = samples.collect(spec, "cmp_offset")
+    assert found["tt"][2] == {"offset_mid_mv": -3.5}
+    assert found["tt"][10] == {"offset_mid_mv": 1.25, "spare_steps": 30.1}
+    assert found["ss_cold"][1] == {}
+    lines = samples.table({"tt": found["tt"]}, ["offset_mid_mv"])
+    assert lines.index("| 2 | -3.5 |") < lines.index("| 10 | 1.25 |")
+    assert "| 1 | no figure |" in samples.table({"ss_cold": found["ss_cold"]}, ["offset_mid_mv"])
+
+
+def test_missing_bench_fails(tmp_path):
+    (tmp_path / "spec" / "cmp_offset" / "tt").mkdir(parents=True)
+    with pytest.raises(ValueError):
+        samples.collect(tmp_path / "spec", "cmp_offset")
+    with pytest.raises(OSError):
+        samples.collect(tmp_path / "spec", "absent")
