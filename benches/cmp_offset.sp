@@ -8,7 +8,7 @@ vcm cm 0 {vdd/2}
 * clock through 50 Ohm; the DC value holds the comparators in reset for the operating point
 vclk clks 0 dc {vdd} pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
-xclk vdd 0 clk p1 p1d p2 p2d lat clkgen
+xclk vdd 0 clk p1 p1d p2 p2d lat p1b p1db p2b clkgen
 cp1 p1 0 0.5p
 cp1d p1d 0 0.5p
 cp2 p2 0 0.5p
@@ -37,12 +37,15 @@ rx2n x2ns x2n 10k
 cx2p x2p 0 0.1p
 cx2n x2n 0 0.1p
 
-xq vdd 0 x2p x2n refp refn lat ib d0 d1 d2 quantizer
+xq vdd 0 x2p x2n refp refn lat ib d0 d0b d1 d1b d2 d2b quantizer
 
 * next stage: two DAC units' gates and the route to both integrators
 cd0 d0 0 30f
 cd1 d1 0 30f
 cd2 d2 0 30f
+cd0b d0b 0 30f
+cd1b d1b 0 30f
+cd2b d2b 0 30f
 
 .save v(vdd) v(d0) v(d1) v(d2) v(x2p) v(x2n)
 * Only the decisions count. reltol = 1e-3 moved a trip point by less than
