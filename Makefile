@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test clean
+.PHONY: all netlists python layout extracted signoff test crossings clean
 
 all: netlists python layout extracted
 
@@ -53,6 +53,11 @@ signoff: netlists layout extracted
 test: netlists
 	$(PYTHON) -m pip install -q -r requirements-test.txt
 	$(PYTHON) -m pytest -q tests
+
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+# Writes doc/crossings.md; the runs take about an hour on three cores.
+crossings: netlists
+	$(PYTHON) -m kawmod.crossings
 
 clean:
 	rm -rf build

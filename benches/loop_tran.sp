@@ -10,7 +10,8 @@ vvin vin 0 0
 vx2 x2 0 0
 vd0 d0 0 {vdd}
 vd1 d1 0 pulse(0 {vdd} 0 1n 1n 780.25n 1562.5n)
-xrig vdd vin x2 d0 d1 0 0 0 x1p x1n p1 p2 p2d integ1_rig
+* trim at mid code
+xrig vdd vin x2 d0 d1 0 0 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 * Both CMFBs start at their balance and both integrators at their common
 * modes. Charge injection still moves the output common mode by a few mV
