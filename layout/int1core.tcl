@@ -21,17 +21,19 @@ set size(unit_n)   {1 0.13 1}
 
 set size(ota_mpb)  {16 1 4}
 set size(ota_mpbc) {16 1 4}
-set size(ota_mnbc) {8 4 2}
+set size(ota_mnbc) {16 8 4}
 set size(ota_mpbp) {8 0.5 2}
-set size(ota_mnbp) {8 4 2}
-set size(ota_mpt)  {128 1 32}
-set size(ota_in)   {192 1 32}
-set size(ota_mp56) {64 1 16}
+set size(ota_mnbp) {16 8 4}
+set size(ota_mpt)  {160 1 40}
+set size(ota_in)   {288 1.5 48}
+set size(ota_mp56) {128 4 32}
 set size(ota_mp78) {32 0.5 8}
 set size(ota_mn34) {16 1 4}
-set size(ota_mn1a) {48 4 12}
-set size(ota_mn1b) {24 4 6}
-set size(ota_mpg)  {16 1 4}
+set size(ota_mn1a) {112 8 28}
+set size(ota_mn1b) {48 8 12}
+set size(ota_mpg)  {32 4 8}
+set size(ota_mpbt) {32 4 8}
+set size(ota_mnbt) {16 8 4}
 set size(ota_mng)  {8 2 2}
 # input pair units, interleaved ABBA
 set ota_in_units 8
@@ -45,6 +47,13 @@ set size(trim_switch3) {4 0.5 1}
 set size(trim_switch4) {8 0.5 2}
 set size(trim_switch5) {16 0.5 4}
 set size(trim_switch)  {0.5 0.5 1}
+# the loop that takes a falling share of the reference current
+set size(trim_nca) {4 4 1}
+set size(trim_nco) {8 4 2}
+set size(trim_pc)  {4 4 1}
+set size(trim_ncf) {4 1 1}
+set trim_reference_units 28
+set trim_rc {0.5 220}
 
 # OTA1 bias resistor, rppd
 set ota_rbp {0.5 87.6}
@@ -187,7 +196,7 @@ proc resistor {w l a b bulk} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     select clear
-    box values -100um -100um 100um 100um
+    box values -300um -300um 300um 300um
     select area label
     foreach text [setlabel text] place [setlabel box] {
         set end($text) [lindex $place 1]
@@ -295,6 +304,8 @@ proc ota1 {x inp inn outp outn cmc ib fp fn vbc} {
     mos pmos ota_mpbp $x/VCP $x/VCP $x/RP VDD
     mos nmos ota_mnbp $x/VCP $vbc VSS VSS
     mos pmos ota_mpt $x/TAIL $ib VDD VDD
+    mos pmos ota_mpbt $x/PT $x/PT VDD VDD
+    mos nmos ota_mnbt $x/PT $vbc VSS VSS
     new_row
 
     # input pair, units interleaved
@@ -312,8 +323,8 @@ proc ota1 {x inp inn outp outn cmc ib fp fn vbc} {
     }
     new_row
 
-    mos pmos ota_mp56 $x/TOPN $ib VDD VDD
-    mos pmos ota_mp56 $x/TOPP $ib VDD VDD
+    mos pmos ota_mp56 $x/TOPN $x/PT VDD VDD
+    mos pmos ota_mp56 $x/TOPP $x/PT VDD VDD
     mos pmos ota_mp78 $outn $x/VCP $x/TOPN VDD
     mos pmos ota_mp78 $outp $x/VCP $x/TOPP VDD
     mos nmos ota_mn34 $outn $x/BG3 $fp VSS
@@ -322,9 +333,9 @@ proc ota1 {x inp inn outp outn cmc ib fp fn vbc} {
     mos nmos ota_mn1a $fn $vbc VSS VSS
     mos nmos ota_mn1b $fp $cmc VSS VSS
     mos nmos ota_mn1b $fn $cmc VSS VSS
-    mos pmos ota_mpg $x/BG3 $ib VDD VDD
+    mos pmos ota_mpg $x/BG3 $x/PT VDD VDD
     mos nmos ota_mng $x/BG3 $fp VSS VSS
-    mos pmos ota_mpg $x/BG4 $ib VDD VDD
+    mos pmos ota_mpg $x/BG4 $x/PT VDD VDD
     mos nmos ota_mng $x/BG4 $fn VSS VSS
 }
 
@@ -340,8 +351,9 @@ proc cmfb {x outp outn cmc vcmo vbc p1 p1b p2 p2b} {
 }
 
 proc trimdac {x fp fn t calm ib} {
+    global trim_reference_units trim_rc
     # unit array: each group spread evenly over the array
-    set groups [list [list $ib $ib VDD 16]]
+    set groups [list [list $ib $ib VDD $trim_reference_units] [list $x/cfb $ib VDD 1]]
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend groups [list $x/cell$bit $ib VDD [expr {1 << $bit}]]
     }
@@ -377,6 +389,19 @@ proc trimdac {x fp fn t calm ib} {
     inverter $x/calm_low $calm
     inverter $x/calm_high $x/calm_low
     new_row
+    # loop of the falling share: MNCA's Vgs across the rppd string
+    mos nmos trim_nca $x/cfb $x/cs VSS VSS
+    mos nmos trim_nco $ib $x/cs VSS VSS
+    mos pmos trim_pc $x/cb $x/cb VDD VDD
+    mos pmos trim_pc $x/cfb $x/cb VDD VDD
+    mos nmos trim_ncf $x/cb $x/cfb $x/cs VSS
+    new_row
+    lassign $trim_rc w l
+    set ends [list $x/cs $x/rc1 $x/rc2 $x/rc3 VSS]
+    for {set i 0} {$i < 4} {incr i} {
+        resistor $w $l [lindex $ends $i] [lindex $ends [expr {$i + 1}]] VSS
+        new_row
+    }
 }
 
 # shared decoder of the DAC units
