@@ -116,7 +116,9 @@ proc device_cell {kind w l ng} {
     select top cell
     set bbox [box values]
     select clear
-    box values -100um -100um 100um 100um
+    # labels anywhere in the cell, since long-channel arrays pass 200 um
+    lassign $bbox x1 y1 x2 y2
+    box values [expr {$x1 - 1}]um [expr {$y1 - 1}]um [expr {$x2 + 1}]um [expr {$y2 + 1}]um
     select area label
     set texts [setlabel text]
     set places [setlabel box]
