@@ -31,9 +31,11 @@ xcore vdd 0 inp inn refp refn vcmi vcmo ib ibt p1 p1b p1d p2 p2b p2d 0 rst
 + 0 vdd 0 vdd 0 vdd 0 0 0 0 0 t5 vcmo vcmo outp outn int1core
 
 * Bench-only start: CMC gets the DC path that the switched CMFB stands for,
-* so the operating point charges the CMFB capacitors as they run.
+* so the operating point charges the CMFB capacitors as they run. The path
+* is 1 kOhm in the operating point and 1 GOhm in the transient: through
+* 1 GOhm alone the operating point at ss_cold left both outputs at 1.04 V.
 ecm cm 0 vol='(v(outp) + v(outn))/2 - v(vcmo) + v(xcore.vbc)'
-rcm cm xcore.cmc 1e9
+bcm xcore.cmc cm i='(v(xcore.cmc) - v(cm)) * (time > 0 ? 1e-9 : 1e-3)'
 
 .save v(outp) v(outn) v(p2)
 .option rshunt=1e15
