@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test crossings clean
+.PHONY: all netlists python layout extracted signoff test crossings mismatch clean
 
 all: netlists python layout extracted
 
@@ -56,8 +56,18 @@ test: netlists
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 # Writes doc/crossings.md; the runs take about an hour on three cores.
-crossings: netlists
-	$(PYTHON) -m kawmod.crossings
+# BENCHES="ota1_ac noise" reruns some of them and keeps the others' results.
+crossings: netlists layout extracted
+	$(PYTHON) -m kawmod.crossings $(BENCHES)
+
+# Mismatch: 20 fixed-seed samples of each offset bench at three corners,
+# outside CI (OTA1's bench takes minutes a sample). Writes doc/mismatch.md.
+mismatch: netlists layout extracted
+	signoff sim signoff/mismatch/mismatch.toml ota1_offset cmp_offset ota2_offset \
+		--corner tt,ss_cold,ff_hot -j 3 --out build/mismatch > build/mismatch.log; \
+		status=$$?; cat build/mismatch.log; \
+		$(PYTHON) -m kawmod.mismatchdoc build/mismatch.log build/mismatch > doc/mismatch.md \
+		&& test $$status -eq 0
 
 clean:
 	rm -rf build

@@ -48,6 +48,11 @@ cd1b d1b 0 30f
 cd2b d2b 0 30f
 
 .save v(vdd) v(d0) v(d1) v(d2) v(x2p) v(x2n)
+* The clock generator's operating point fails at ss_cold without hints; the
+* levels are those of CLK high (phi1), which the DC value of vclk holds
+* (.nodeset takes numbers only, and 1.1 V is a hint near every supply).
+.nodeset v(xclk.clkb)=0 v(xclk.a1)=1.1 v(xclk.p1)=1.1 v(xclk.p1d)=1.1 v(xclk.f1)=1.1
++ v(xclk.a2)=0 v(xclk.p2)=0 v(xclk.p2d)=0 v(xclk.f2)=0
 * Only the decisions count. reltol = 1e-3 moved a trip point by less than
 * one step against 1e-4, at half the time.
 .option reltol=1e-3

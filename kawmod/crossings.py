@@ -1,6 +1,7 @@
 """Each block's shortest bench at the crossings of the supply, temperature and process ranges."""
 
 import csv
+import json
 import math
 import os
 import re
@@ -176,7 +177,8 @@ def bench_lines(cpu_seconds, failed):
     lines = ["| Block | Bench | CPU time, five crossings (s) | signoff sim |", "|---|---|---|---|"]
     for block, bench in BENCHES:
         status = "exit status non-zero" if bench in failed else "ran"
-        lines.append(f"| {block} | {bench} | {cpu_seconds.get(bench, 0):.0f} | {status} |")
+        seconds = f"{cpu_seconds[bench]:.0f}" if bench in cpu_seconds else "not timed"
+        lines.append(f"| {block} | {bench} | {seconds} | {status} |")
     return lines
 
 
@@ -235,9 +237,16 @@ def main():
     if not corners:
         raise CrossingError(f"{CONFIG} adds no corners")
     benches = [bench for _, bench in BENCHES]
+    chosen = sys.argv[1:] or benches
+    if unknown := [bench for bench in chosen if bench not in benches]:
+        raise CrossingError(f"no crossing bench {', '.join(unknown)}")
     names = ",".join(corner["name"] for corner in corners)
-    values, cpu_seconds, failed = {}, {}, []
-    for bench in benches:
+    values, failed = {}, []
+    # CPU times persist beside the runs, so that a rerun of some benches
+    # keeps the others' figures in the table
+    times_path = ROOT / OUT / "cpu_seconds.json"
+    cpu_seconds = json.loads(times_path.read_text()) if times_path.exists() and chosen != benches else {}
+    for bench in chosen:
         command = ["signoff", "sim", CONFIG, bench, "--corner", names, "--samples", "0",
                    "-j", str(CORES), "--out", f"{OUT}/{bench}"]
         before = os.times()
@@ -246,9 +255,15 @@ def main():
         cpu_seconds[bench] = (after.children_user + after.children_system
                               - before.children_user - before.children_system)
         values_path = ROOT / OUT / bench / "spec" / "values.csv"
+        if done.returncode != 0 or not values_path.exists():
+            failed.append(bench)
+    times_path.parent.mkdir(parents=True, exist_ok=True)
+    times_path.write_text(json.dumps(cpu_seconds))
+    for bench in benches:
+        values_path = ROOT / OUT / bench / "spec" / "values.csv"
         if values_path.exists():
             values.update(read_values(values_path))
-        if done.returncode != 0 or not values_path.exists():
+        elif bench not in failed:
             failed.append(bench)
 
     checked = {}
