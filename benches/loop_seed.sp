@@ -16,4 +16,18 @@ echo "vcmo = $&vcmo_op"
 echo "vcmi = $&vcmi_op"
 echo "vbc1 = $&vbc1_op"
 echo "vbc2 = $&vbc2_op"
+
+* bias cell levels, the operating-point hints of the rig decks
+let bias_nbias = v(xbias.nbias)
+let bias_pbias = v(xbias.pbias)
+let bias_ncas = v(xbias.ncas)
+let bias_ncas_mid = v(xbias.ncas_mid)
+let bias_start = v(xbias.start)
+let bias_degen = v(xbias.degen)
+echo "bias_nbias = $&bias_nbias"
+echo "bias_pbias = $&bias_pbias"
+echo "bias_ncas = $&bias_ncas"
+echo "bias_ncas_mid = $&bias_ncas_mid"
+echo "bias_start = $&bias_start"
+echo "bias_degen = $&bias_degen"
 .endc

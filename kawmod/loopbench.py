@@ -30,6 +30,12 @@ PHASES = {"dm1": ("phi1", "phi2", "phi2_vghigh", "phi2_vglow")}
 # .nodeset takes numbers only, so the levels at CLK low are written per corner.
 CLOCK_LEVELS = {"clkb": 1, "a1": 0, "p1": 0, "p1d": 0, "f1": 0, "a2": 1, "p2": 1, "p2d": 1, "f2": 1}
 
+# The rig's operating point at ss_cold fails in the bias cell without hints
+# (gmin and source stepping both give up), and the hint on its start-up node
+# decides it. The seed run solves the bias cell with less around it, so its
+# levels at the corner are written as .nodeset in the rig decks.
+BIAS_NODES = ("nbias", "pbias", "ncas", "ncas_mid", "start", "degen")
+
 NGSPICE_ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
     r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
@@ -187,11 +193,13 @@ def switched_levels(folder, header, netlist, environment):
     seeds = figures(run_deck(folder, "loop_seed", ["loop_seed: operating point for the switched run", *top,
                                                    *bench_text(BENCHES / "loop_seed.sp")], environment))
     wanted = ("vcmo", "vcmi", "vbc1", "vbc2")
-    if missing := [name for name in wanted if name not in seeds]:
+    bias = [f"bias_{node}" for node in BIAS_NODES]
+    if missing := [name for name in (*wanted, *bias) if name not in seeds]:
         raise BenchError(f"loop_seed.log: no value of {', '.join(missing)}")
     start = [f".param {name}_seed={seeds[name]:.6g}" for name in wanted]
     supply = float(environment["SIGNOFF_VDD"])
     start.append(".nodeset " + " ".join(f"v(xrig.xclk.{node})={level * supply:g}" for node, level in CLOCK_LEVELS.items()))
+    start.append(bias_nodeset(seeds, "xrig.xbias"))
     levels = figures(run_deck(folder, "loop_tran", ["loop_tran: switched int1 and int2", *top, *start,
                                                     *bench_text(BENCHES / "loop_tran.sp")], environment))
     wanted = ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", "tran_vg1_drift_mv", "tran_out1_drift_mv")
@@ -202,7 +210,13 @@ def switched_levels(folder, header, netlist, environment):
     # level, VCMO - VBC, where the switched CMFB settles without charge injection.
     levels["seed_cc2"] = seeds["vcmo"] - seeds["vbc2"]
     levels["seed_vcmi"] = seeds["vcmi"]
+    levels |= {name: seeds[name] for name in bias}
     return levels
+
+
+def bias_nodeset(seeds, instance):
+    """Hints for the bias cell `instance` from the seed run's bias_ levels."""
+    return ".nodeset " + " ".join(f"v({instance}.{node})={seeds[f'bias_{node}']:.6g}" for node in BIAS_NODES)
 
 
 def read_probe(folder, stem):
@@ -233,6 +247,7 @@ def main(argv=None):
         levels = switched_levels(folder, header, netlist, environment)
         parts = [f"{name}: loop gains inside the integrators", f'.include "{header}"', f'.include "{netlist}"',
                  f'.include "{probed}"', f".param ccvolt1={levels['tran_cc1']:.6g} ccvolt2={levels['seed_cc2']:.6g} vcmi_level={levels['seed_vcmi']:.6g}",
+                 bias_nodeset(levels, "xbias"),
                  *bench_text(BENCHES / f"{name}.sp")]
         ac = figures(run_deck(folder, name, parts, environment))
         results = report(name, folder, levels, ac)
