@@ -64,6 +64,35 @@ def error_pct(levels, vin):
     return abs(mean * REFERENCE - vin) / FULL_SCALE * 100, mean
 
 
+def read_common_modes(path):
+    """Read an ngspice wrdata file of both integrators' common modes against VCMO."""
+    return [tuple(row) for row in records.read_columns(path, 2)]
+
+
+def phase_end_common_modes(rows, first=SETTLE_CYCLES, cycles=SETTLE_CYCLES + MEAN_CYCLES, lead=5e-9):
+    """Largest |common mode| of either integrator at the end of each phase, in volts.
+
+    CLK rises at k x PERIOD, so phi2 ends just before it and phi1 just
+    before k + 1/2; the value read is the last point `lead` before each end,
+    from cycle `first` on.
+    """
+    times = [row[0] for row in rows]
+    ends = []
+    for cycle in range(first, cycles):
+        ends += [cycle * PERIOD - lead, (cycle + 0.5) * PERIOD - lead]
+    if times[-1] < ends[-1]:
+        raise RecordError("common-mode record ends before the last phase")
+    worst = 0.0
+    index = 0
+    for moment in ends:
+        while index + 1 < len(times) and times[index + 1] <= moment:
+            index += 1
+        if times[index] > moment:
+            raise RecordError("common-mode record starts after the first phase end")
+        worst = max(worst, *(abs(value) for value in rows[index][1:]))
+    return worst
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -75,6 +104,9 @@ def main():
     error, mean = error_pct(levels, vin)
     print(f"mean_level = {mean:.5f}")
     print(f"error_pct = {error:.4f}")
+    modes = read_common_modes(os.path.join(folder, "mod_dc_cm.txt"))
+    print(f"cm_at_16_mv = {phase_end_common_modes(modes, cycles=SETTLE_CYCLES + 1) * 1e3:.2f}")
+    print(f"cm_error_mv = {phase_end_common_modes(modes) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -82,3 +82,43 @@ def test_non_thermometer_code_fails(tmp_path):
     write_record(record, [(0, 1, 0)] * 144)
     with pytest.raises(dcmean.RecordError):
         dcmean.sample_levels(dcmean.read_codes(record, 1.2), 1.2)
+
+
+def common_mode_rows(step=5e-9, cycles=dcmean.SETTLE_CYCLES + dcmean.MEAN_CYCLES, spike_at=None):
+    """A record whose common modes are 10 mV and -20 mV at every phase end, with a
+    large spike in the middle of each phase that the reading must skip."""
+    rows = []
+    count = int(cycles * dcmean.PERIOD / step) + 2
+    for n in range(count):
+        t = n * step
+        phase = (t % (dcmean.PERIOD / 2)) / (dcmean.PERIOD / 2)
+        spike = 0.5 if 0.4 < phase < 0.6 else 0.0
+        second = -0.020
+        if spike_at is not None and abs(t - spike_at) < 20e-9:
+            second = -0.150
+        rows.append((t, 0.010 + spike, second))
+    return rows
+
+
+def test_phase_end_common_modes_reads_settled_points():
+    worst = dcmean.phase_end_common_modes(common_mode_rows())
+    assert abs(worst - 0.020) < 1e-9
+
+
+def test_phase_end_common_modes_catches_a_late_miss():
+    # a miss at the end of phi1 of cycle 100, on the second integrator
+    moment = 100.5 * dcmean.PERIOD - 10e-9
+    worst = dcmean.phase_end_common_modes(common_mode_rows(spike_at=moment))
+    assert abs(worst - 0.150) < 1e-9
+
+
+def test_phase_end_common_modes_ignores_cycles_before_the_first():
+    moment = 3 * dcmean.PERIOD - 10e-9
+    worst = dcmean.phase_end_common_modes(common_mode_rows(spike_at=moment))
+    assert abs(worst - 0.020) < 1e-9
+
+
+def test_short_common_mode_record_fails():
+    rows = common_mode_rows(cycles=40)
+    with pytest.raises(dcmean.RecordError):
+        dcmean.phase_end_common_modes(rows)

@@ -55,3 +55,27 @@ With reltol loosened to 1e-3 to save CPU, mod_dc at ss_cold and +0.25 V stopped 
 ## Too-small timestep at REFP
 
 With reltol back at 1e-4, mod_dc at tt and +0.25 V stopped at 4.3 µs on a too-small timestep at REFP, 0.3 ns after a fall of CLK, and a 16-cycle copy at ss_cold stopped at 5.47 µs, on a rise of CLK. REFP and REFN had carried no wire load, so their route over both DAC arrays to the ladder is now estimated at 200 fF each in the top level. That let the tt run pass 5 µs but not the ss_cold copy. Neither KLU nor a higher Newton iteration limit moved the stop by a picosecond. A 2 ns limit on the time step passed both (5 µs at tt, 16 cycles at ss_cold, schematic), so mod_dc now runs with it, at about 350 CPU seconds per 16 cycles at ss_cold.
+
+## No operating point at ss_cold after the switch rework
+
+Once the transmission gates lost their own inverters and the DAC decoders were shared, a 16-cycle slice of the modulator at ss_cold stopped in its operating point ("timestep too small" in the transient fallback), where the old netlist had converged. The operating point at full supply has to resolve the clock generator's latch and three SR latches at once, and at −40 °C it found no solution. The DC run now starts as the chip does: the supply, the reference and the input rise together from zero in 200 ns, the operating point is the trivial one with every node at zero, and the reset holds the first cycle. This also removed the bench-only CMFB start, so the CMFB capacitors start discharged and the 16 settling cycles are the real ones (slice at ss_cold and tt, schematic).
+
+## Probe names lost in the extracted core
+
+Once the benches simulated int1core from its extracted netlist, integ1_step stopped on a missing vector: the extracted core is flat, so OTA1's tail is the net `xota_tail` rather than `xota.tail`. The bench probes the flat name, with a comment beside it.
+
+## Long transistors beyond the layout script's label search
+
+After OTA1's sinks went to L = 8 µm, LVS of the drawn core found 10 NMOS and 10 nets more than the schematic, and VBC, FP and FN unmatched. The script found a device cell's source and drain columns from the generator's labels inside ±100 µm of the cell origin, and the 28-finger sink is about 236 µm wide, so its end columns were never found and their fingers got no wires. The search now follows the cell's own bounding box, and the core is DRC clean and matches (signoff run of the core's configuration).
+
+## Core step bench at ss_cold after the OTA1 resize
+
+With the resized OTA1, int1core_step gave 212.5 mV on the schematic and 218.5 mV on the extracted core at ss_cold against 237.5 mV. Both outputs sat at 1.04 V at 1.08 V supply: the bench-only CMFB start reached CMC through 1 GΩ only, and the operating point had put CMC at 0.30 V, below the sinks' balance point. The start aid now is 1 kΩ in the operating point and 1 GΩ in the transient, as in the integ1_rig benches, and the step is 249.9 mV at ss_cold (schematic, run by hand from the bench's folder).
+
+## Comparator offset bench without an operating point at ss_cold
+
+cmp_offset stopped in its operating point at ss_cold, where the clock generator's latch does not converge at −40 °C without hints. The bench now gives `.nodeset` levels of the clock generator at CLK high, which its clock source holds in the operating point.
+
+## Too-small time step with looser solver settings
+
+To bring the 144-cycle DC run down from about 50 CPU minutes, mod_dc was tried at tt and ss_cold, +0.25 V, with the drawn core extracted, under looser settings. Every one stopped on "timestep too small" a few nanoseconds after a clock edge, with ngspice naming REFP (once REFN) as the trouble node: reltol 1e-3 with trtol 20 and a 5 ns limit (0.79 µs at tt, 5.09 µs at ss_cold); reltol 1e-4 with KLU and no limit (24.2 µs at ss_cold); reltol 1e-3 with a 2 ns limit (73.8 µs at tt); reltol 1e-3, trtol 20 with abstol 1e-9, vntol 1e-4 and chgtol 1e-13 (3.91 and 2.75 µs; 7.43 and 10.6 µs with a 5 ns limit); trap at reltol 1e-3 (2.75 µs at ss_cold); reltol 1e-3, trtol 20 with 1 nF on REFP and REFN (16.0 and 16.8 µs) and also on INP and INN (10.9 and 0.10 µs). The stop moves with any change to the step sequence, so a short window that passes proves nothing. Three suspects were ruled out on a copy of the ss_cold deck: the park driver's series PMOS node, which capacitive coupling pumps 0.2 V above VDD (stop moved from 5.09 to 9.0 µs), 10 kΩ between the clock generator's delay inverters and their capacitors, whose nodes coupling drives 0.4 V beyond the rails (5.87 µs), and ideal resistors in place of every rppd and rhigh (11.3 µs). Only the kit-advised reltol 1e-4 with a 2 ns limit carried both corners through all 144 cycles (89 and 85 minutes of wall time on a machine loaded with about nine jobs for eight cores), and mod_dc keeps it. The 8 CPU-minute target for this run is missed.
