@@ -25,7 +25,7 @@ set size(ota_mnbc) {16 8 4}
 set size(ota_mpbp) {8 0.5 2}
 set size(ota_mnbp) {16 8 4}
 set size(ota_mpt)  {160 1 40}
-set size(ota_in)   {288 1.5 48}
+set size(ota_in)   {192 1 32}
 set size(ota_mp56) {128 4 32}
 set size(ota_mp78) {32 0.5 8}
 set size(ota_mn34) {16 1 4}

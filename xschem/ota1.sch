@@ -42,17 +42,17 @@ C {lab_pin.sym} 20 -680 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 20 -620 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 20 -650 0 1 {name=l36 lab=VDD}
 T {40 uA, no cascode: only 0.15 V left at ss_cold with VG at VCMI + 0.12 V. The extra 8 uA over the first cut lowers the folded thermal noise against the loads} 60 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -520 0 0 {name=MP1 l=1.5u w=288u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -520 0 0 {name=MP1 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -520 0 0 {name=l37 lab=INP}
 C {lab_pin.sym} -120 -550 0 1 {name=l38 lab=TAIL}
 C {lab_pin.sym} -120 -490 0 1 {name=l39 lab=FP}
 C {lab_pin.sym} -120 -520 0 1 {name=l40 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -520 0 0 {name=MP2 l=1.5u w=288u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -520 0 0 {name=MP2 l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -520 0 0 {name=l41 lab=INN}
 C {lab_pin.sym} 160 -550 0 1 {name=l42 lab=TAIL}
 C {lab_pin.sym} 160 -490 0 1 {name=l43 lab=FN}
 C {lab_pin.sym} 160 -520 0 1 {name=l44 lab=TAIL}
-T {288u/1.5u: weak inversion, 432 um2 of gate for flicker. A longer gate adds capacitance on the virtual grounds and slows the loop} 200 -530 0 0 0.2 0.2 {}
+T {192u/1u: weak inversion for gm near 0.45 mS. 288u/1.5u lowered the noise by 1.3 uV but its gate capacitance on the virtual grounds left the phi1 loop with no unity crossing at ss_cold} 200 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -650 0 0 {name=MP5 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -650 0 0 {name=l45 lab=PT}
 C {lab_pin.sym} 420 -680 0 1 {name=l46 lab=VDD}
