@@ -139,3 +139,94 @@ Second review
        phi1 and the phi2 configuration and reports the lower margin to
        its row at every corner.
      - fixed; phi1 is the lower margin of OTA1 at every corner
+
+Review after the first landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - Failing case
+     - Fix and coverage
+     - Status
+   * - R1
+     - The transistor runs still to come do not fit CI: a 144-cycle
+       modulator run cost 45 to 55 CPU minutes.
+     - Devices that only repeated are gone (1,036 to 714 MOS on the
+       schematic; the extracted core's 765 fingers merge to 264). Every
+       solver setting looser than reltol 1e-4 with a 2 ns step stopped a
+       whole run on a too-small time step, so the DC run keeps that
+       setting. The simulation-cost page gives the attempts, the bench
+       minutes of the CI run and the budget for the next additions.
+     - open: mod_dc_cost and ci_cost in the pending list; about 85 to 89
+       minutes a DC run on a loaded machine (signoff sim, extracted core)
+   * - R2
+     - The offset budget does not close at ff_hot with the measured trim
+       step (0.845 mV a step, spread 1.73 over corners).
+     - The trim DAC's reference takes a share that falls with
+       temperature and from ss to ff (MOS Vgs across rppd). The step is
+       0.568 mV at ff_hot and 0.482 mV at ss_cold (spread 1.18), and the
+       range 14.94 mV at ss_cold against 12 (trim bench, CI corners,
+       extracted core). Half a step (0.28 mV) plus the carry's 3-sigma
+       (0.09 mV) and the plan's OTA2, comparator and DAC-unit terms
+       (0.39 mV) is 0.76 mV, 0.84 mV with the decision's noise.
+     - trim part fixed; offset_cal (per-sample terms) not built yet
+   * - R3
+     - The calibration's offsets cannot be shared between benches.
+     - The mismatch benches' per-sample offsets are committed on the
+       mismatch page (`make mismatch`), from which the worst sample's
+       values can be typed into tests/cases for cal_model and cal_tb.
+     - not built yet (cal_model, cal_tb)
+   * - R4
+     - A circuit fault that acts only under CALM reruns the most expensive
+       row.
+     - The model's planted fault is to be aimed at a short row (C2d drawn
+       twice its size, which collapses model_sndr at every corner).
+     - not built yet (fault_model)
+
+Findings of the cost and margin review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - Failing case
+     - Fix and coverage
+     - Status
+   * - 1
+     - CI cost: 326 CPU minutes, mostly five 144-cycle DC runs, which
+       would not land on two cores.
+     - As R1.
+     - open (mod_dc_cost, ci_cost)
+   * - 2
+     - Settling 325.8 ns at ss, 1.08 V, 105 C against 340 ns.
+     - The crossings page (`make crossings`) runs integ1_step at the
+       crossings; at the CI corners the extracted core settles in 80.9 to
+       164.9 ns (signoff sim, trim and step benches before the CI run).
+     - CI corners within 25 % margin; crossings on the crossings page
+   * - 3
+     - Noise 23.28 to 23.54 µV against 25, far from 18.
+     - OTA1's loads, sinks and boosters moved to long channels from their
+       own diode, and the tail to 40 µA: 20.3 to 21.1 µV at the CI
+       corners (noise bench, schematic, 105 C). A larger pair gave 19.0 to
+       19.6 µV but lost the phi1 loop's unity crossing at ss_cold.
+     - met; the 20 µV aim is missed (noise_margin), and the row is not yet
+       judged on the extracted core (noise_extracted)
+   * - 4
+     - cmp_threshold misses 5 mV at ss, 1.08 V, 105 C (8.48 mV).
+     - Run at the crossings: 8.12 mV there, 4.68 mV at ff, 1.08 V, 105 C.
+     - open outside CI (cmp_threshold_crossing)
+   * - 5
+     - The offset budget at ff_hot.
+     - As R2.
+     - trim part fixed
+   * - 6
+     - The DC run held CMC through 1 GOhm from an ideal source.
+     - mod_dc starts from zero supply with the reset held, with no start
+       aid; the row cm_start reads both common modes at the end of every
+       phase after 16 cycles against 120 mV.
+     - covered by cm_start at the DC run's corners
