@@ -56,9 +56,12 @@ Every row above is met, and the planted fault (resonator capacitor connected str
 The first integrator's core, int1core, holds OTA1, its CMFB, the trim DAC,
 the switches with their decoder and every capacitor of integ1. It is drawn
 by `layout/int1core.tcl`, a Magic script that places the kit's own device
-generators in rows and wires them on fixed tracks. `make layout` writes
-`build/layout/int1core.gds`, and `signoff/int1core.toml` holds its DRC,
-LVS and extraction with one step bench on the extracted netlist. The
+generators in rows and wires them on fixed tracks. `make` writes
+`build/layout/int1core.gds` and extracts it (`signoff extract`), and
+`kawmod.merge` joins the extracted netlist's parallel fingers (765
+transistors into 264) for the benches, which simulate integ1 with this
+core in place of its schematic. `signoff/int1core.toml` holds the core's
+DRC, LVS and extraction with one step bench on the extracted netlist. The
 30 MIM units sit in a common-centroid array inside a ring of dummies tied
 to VSS, with the CMFB capacitors beside it. Cg is drawn next to its own
 switches, because a femtofarad of wiring between its plates moves g by
@@ -66,10 +69,12 @@ several percent. The virtual grounds, top plates, outputs, folding nodes
 and CMC keep two empty tracks from other wires and run between VSS
 shields. `doc/int1core_png.py` draws the picture below.
 
-In `signoff run signoff/int1core.toml` the core is DRC clean and matches
-its schematic. It covers 151,700 µm² (257.7 by 589.3 µm), Magic extracts
-7.74 pF of wiring capacitance, and the step bench on the extracted netlist
-gives 250.5 to 250.7 mV against 250 mV ideal at the three corners.
+In the CI run below, `signoff run signoff/int1core.toml` ends SIGNOFF
+PASS: the core is DRC clean and matches its schematic, it covers
+184,030 µm² (258.6 by 712.3 µm), Magic extracts 9.22 pF of wiring
+capacitance, and the step bench on the extracted netlist gives 250.87 to
+251.09 mV against 250 mV ideal at the three corners. A planted slip in the
+script (one unit of the MIM pattern typed for the wrong side of Ci1) is caught by LVS.
 
 ![int1core](doc/int1core.png)
 
@@ -78,23 +83,31 @@ gives 250.5 to 250.7 mV against 250 mV ideal at the three corners.
 Two commands set up and run everything on a machine with the tools below:
 
 ```
-make          # netlists the leaf schematics, draws the integ1 core and installs NumPy
+make          # netlists the leaf schematics, draws and extracts the integ1 core, installs NumPy
 make test     # unit tests of the measurement code (installs pytest)
 ```
 
 `make signoff` then runs the sign-off of every configuration in
 `signoff/`, which is what CI does (`.ci/run`, which calls both commands
-above first). The project needs these tools, which it does not contain:
-ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, and
-`signoff`, the sign-off command of this machine. Only a last line of
-SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list (`signoff/pending`), which CI
-prints.
+above first and prints each bench's minutes and the pending list). The
+project needs these tools, which it does not contain: ngspice, xschem,
+Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK
+under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command of this
+machine. Only a last line of SIGNOFF PASS from `signoff` is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list
+(`signoff/pending`), which CI prints.
+
+Two sweeps are too long for CI and are make targets whose results are
+committed: `make crossings` runs each block's shortest bench at the
+crossings of the supply, temperature, process and passive ranges and
+writes `doc/crossings.md`; `make mismatch` runs the offset benches of
+OTA1, the comparators and OTA2 over 20 fixed-seed samples at three corners
+and writes `doc/mismatch.md`.
 
 The whole modulator runs 144 clock cycles on transistors for each DC
-point, which takes 45 to 55 minutes of CPU time per run, so a full
-sign-off takes about an hour on eight cores, well over the 30 minutes that
-CI aims at.
+point, with reltol 1e-4 and a 2 ns step limit, because every looser
+setting stopped on a too-small time step. `doc/cost.md` gives what each
+part costs and the attempts to bring it down.
 
 ## Ports
 

@@ -79,3 +79,11 @@ cmp_offset stopped in its operating point at ss_cold, where the clock generator'
 ## Too-small time step with looser solver settings
 
 To bring the 144-cycle DC run down from about 50 CPU minutes, mod_dc was tried at tt and ss_cold, +0.25 V, with the drawn core extracted, under looser settings. Every one stopped on "timestep too small" a few nanoseconds after a clock edge, with ngspice naming REFP (once REFN) as the trouble node: reltol 1e-3 with trtol 20 and a 5 ns limit (0.79 µs at tt, 5.09 µs at ss_cold); reltol 1e-4 with KLU and no limit (24.2 µs at ss_cold); reltol 1e-3 with a 2 ns limit (73.8 µs at tt); reltol 1e-3, trtol 20 with abstol 1e-9, vntol 1e-4 and chgtol 1e-13 (3.91 and 2.75 µs; 7.43 and 10.6 µs with a 5 ns limit); trap at reltol 1e-3 (2.75 µs at ss_cold); reltol 1e-3, trtol 20 with 1 nF on REFP and REFN (16.0 and 16.8 µs) and also on INP and INN (10.9 and 0.10 µs). The stop moves with any change to the step sequence, so a short window that passes proves nothing. Three suspects were ruled out on a copy of the ss_cold deck: the park driver's series PMOS node, which capacitive coupling pumps 0.2 V above VDD (stop moved from 5.09 to 9.0 µs), 10 kΩ between the clock generator's delay inverters and their capacitors, whose nodes coupling drives 0.4 V beyond the rails (5.87 µs), and ideal resistors in place of every rppd and rhigh (11.3 µs). Only the kit-advised reltol 1e-4 with a 2 ns limit carried both corners through all 144 cycles (89 and 85 minutes of wall time on a machine loaded with about nine jobs for eight cores), and mod_dc keeps it. The 8 CPU-minute target for this run is missed.
+
+## Loop bench without an operating point at ss_cold after the OTA1 resize
+
+With OTA1's loads and sinks moved to long channels, ota1_ac at ss_cold timed out after 30 minutes: one of its AC decks (phi2 with the virtual grounds 0.12 V low) found no operating point, through gmin stepping, source stepping and the transient fallback alike. The bias cell had hints in no deck but the switched one, and its start-up loop trapped the solver; the OTA1 resize only moved the solver's path into it. The seed run now prints the bias cell's inner levels at the corner, and the loop decks start from them as `.nodeset`. The bench then ran at ss_cold in 259 s (schematic).
+
+## Larger input pair without a unity crossing at ss_cold
+
+For noise, OTA1's pair went from 192u/1u to 288u/1.5u, which gave 19.0 to 19.6 µV against 23.3 to 23.5 µV. Its gate capacitance on the virtual grounds then left the phi1 forward gain of ota1_ac at ss_cold at 1.14 or more up to 1 GHz, led by feedthrough through Ci1, so ota1_ugb had no figure there. The pair is back at 192u/1u beside the long-channel loads, which gives 20.3 to 21.1 µV and ota1_ugb 32.5 MHz at ss_cold (noise and ota1_ac, schematic).
