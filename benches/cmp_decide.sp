@@ -10,6 +10,11 @@ vcm cm 0 {vdd/2}
 vclk clks 0 dc {vdd} pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
 xclk vdd 0 clk p1 p1d p2 p2d lat p1b p1db p2b clkgen
+* The clock generator's operating point fails at ss_cold without hints; the
+* levels are those of CLK high, where the DC sweeps hold the clock
+* (.nodeset takes numbers only, and 1.1 V is a hint near every supply).
+.nodeset v(xclk.clkb)=0 v(xclk.a1)=1.1 v(xclk.p1)=1.1 v(xclk.p1d)=1.1 v(xclk.f1)=1.1
++ v(xclk.a2)=0 v(xclk.p2)=0 v(xclk.p2d)=0 v(xclk.f2)=0
 cp1 p1 0 0.5p
 cp1d p1d 0 0.5p
 cp2 p2 0 0.5p

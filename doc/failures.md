@@ -87,3 +87,7 @@ With OTA1's loads and sinks moved to long channels, ota1_ac at ss_cold timed out
 ## Larger input pair without a unity crossing at ss_cold
 
 For noise, OTA1's pair went from 192u/1u to 288u/1.5u, which gave 19.0 to 19.6 µV against 23.3 to 23.5 µV. Its gate capacitance on the virtual grounds then left the phi1 forward gain of ota1_ac at ss_cold at 1.14 or more up to 1 GHz, led by feedthrough through Ci1, so ota1_ugb had no figure there. The pair is back at 192u/1u beside the long-channel loads, which gives 20.3 to 21.1 µV and ota1_ugb 32.5 MHz at ss_cold (noise and ota1_ac, schematic).
+
+## Clock generator without an operating point at ss_cold in two block benches
+
+In the whole CI run after the switch rework, dacunit_sel and cmp_decide stopped in their operating points at ss_cold (gmin stepping, source stepping and the transient fallback all failed), where the clock generator's latch does not converge at −40 °C without hints. Both benches now give `.nodeset` levels of the clock generator for the clock level their operating point holds (CLK low for dacunit_sel, CLK high for cmp_decide's DC sweeps). Both then ran at tt, ss_cold and ff_hot with every row met (signoff sim of the two benches, after the CI run).
