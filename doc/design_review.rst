@@ -160,7 +160,7 @@ Review after the first landing
        whole run on a too-small time step, so the DC run keeps that
        setting. The simulation-cost page gives the attempts, the bench
        minutes of the CI run and the budget for the next additions.
-     - open: mod_dc_cost and ci_cost in the pending list; about 85 to 89
+     - open: mod_dc_cost and ci_cost in the pending list; 402 of the CI run's 460 CPU minutes went to the five DC runs, 83 minutes the longest, and about 85 to 89
        minutes a DC run on a loaded machine (signoff sim, extracted core)
    * - R2
      - The offset budget does not close at ff_hot with the measured trim

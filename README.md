@@ -27,29 +27,63 @@ noise-transfer zeros into the band. It runs from 1.08 to 1.32 V over -40 to
 
 ## Results
 
-Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone, commit 111d0f6), all from schematic simulation with estimated wire loads; no block is drawn yet. The noise figure is an estimate from `.noise` plus computed kT/C, as the specification asks.
+Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone beside a
+copy of shared/, commit 7f7478d). The benches that hold integ1 (mod_dc,
+integ1_step, resonator_g, ota1_ac, cm_loops, trim) simulate its drawn core
+from the extracted netlist and every other cell from its schematic; the
+rest run on schematics alone. signoff labels every row "on the schematic",
+because each of these benches also holds cells that have no layout. The
+noise figure is an estimate from `.noise` plus computed kT/C, on the
+schematic, as the specification asks.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_pos, error at +0.25 V (% FS) | ≤ 0.5 | 0.064 | 0.048 | 0.080 |
-| dc_zero, error at 0 V (% FS) | ≤ 0.5 | 0.064 | | |
-| dc_neg, error at −0.25 V (% FS) | ≤ 0.5 | 0.064 | | |
-| supply_current (µA) | ≤ 350 | 174.5 | | |
-| ota1_gain (dB) | ≥ 60 | 77.0 | 77.0 | 74.6 |
-| ota1_ugb (MHz) | ≥ 10 | 32.8 | 25.5 | 43.8 |
-| ota1_pm, lower of phi1 and phi2 (deg) | ≥ 55 | 80.9 | 85.6 | 77.1 |
+| dc_pos, error at +0.25 V (% FS) | ≤ 0.5 | 0 | 0.016 | 0.064 |
+| dc_zero, error at 0 V (% FS) | ≤ 0.5 | 0.016 | | |
+| dc_neg, error at −0.25 V (% FS) | ≤ 0.5 | 0 | | |
+| supply_current (µA) | ≤ 350 | 198.7 | | |
+| cm_start, common modes after a cold start (mV, own row) | ≤ 120 | 26.1 | 23.0 | 50.5 |
+| ota1_gain (dB) | ≥ 60 | 79.4 | 78.9 | 77.6 |
+| ota1_ugb (MHz) | ≥ 10 | 42.2 | 32.5 | 60.6 |
+| ota1_pm, lower of phi1 and phi2 (deg) | ≥ 55 | 79.2 | 85.1 | 72.2 |
 | ota2_pm (deg) | ≥ 55 | 82.9 | 82.9 | 82.5 |
-| cm1_pm (deg) | ≥ 45 | 90.6 | 91.0 | 90.3 |
+| cm1_pm (deg) | ≥ 45 | 90.4 | 91.4 | 90.7 |
 | cm2_pm (deg) | ≥ 45 | 86.5 | 86.1 | 87.9 |
-| settling, 0.1 % of a full-scale step (ns) | ≤ 340 | 121.6 | 175.4 | 79.7 |
-| noise at 105 °C, estimate (µV) | ≤ 25 (stretch 18) | 23.28 | 23.27 | 23.44 |
-| trim_range (mV) | ≥ 12 | 19.98 | 15.10 | 26.18 |
+| settling, 0.1 % of a full-scale step (ns) | ≤ 340 | 110.2 | 164.9 | 80.9 |
+| noise at 105 °C, estimate (µV) | ≤ 25 (stretch 18) | 20.61 | 20.31 | 21.09 |
+| trim_range (mV) | ≥ 12 | 16.31 | 14.94 | 17.60 |
 | bias_startup (µs) | ≤ 20 | 1.64 | 0.93 | 1.80 |
-| resonator_g, g on transistors (ppm, own row) | 723 to 883 | 803.0 | 797.6 | 809.5 |
-| ota1_tail_headroom (mV, own row) | ≥ 150 | 526.5 | 367.4 | 633.1 |
-| cmp_decision (ns, own row) | ≤ 14 | 1.40 | 2.31 | 1.09 |
+| resonator_g, g on transistors (ppm, own row) | 723 to 883 | 840.8 | 840.2 | 847.7 |
+| ota1_tail_headroom (mV, own row) | ≥ 150 | 522.9 | 372.9 | 692.5 |
 
-Every row above is met, and the planted fault (resonator capacitor connected straight instead of crossed) was caught by resonator_g. In that run the verdict was SIGNOFF FAIL for one reason only: the pending list still held the stretch row sndr_stretch, under which nothing fails because a stretch row gates nothing, and signoff asks for such a row to be removed. It has been removed since, and CI has not been run again after that change. The noise estimate misses the 18 µV stretch value (23.27 to 23.44 µV). The whole CI run took 58 minutes on the machine's cores (326 CPU minutes), mostly the five 144-cycle runs of the modulator.
+In that run the verdict of the modulator's configuration was SIGNOFF FAIL,
+and not only for the pending rows of parts not built yet: dacunit_sel and
+cmp_decide found no operating point at ss_cold, so their rows
+(dacunit_select, dacunit_settle, cmp_decision, cmp_before_p2d,
+cmp_threshold) had no figure there. Both benches now seed the clock
+generator's operating point, and a `signoff sim` of the two at tt, ss_cold
+and ff_hot after the CI run met every row (cmp_decision 1.17 to 2.48 ns,
+cmp_threshold 0.03 to 0.47 mV, dacunit_settle 4.83 to 7.34 ns); the whole
+CI has not been run again since. The drawn core's own configuration ended
+SIGNOFF PASS, and both planted faults were caught (the straight Cg by
+resonator_g, the mistyped MIM unit by LVS). The noise estimate misses the
+18 µV stretch value. The whole CI run took 92 minutes on eight cores and
+460 CPU minutes; the five 144-cycle DC runs took 402 of them (83 minutes
+the longest). Each bench's minutes from that run:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| mod_dc | 5 | 402.5 |
+| ota1_ac | 3 | 17.3 |
+| cm_loops | 3 | 17.0 |
+| ota2_ac | 3 | 16.2 |
+| integ1_step | 3 | 12.0 |
+| resonator_g | 3 | 10.8 |
+| cmp_decide | 3 | 7.7 |
+| dacunit_sel | 3 | 3.9 |
+| clk_gen | 3 | 2.2 |
+| trim | 23 | 0.8 |
+| noise, bias_startup, tgate_ron | 9 | 0.4 |
 
 ## Drawn core
 
