@@ -83,8 +83,8 @@ CPU seconds a cycle with reltol 1e-4 and a 2 ns step):
 | offset_cal: about 8 cycles of integ1 and operating points | 20 samples, 3 corners | 120 (OTA1's offset bench takes about 2 to 3 minutes for 12.5 cycles) |
 | model parameter benches, model runs, logic tests, the flow | 3 corners | 20 |
 
-With the five DC runs (402 minutes in the CI run) and the rest of today's CI (58) the whole
-CI would come to about 770 CPU minutes, nearly four times the 200 that would land
+With the five DC runs (402 minutes in the CI run) and the rest of that run (58) the whole
+CI would come to about 790 CPU minutes, nearly four times the 200 that would land
 on two cores within 120 minutes. The cost has to come from the transistor
 runs: the solver failure that keeps the 2 ns limit, or fewer recorded
 cycles where the triangular mean's truncation error allows (about 0.25 %
