@@ -8,9 +8,19 @@ FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
+STOPPED = re.compile(r"simulation\(s\) aborted|Timestep too small")
+
+
 def figures(folder):
-    """Every `name = number` line that a sample's deck and post script printed."""
+    """Every `name = number` line that a sample's deck and post script printed.
+
+    A run that ngspice stopped early gives no figures: what its control
+    block measured afterwards came from a cut record.
+    """
     found = {}
+    log = folder / "run.log"
+    if log.exists() and STOPPED.search(log.read_text(errors="replace")):
+        return found
     for name in ("run.log", "post.log"):
         path = folder / name
         if path.exists():

@@ -31,3 +31,12 @@ def test_missing_bench_fails(tmp_path):
         samples.collect(tmp_path / "spec", "cmp_offset")
     with pytest.raises(OSError):
         samples.collect(tmp_path / "spec", "absent")
+
+
+def test_stopped_run_gives_no_figures(tmp_path):
+    from kawmod import samples
+    folder = tmp_path / "tt_sample_1"
+    folder.mkdir()
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3e-05\n"
+                                    "run simulation(s) aborted\noffset_worst_mv = 18\n")
+    assert samples.figures(folder) == {}
