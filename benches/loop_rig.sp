@@ -57,10 +57,13 @@ iprc2 0 cmc2 dc 0 ac 0
 * then sit at VCMI, as charge puts them in the switched circuit, even where
 * the CMFB leaves the outputs a few mV off. vshift1 moves int1's virtual
 * grounds by +- 0.12 V for the ends of the input common-mode range. The
-* level is the bias block's VCMI from the seed run, a number: taken from the
-* VCMI node, the shifted closure pulled that node to 2 V in the op.
-bk1p k1ps 0 v = (v(x1p) - v(x1n)) / 2 + {vcmi_level}
-bk1n k1ns 0 v = (v(x1n) - v(x1p)) / 2 + {vcmi_level}
+* levels are numbers: taken from the VCMI node, the shifted closure pulled
+* that node to 2 V in the op. int2's is the bias block's VCMI from the seed
+* run. int1's is the phi2 average of its virtual grounds in the switched
+* run, because the drawn core's wiring and switch charge leave them about
+* 14 mV below VCMI at tt.
+bk1p k1ps 0 v = (v(x1p) - v(x1n)) / 2 + {vg1_level}
+bk1n k1ns 0 v = (v(x1n) - v(x1p)) / 2 + {vg1_level}
 vshift1p k1p k1ps dc 0
 vshift1n k1n k1ns dc 0
 lk1p k1p vg1n 1e12

@@ -246,7 +246,7 @@ def main(argv=None):
                                   for cell, ota in INTEGRATORS.items()))
         levels = switched_levels(folder, header, netlist, environment)
         parts = [f"{name}: loop gains inside the integrators", f'.include "{header}"', f'.include "{netlist}"',
-                 f'.include "{probed}"', f".param ccvolt1={levels['tran_cc1']:.6g} ccvolt2={levels['seed_cc2']:.6g} vcmi_level={levels['seed_vcmi']:.6g}",
+                 f'.include "{probed}"', f".param ccvolt1={levels['tran_cc1']:.6g} ccvolt2={levels['seed_cc2']:.6g} vcmi_level={levels['seed_vcmi']:.6g} vg1_level={levels['tran_vg1_cm']:.6g}",
                  bias_nodeset(levels, "xbias"),
                  *bench_text(BENCHES / f"{name}.sp")]
         ac = figures(run_deck(folder, name, parts, environment))

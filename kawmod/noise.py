@@ -69,11 +69,8 @@ def estimate(temp_c, crossover, white, baseband_power, cs1=CS1, osr=OSR):
     return ktc, folded, baseband, total
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if not folder or temp is None:
-        raise RecordError("SIGNOFF_DIR or SIGNOFF_TEMP is not set")
+def measure(folder, temp):
+    """Loop crossover, margin, low-frequency loop gain and the noise terms from one run's files."""
     try:
         freq, (v_drive, v_gate) = loop.read_wrdata(os.path.join(folder, "noise_vrun.txt"), 2)
         ifreq, (i_drive, i_gate) = loop.read_wrdata(os.path.join(folder, "noise_irun.txt"), 2)
@@ -95,6 +92,18 @@ def main():
     white = white_density(nfreq, density, crossover)
     baseband_power = band_power(nfreq, density, *BAND)
     ktc, folded, baseband, total = estimate(float(temp), crossover, white, baseband_power)
+    return {"crossover": crossover, "margin": margin, "loop_gain_low": float(abs(gain[upper][0])),
+            "white": white, "ktc": ktc, "folded": folded, "baseband": baseband, "total": total}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not folder or temp is None:
+        raise RecordError("SIGNOFF_DIR or SIGNOFF_TEMP is not set")
+    found = measure(folder, temp)
+    crossover, margin, white = found["crossover"], found["margin"], found["white"]
+    ktc, folded, baseband, total = found["ktc"], found["folded"], found["baseband"], found["total"]
 
     print("noise estimate (schematic): kT/C computed, OTA1 terms from .noise and the loop gain")
     print(f"loop_crossover_mhz = {crossover / 1e6:.3f}")

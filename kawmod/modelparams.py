@@ -1,0 +1,122 @@
+"""The model's parameters at one corner, from short transistor benches of the blocks."""
+
+import math
+from pathlib import Path
+
+from kawmod import loop, noise
+from kawmod.loopbench import BenchError, bench_text, figures, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
+
+REFERENCE = 0.5
+LOOP_FROM = 1e3
+
+# Units per side: Cs1 3 and Ci1 12 of one size, C2x and Ci2 one each of
+# another, C2d three of a third.
+CS1_UNITS = 3
+CI1_UNITS = 12
+C2D_UNITS = 3
+
+# Tail currents as designed. The model's slew rate needs them; the real
+# large-step settling is the settling row's, on the drawn core.
+OTA1_TAIL = 40e-6
+OTA2_TAIL = 12e-6
+
+# Output loads beside the capacitor network: CMFB Cc, wiring, and on x2
+# the comparators' inputs (the same figures as the loop decks)
+OTA1_EXTRA_LOAD = 0.25e-12
+OTA2_EXTRA_LOAD = 0.29e-12
+
+# phi2d to the end of phi2 at 1.28 MHz, the window int1 settles in
+SETTLE_WINDOW = 365e-9
+
+
+
+def run(folder, name, path, header, netlist, environment):
+    parts = [f"{name}: model parameter bench", f'.include "{header}"', f'.include "{netlist}"',
+             *bench_text(path)]
+    return figures(run_deck(folder, name, parts, environment))
+
+
+def need(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{where} printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def low_gain_and_crossover(folder, stem):
+    freq, (v_drive, v_gate) = loop.read_wrdata(folder / f"{stem}_vrun.txt", 2)
+    freq_i, (i_drive, i_gate) = loop.read_wrdata(folder / f"{stem}_irun.txt", 2)
+    if freq.shape != freq_i.shape:
+        raise BenchError(f"{stem}: the probe runs have different frequencies")
+    gain = loop.loop_gain(freq, v_drive, v_gate, i_drive, i_gate)
+    upper = freq >= LOOP_FROM
+    return float(abs(gain[upper][0])), loop.unity_crossing(freq[upper], gain[upper])
+
+
+def slew(tail, load):
+    """Differential slew rate of a folded cascode: the tail current into each side's load."""
+    return 2 * tail / load
+
+
+def measure(folder, header, netlist, environment, with_g=True):
+    """Every model parameter at the corner of `header`, in SI units, and the noise terms."""
+    folder = Path(folder)
+    temp = environment["SIGNOFF_TEMP"]
+
+    caps = run(folder, "model_caps", MODEL / "caps.sp", header, netlist, environment)
+    unit1, unit2, unit_d, cap_g = need(caps, ("cap_int1_unit", "cap_int2_unit", "cap_c2d_unit", "cap_cg"),
+                                       "model_caps.log")
+    ci1, cs1 = CI1_UNITS * unit1, CS1_UNITS * unit1
+    ci2, c2x, c2d = unit2, unit2, C2D_UNITS * unit_d
+
+    run(folder, "model_noise", BENCHES / "noise.sp", header, netlist, environment)
+    terms = noise.measure(str(folder), temp)
+    beta1 = ci1 / (ci1 + cs1 + cap_g)
+    load1 = OTA1_EXTRA_LOAD + ci1 * (cs1 + cap_g) / (ci1 + cs1 + cap_g)
+
+    run(folder, "model_ota2", MODEL / "ota2_loop.sp", header, netlist, environment)
+    low2, crossing2 = low_gain_and_crossover(folder, "ota2")
+    beta2 = ci2 / (ci2 + c2x + c2d)
+    load2 = OTA2_EXTRA_LOAD + ci2 * (c2x + c2d) / (ci2 + c2x + c2d)
+
+    trim = run(folder, "model_trim", MODEL / "trim_weights.sp", header, netlist, environment)
+    weights = need(trim, [f"trim_w{bit}" for bit in range(6)], "model_trim.log")
+    shift, vos1_mid = need(trim, ("trim_shift", "trim_vos_mid"), "model_trim.log")
+    if min(weights) <= 0:
+        raise BenchError("a trim bit lowers the offset")
+
+    offset2 = run(folder, "model_ota2_offset", BENCHES / "ota2_offset.sp", header, netlist, environment)
+    (vos2_mv,) = need(offset2, ("vos_mv",), "model_ota2_offset.log")
+
+    if with_g:
+        resonator = run(folder, "model_resonator", BENCHES / "resonator_g.sp", header, netlist, environment)
+        (g_ppm,) = need(resonator, ("g_ppm",), "model_resonator.log")
+        g = g_ppm * 1e-6
+    else:
+        # Cg is off in calibration mode, so the drawn value stands in
+        g = cap_g / ci1
+
+    params = {
+        "vref": REFERENCE,
+        "a1": cs1 / ci1, "g": g, "c2x": c2x / ci2, "c2d": c2d / ci2,
+        "gain1": terms["loop_gain_low"] / beta1, "fu1": terms["crossover"] / beta1, "beta1": beta1,
+        "sr1": slew(OTA1_TAIL, load1),
+        "gain2": low2 / beta2, "fu2": crossing2 / beta2, "beta2": beta2, "sr2": slew(OTA2_TAIL, load2),
+        "t_settle": SETTLE_WINDOW,
+        "th_lo": -REFERENCE / 6, "th_mid": 0.0, "th_hi": REFERENCE / 6,
+        "vos1_mid": vos1_mid, "shift": shift, "vos2": vos2_mv * 1e-3,
+        "noise_rms": terms["total"],
+    }
+    for bit, weight in enumerate(weights):
+        params[f"w{bit}"] = weight
+    for integrator in (1, 2):
+        for unit in (1, 2, 3):
+            params[f"cu{integrator}_{unit}"] = 1.0
+    for name, value in params.items():
+        if not math.isfinite(value):
+            raise BenchError(f"model parameter {name} is not finite")
+    return params
