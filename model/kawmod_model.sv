@@ -1,0 +1,257 @@
+// Real-number model of kawmodulator, one rising clk edge a sample period.
+// The comparators decide and the inputs of the cycle are sampled at the fall
+// of clk (end of phi1), and both integrators take their new state at the next
+// rise (end of phi2). Logic that samples d or cmp_mid at rising edge n + 1
+// therefore sees the decision on x2[n], whatever its own assignment style.
+
+`timescale 1ns / 1ps
+
+module kawmod_model #(
+    parameter bit c2d_follows_in_cal = 1'b0
+) (
+    input  logic       clk,
+    input  logic       rst1, rst2, calm,
+    input  logic [5:0] trim,
+    input  real        u,
+    output logic [2:0] d,
+    output logic       cmp_mid
+);
+
+    localparam real PI = 3.14159265358979323846;
+    localparam real OSR = 64.0;
+    localparam logic [5:0] MID_CODE = 6'd32;
+
+    // loop and blocks, in volts, seconds and V/V
+    real vref, a1, g, c2x, c2d;
+    real gain1, fu1, beta1, sr1;
+    real gain2, fu2, beta2, sr2;
+    real t_settle;
+    real th_lo, th_mid, th_hi;
+    real cu1_1, cu1_2, cu1_3;
+    real cu2_1, cu2_2, cu2_3;
+    real vos1_mid, w0, w1, w2, w3, w4, w5, shift, vos2;
+    real noise_rms;
+
+    // state
+    real x1 = 0.0;
+    real x2 = 0.0;
+
+    // inputs as sampled at the end of phi1
+    real  u_sampled = 0.0;
+    real  noise_sampled = 0.0;
+    logic rst1_sampled = 1'b1;
+    logic rst2_sampled = 1'b1;
+    logic calm_sampled = 1'b0;
+    logic [5:0] trim_sampled = MID_CODE;
+
+    integer seed;
+    string  params_path;
+
+    // parameter file
+    string file_names[$];
+    real   file_values[$];
+    bit    file_used[$];
+
+    function automatic real take(string name);
+        foreach (file_names[k]) begin
+            if (file_names[k] == name) begin
+                file_used[k] = 1'b1;
+                return file_values[k];
+            end
+        end
+        $fatal(1, "kawmod_model: %s has no value in %s", name, params_path);
+        return 0.0;
+    endfunction
+
+    task automatic read_file(string path);
+        integer handle, count, hash;
+        string  line, name, rest;
+        real    value;
+
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "kawmod_model: cannot open %s", path);
+
+        while (!$feof(handle)) begin
+            line = "";
+            void'($fgets(line, handle));
+
+            hash = -1;
+            for (int k = 0; k < line.len(); k++) begin
+                if (hash < 0 && line[k] == "#")
+                    hash = k;
+            end
+            if (hash >= 0)
+                line = line.substr(0, hash - 1);
+
+            name = "";
+            rest = "";
+            count = $sscanf(line, "%s %f %s", name, value, rest);
+            if (count <= 0 || name == "")
+                continue;
+            if (count != 2)
+                $fatal(1, "kawmod_model: %s: cannot read '%s'", path, line);
+            foreach (file_names[k]) begin
+                if (file_names[k] == name)
+                    $fatal(1, "kawmod_model: %s: %s is given twice", path, name);
+            end
+            file_names.push_back(name);
+            file_values.push_back(value);
+            file_used.push_back(1'b0);
+        end
+        $fclose(handle);
+    endtask
+
+    function automatic void check_positive(string name, real value);
+        if (!(value > 0.0))
+            $fatal(1, "kawmod_model: %s must be positive, got %g", name, value);
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("params=%s", params_path))
+            $fatal(1, "kawmod_model: no +params=PATH");
+        read_file(params_path);
+
+        vref      = take("vref");
+        a1        = take("a1");
+        g         = take("g");
+        c2x       = take("c2x");
+        c2d       = take("c2d");
+        gain1     = take("gain1");
+        fu1       = take("fu1");
+        beta1     = take("beta1");
+        sr1       = take("sr1");
+        gain2     = take("gain2");
+        fu2       = take("fu2");
+        beta2     = take("beta2");
+        sr2       = take("sr2");
+        t_settle  = take("t_settle");
+        th_lo     = take("th_lo");
+        th_mid    = take("th_mid");
+        th_hi     = take("th_hi");
+        cu1_1     = take("cu1_1");
+        cu1_2     = take("cu1_2");
+        cu1_3     = take("cu1_3");
+        cu2_1     = take("cu2_1");
+        cu2_2     = take("cu2_2");
+        cu2_3     = take("cu2_3");
+        vos1_mid  = take("vos1_mid");
+        w0        = take("w0");
+        w1        = take("w1");
+        w2        = take("w2");
+        w3        = take("w3");
+        w4        = take("w4");
+        w5        = take("w5");
+        shift     = take("shift");
+        vos2      = take("vos2");
+        noise_rms = take("noise_rms");
+
+        foreach (file_names[k]) begin
+            if (!file_used[k])
+                $fatal(1, "kawmod_model: %s: unknown parameter %s", params_path, file_names[k]);
+        end
+
+        check_positive("vref", vref);
+        check_positive("gain1", gain1);
+        check_positive("fu1", fu1);
+        check_positive("beta1", beta1);
+        check_positive("sr1", sr1);
+        check_positive("gain2", gain2);
+        check_positive("fu2", fu2);
+        check_positive("beta2", beta2);
+        check_positive("sr2", sr2);
+        check_positive("t_settle", t_settle);
+        if (noise_rms < 0.0)
+            $fatal(1, "kawmod_model: noise_rms must not be negative");
+
+        // A noisy run must name its seed, to avoid a silent default.
+        if (!$value$plusargs("seed=%d", seed)) begin
+            if (noise_rms > 0.0)
+                $fatal(1, "kawmod_model: noise_rms is %g but no +seed=N is given", noise_rms);
+            seed = 1;
+        end
+    end
+
+    // settled share of a step
+    function automatic real settled_fraction(real step, real fu, real beta, real sr, real window);
+        real tau, linear_step, slew_time;
+
+        tau = 1.0 / (2.0 * PI * fu * beta);
+        linear_step = sr * tau;
+        step = (step < 0.0) ? -step : step;
+
+        if (step <= linear_step)
+            return 1.0 - $exp(-window / tau);
+
+        slew_time = (step - linear_step) / sr;
+        if (slew_time >= window)
+            return sr * window / step;
+
+        return 1.0 - linear_step / step * $exp(-(window - slew_time) / tau);
+    endfunction
+
+    function automatic real dac_level(logic [2:0] code, real unit_1, real unit_2, real unit_3);
+        return ((code[0] ? unit_1 : -unit_1)
+              + (code[1] ? unit_2 : -unit_2)
+              + (code[2] ? unit_3 : -unit_3)) / 3.0;
+    endfunction
+
+    function automatic real vos1(logic [5:0] code, logic cal);
+        real weights[6];
+        real offset;
+
+        weights = '{w0, w1, w2, w3, w4, w5};
+        offset = vos1_mid + (cal ? shift : 0.0);
+        for (int i = 0; i < 6; i++)
+            offset += (real'(code[i]) - real'(MID_CODE[i])) * weights[i];
+        return offset;
+    endfunction
+
+    function automatic real gaussian();
+        // $dist_normal returns an integer, so draw in millionths.
+        return $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // comparators and input sampling at the end of phi1
+    always @(negedge clk) begin
+        d[0]    <= (x2 > th_lo);
+        d[1]    <= (x2 > th_mid);
+        d[2]    <= (x2 > th_hi);
+        cmp_mid <= (x2 > th_mid);
+
+        u_sampled     <= u;
+        noise_sampled <= noise_rms * $sqrt(OSR) * gaussian();
+        rst1_sampled  <= rst1;
+        rst2_sampled  <= rst2;
+        calm_sampled  <= calm;
+        trim_sampled  <= trim;
+    end
+
+    // charge transfer in phi2
+    always @(posedge clk) begin : transfer
+        real p1, p2, offset1, step1, step2, v1, v2;
+
+        p1 = 1.0 - (1.0 + a1 + g) / gain1;
+        p2 = 1.0 - (1.0 + c2x + c2d) / gain2;
+        offset1 = vos1(trim_sampled, calm_sampled);
+        v1 = dac_level(d, cu1_1, cu1_2, cu1_3);
+        v2 = dac_level(d, cu2_1, cu2_2, cu2_3);
+
+        // Cs1 still samples its parked node under CALM, so its kT/C stays in.
+        if (calm_sampled) begin
+            step1 = a1 * (noise_sampled - offset1);
+            step2 = c2x * x1 - (c2x + c2d) * vos2;
+            if (c2d_follows_in_cal)
+                step2 -= c2d * vref * v2;
+        end else begin
+            step1 = a1 * (u_sampled + noise_sampled - vref * v1 - offset1) - g * x2;
+            step2 = c2x * x1 - c2d * vref * v2 - (c2x + c2d) * vos2;
+        end
+
+        x1 <= rst1_sampled ? 0.0
+            : p1 * x1 + settled_fraction(step1, fu1, beta1, sr1, t_settle) * step1;
+        x2 <= rst2_sampled ? 0.0
+            : p2 * x2 + settled_fraction(step2, fu2, beta2, sr2, t_settle) * step2;
+    end
+
+endmodule

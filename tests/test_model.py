@@ -1,0 +1,165 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from kawmod import model, spectrum
+from kawmod.records import RecordError
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CAL_TRIAL_SOURCES = [os.path.join(model.ROOT, "model", "kawmod_model.sv"),
+                     os.path.join(HERE, "cases", "model_cal_trial_tb.sv")]
+
+NOISELESS = dict(model.IDEAL, noise_rms=0.0)
+
+
+def reference_levels(parameters, amp, bin, dc, cycles):
+    """The state equations in plain Python, with the model's order of operations."""
+    p = parameters
+    tau1 = 1 / (2 * math.pi * p["fu1"] * p["beta1"])
+    tau2 = 1 / (2 * math.pi * p["fu2"] * p["beta2"])
+
+    def settled(step, tau, sr):
+        step = abs(step)
+        linear = sr * tau
+        if step <= linear:
+            return 1 - math.exp(-p["t_settle"] / tau)
+        slew = (step - linear) / sr
+        if slew >= p["t_settle"]:
+            return sr * p["t_settle"] / step
+        return 1 - linear / step * math.exp(-(p["t_settle"] - slew) / tau)
+
+    p1 = 1 - (1 + p["a1"] + p["g"]) / p["gain1"]
+    p2 = 1 - (1 + p["c2x"] + p["c2d"]) / p["gain2"]
+    vos1 = p["vos1_mid"]
+    x1 = x2 = 0.0
+    levels = []
+    for n in range(cycles):
+        bits = [x2 > p["th_lo"], x2 > p["th_mid"], x2 > p["th_hi"]]
+        v1 = sum(p[f"cu1_{k + 1}"] * (1 if bit else -1) for k, bit in enumerate(bits)) / 3
+        v2 = sum(p[f"cu2_{k + 1}"] * (1 if bit else -1) for k, bit in enumerate(bits)) / 3
+        u = dc + amp * math.sin(2 * math.pi * bin * n / cycles)
+        step1 = p["a1"] * (u - p["vref"] * v1 - vos1) - p["g"] * x2
+        step2 = p["c2x"] * x1 - p["c2d"] * p["vref"] * v2 - (p["c2x"] + p["c2d"]) * p["vos2"]
+        if n == 0:
+            x1 = x2 = 0.0
+        else:
+            x1, x2 = (p1 * x1 + settled(step1, tau1, p["sr1"]) * step1,
+                      p2 * x2 + settled(step2, tau2, p["sr2"]) * step2)
+        levels.append(2 * sum(bits) - 3)
+    return np.array(levels) / 3
+
+
+def test_model_follows_state_equations(tmp_path):
+    # slow OTAs, low gain and a mismatched DAC, so leak, slewing and units all act
+    parameters = dict(NOISELESS, gain1=300.0, gain2=200.0, fu1=4e6, sr1=0.4e6, fu2=3e6, sr2=0.3e6,
+                      cu1_1=1.01, cu1_3=0.98, cu2_2=1.02, vos1_mid=2e-3, vos2=-1e-3, th_hi=0.09)
+    amp, bin, dc, cycles = 0.2, 7, 0.05, 512
+    levels = model.record(tmp_path, parameters, amp, bin, dc, cycles)
+    expected = reference_levels(parameters, amp, bin, dc, cycles)
+    assert np.array_equal(levels, expected)
+
+
+def test_ideal_sndr_at_minus_6_dbfs(tmp_path):
+    # A 4-level second-order loop at OSR 64 gives 82.7 dB at -6 dBFS with plain
+    # zeros at DC, and up to about 3.5 dB more with the resonator's optimised zeros.
+    peak, results = model.sndr_sweep(tmp_path, NOISELESS, [-6.0], bin=19, cycles=4096)
+    assert 80.0 < peak < 92.0
+
+
+def test_thermal_noise_sets_sndr_and_repeats(tmp_path):
+    # 20 uV in band against a -6 dBFS sine alone would give 78.9 dB
+    amp = model.FULL_SCALE * 10 ** (-6 / 20)
+    first = model.record(tmp_path, model.IDEAL, amp, 19, cycles=4096, seed=5)
+    again = model.record(tmp_path, model.IDEAL, amp, 19, cycles=4096, seed=5)
+    other = model.record(tmp_path, model.IDEAL, amp, 19, cycles=4096, seed=6)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    assert 74.0 < spectrum.sndr(first, 19, 4096).sndr_db < 80.5
+
+
+def test_dc_weighted_mean(tmp_path):
+    levels = model.record(tmp_path, NOISELESS, 0.0, 1, dc=0.25, cycles=4096)
+    assert model.triangular_mean(levels) == pytest.approx(0.25, abs=1e-3 * model.FULL_SCALE)
+
+
+def test_triangular_mean():
+    assert model.triangular_mean([-1, 1, 1]) == pytest.approx(0.25)
+    assert model.triangular_mean([1, -1 / 3, -1 / 3, 1]) == pytest.approx(0.5 / 9)
+    with pytest.raises(RecordError):
+        model.triangular_mean([1])
+    with pytest.raises(RecordError):
+        model.triangular_mean([1, 3])
+    with pytest.raises(RecordError):
+        model.triangular_mean(["1", "1"])
+
+
+def cal_trials(folder, parameters, count=31):
+    executable = model.compile_model(folder, CAL_TRIAL_SOURCES, top="model_cal_trial_tb")
+    params_path = os.path.join(folder, "params.txt")
+    model.write_parameters(parameters, params_path)
+    text = model.simulate(folder, executable, params_path, {"offsets": count, "first": -3e-3, "last": 3e-3})
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("trial ")]
+    assert len(rows) == count
+    return [(float(offset) + float(shift), float(x2_healthy), int(mid_healthy), float(x2_faulty), int(mid_faulty))
+            for offset, shift, x2_healthy, mid_healthy, x2_faulty, mid_faulty in rows]
+
+
+def test_c2d_following_quantizer_under_calm(tmp_path):
+    trials = cal_trials(tmp_path, NOISELESS)
+    positive = [row for row in trials if row[0] > 1e-5]
+    negative = [row for row in trials if row[0] < -1e-5]
+    assert len(positive) >= 10 and len(negative) >= 10
+
+    # healthy: x2 grows with -vos1 and the middle comparator reads its sign
+    for offset, x2, mid, _, _ in positive + negative:
+        assert mid == (offset < 0)
+        assert x2 / -offset == pytest.approx(377.6, rel=0.02)
+
+    # faulty: int2 and the quantizer hold x2 near the thresholds, whatever vos1 is
+    wrong = [row for row in positive if row[4] == 1] + [row for row in negative if row[4] == 0]
+    assert len(wrong) >= 5
+    assert max(abs(row[3]) for row in trials) < 0.3
+
+
+def test_parameter_file_errors_stop_the_run(tmp_path):
+    executable = model.compile_model(tmp_path)
+    plusargs = {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "out": tmp_path / "levels.txt"}
+    good = "".join(f"{name} {value!r}\n" for name, value in NOISELESS.items())
+    cases = {
+        "missing": "".join(line + "\n" for line in good.splitlines() if not line.startswith("vos2 ")),
+        "unknown": good + "vos3 1e-3\n",
+        "twice": good + "vos2 1e-3\n",
+        "garbled": good.replace("vos2 0.0", "vos2 zero"),
+        "trailing": good.replace("vos2 0.0", "vos2 0.0 V"),
+        "noise without seed": good.replace("noise_rms 0.0", "noise_rms 2e-05"),
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name.replace(' ', '_')}.txt"
+        path.write_text(text)
+        with pytest.raises(model.ModelError):
+            model.simulate(tmp_path, executable, path, plusargs)
+
+    commented = tmp_path / "commented.txt"
+    commented.write_text("# ideal loop\n\n" + good.replace("vos2 0.0", "vos2 0.0   # OTA2"))
+    model.simulate(tmp_path, executable, commented, plusargs)
+    model.read_levels(tmp_path / "levels.txt", 256)
+
+
+def test_garbled_level_records_raise(tmp_path):
+    path = tmp_path / "levels.txt"
+    for text in ("1\n-1\n3\n", "1\n-1\n3\n-3\n-3\n", "1\n-1\nx\n-3\n", "1\n-1\n2\n-3\n", "1\n-1\n\n-3\n"):
+        path.write_text(text)
+        with pytest.raises(RecordError):
+            model.read_levels(path, 4)
+    path.write_text("1\n-1\n3\n-3\n")
+    assert list(model.read_levels(path, 4)) == pytest.approx([1 / 3, -1 / 3, 1, -1])
+
+
+def test_missing_plusarg_stops_the_run(tmp_path):
+    executable = model.compile_model(tmp_path)
+    params_path = tmp_path / "params.txt"
+    model.write_parameters(NOISELESS, params_path)
+    with pytest.raises(model.ModelError):
+        model.simulate(tmp_path, executable, params_path, {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0})
