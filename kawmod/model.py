@@ -31,7 +31,7 @@ IDEAL = {
     "th_lo": -0.5 / 6, "th_mid": 0.0, "th_hi": 0.5 / 6,
     "cu1_1": 1.0, "cu1_2": 1.0, "cu1_3": 1.0, "cu2_1": 1.0, "cu2_2": 1.0, "cu2_3": 1.0,
     "vos1_mid": 0.0, **{f"w{i}": 2 ** i * 0.55e-3 for i in range(6)},
-    "shift": 0.275e-3, "vos2": 0.0, "noise_rms": 20e-6,
+    "shift": -0.275e-3, "vos2": 0.0, "noise_rms": 20e-6,
 }
 
 

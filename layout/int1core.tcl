@@ -380,9 +380,9 @@ proc trimdac {x fp fn t calm ib} {
         mos pmos trim_switch$bit $fp $x/t${bit}_low $x/cell$bit $x/cell$bit
         mos pmos trim_switch$bit $fn $x/t${bit}_high $x/cell$bit $x/cell$bit
     }
-    mos pmos trim_switch $fp VSS $x/halfa $x/halfa
-    mos pmos trim_switch $fp $x/calm_low $x/halfb $x/halfb
-    mos pmos trim_switch $fn $x/calm_high $x/halfb $x/halfb
+    mos pmos trim_switch $fn VSS $x/halfa $x/halfa
+    mos pmos trim_switch $fn $x/calm_low $x/halfb $x/halfb
+    mos pmos trim_switch $fp $x/calm_high $x/halfb $x/halfb
     new_row
     for {set bit 0} {$bit < 6} {incr bit} {
         inverter $x/t${bit}_low [lindex $t $bit]

@@ -38,6 +38,7 @@ rt2 t2_s t2 100
 rt3 t3_s t3 100
 rt4 t4_s t4 100
 rt5 t5_s t5 100
+rcalm calm_s calm 100
 
 .control
 * code 0
@@ -83,7 +84,7 @@ set vos_32 = "$&vos"
 alter ecalm gain = 1
 op
 let vos = v(vgp) - v(vgn)
-set vos_32c = "$&vos"
+set vos_calm = "$&vos"
 
 let w0 = $vos_1 - $vos_0
 let w1 = $vos_2 - $vos_0
@@ -91,7 +92,7 @@ let w2 = $vos_4 - $vos_0
 let w3 = $vos_8 - $vos_0
 let w4 = $vos_16 - $vos_0
 let w5 = $vos_32 - $vos_0
-let shift = $vos_32c - $vos_32
+let shift = $vos_calm - $vos_32
 let mid = $vos_32
 echo "trim_w0 = $&w0"
 echo "trim_w1 = $&w1"

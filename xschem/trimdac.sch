@@ -20,7 +20,7 @@ T {Each pair sits in the n-well of its cell node, so the switch keeps no body ef
 T {and still turns on with FP or FN at 0.2 V and VDD at 1.08 V.} 600 -862 0 0 0.2 0.2 {}
 T {Switch width scales with the weight so every cell node sits at the same voltage.} 600 -844 0 0 0.2 0.2 {}
 T {always on, keeps halfa at the same drop as halfb} 800 -60 0 0 0.2 0.2 {}
-T {CALM high moves halfb to FP: a half-step shift} 800 100 0 0 0.2 0.2 {}
+T {CALM high moves halfb to FN: the search then ends on the nearest code} 800 100 0 0 0.2 0.2 {}
 T {control buffers} 1100 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -960 -840 0 0 {name=MD l=16u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -840 0 0 {name=l1 lab=IB}
@@ -140,17 +140,17 @@ C {lab_pin.sym} 780 -180 0 1 {name=l380 lab=cell5}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -60 0 0 {name=MSPA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -60 0 0 {name=l381 lab=VSS}
 C {lab_pin.sym} 660 -90 0 1 {name=l382 lab=halfa}
-C {lab_pin.sym} 660 -30 0 1 {name=l383 lab=FP}
+C {lab_pin.sym} 660 -30 0 1 {name=l383 lab=FN}
 C {lab_pin.sym} 660 -60 0 1 {name=l384 lab=halfa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 60 0 0 {name=MSPB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 60 0 0 {name=l385 lab=calm_low}
 C {lab_pin.sym} 660 30 0 1 {name=l386 lab=halfb}
-C {lab_pin.sym} 660 90 0 1 {name=l387 lab=FP}
+C {lab_pin.sym} 660 90 0 1 {name=l387 lab=FN}
 C {lab_pin.sym} 660 60 0 1 {name=l388 lab=halfb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 60 0 0 {name=MSNB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 60 0 0 {name=l389 lab=calm_high}
 C {lab_pin.sym} 780 30 0 1 {name=l390 lab=halfb}
-C {lab_pin.sym} 780 90 0 1 {name=l391 lab=FN}
+C {lab_pin.sym} 780 90 0 1 {name=l391 lab=FP}
 C {lab_pin.sym} 780 60 0 1 {name=l392 lab=halfb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -800 0 0 {name=MIPT0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -800 0 0 {name=l393 lab=T0}
