@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test crossings mismatch clean
+.PHONY: all netlists python layout extracted signoff test crossings mismatch flow clean
 
 all: netlists python layout extracted
 
@@ -68,6 +68,10 @@ mismatch: netlists layout extracted
 		status=$$?; cat build/mismatch.log; \
 		$(PYTHON) -m kawmod.mismatchdoc build/mismatch.log build/mismatch > doc/mismatch.md \
 		&& test $$status -eq 0
+
+# calibration logic through the kit's OpenROAD flow, for working by hand
+flow:
+	flow/cal_flow.sh build/flow
 
 clean:
 	rm -rf build
