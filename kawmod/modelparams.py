@@ -1,6 +1,7 @@
 """The model's parameters at one corner, from short transistor benches of the blocks."""
 
 import math
+import re
 from pathlib import Path
 
 from kawmod import loop, noise
@@ -13,11 +14,11 @@ MODEL = ROOT / "model"
 REFERENCE = 0.5
 LOOP_FROM = 1e3
 
-# Units per side: Cs1 3 and Ci1 12 of one size, C2x and Ci2 one each of
-# another, C2d three of a third.
-CS1_UNITS = 3
-CI1_UNITS = 12
-C2D_UNITS = 3
+# The P side's capacitors of each ratio, by instance name in the cells
+CAPACITORS = {
+    "cs1": ("int1core", r"xcsp\d+"), "ci1": ("int1core", r"xcip\d+"), "cg": ("int1core", r"xcgp"),
+    "c2x": ("integ2", r"xc2xp"), "ci2": ("integ2", r"xcip"), "c2d": ("integ2", r"xcdp\d+"),
+}
 
 # Tail currents as designed. The model's slew rate needs them; the real
 # large-step settling is the settling row's, on the drawn core.
@@ -32,6 +33,23 @@ OTA2_EXTRA_LOAD = 0.29e-12
 # phi2d to the end of phi2 at 1.28 MHz, the window int1 settles in
 SETTLE_WINDOW = 365e-9
 
+
+
+def capacitor_deck():
+    """A deck that measures each ratio's capacitors as drawn in the cells, all of a kind in parallel."""
+    lines = ["* caps: the integrators' capacitors at the corner, for the model's ratios"]
+    for name, (cell, pattern) in CAPACITORS.items():
+        text = (ROOT / "spice" / f"{cell}.sp").read_text()
+        found = re.findall(rf"(?im)^({pattern})\s+\S+\s+\S+\s+cap_cmim\s+(w=\S+\s+l=\S+)\s*$", text)
+        if not found:
+            raise BenchError(f"no {pattern} capacitor in spice/{cell}.sp")
+        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
+        lines += [f"x{name}_{k} n{name} 0 cap_cmim {size}" for k, (_, size) in enumerate(found)]
+    lines += [".control", "ac lin 1 1Meg 1Meg"]
+    for name in CAPACITORS:
+        lines += [f"let {name} = abs(i(v{name})) / (2 * pi * 1e6)", f'echo "cap_{name} = $&{name}"']
+    lines += [".endc"]
+    return lines
 
 
 def run(folder, name, path, header, netlist, environment):
@@ -67,11 +85,9 @@ def measure(folder, header, netlist, environment, with_g=True):
     folder = Path(folder)
     temp = environment["SIGNOFF_TEMP"]
 
-    caps = run(folder, "model_caps", MODEL / "caps.sp", header, netlist, environment)
-    unit1, unit2, unit_d, cap_g = need(caps, ("cap_int1_unit", "cap_int2_unit", "cap_c2d_unit", "cap_cg"),
-                                       "model_caps.log")
-    ci1, cs1 = CI1_UNITS * unit1, CS1_UNITS * unit1
-    ci2, c2x, c2d = unit2, unit2, C2D_UNITS * unit_d
+    caps = figures(run_deck(folder, "model_caps", ["model_caps: model parameter bench", f'.include "{header}"',
+                                                  *capacitor_deck()], environment))
+    cs1, ci1, cap_g, c2x, ci2, c2d = need(caps, [f"cap_{name}" for name in CAPACITORS], "model_caps.log")
 
     run(folder, "model_noise", BENCHES / "noise.sp", header, netlist, environment)
     terms = noise.measure(str(folder), temp)

@@ -91,3 +91,11 @@ For noise, OTA1's pair went from 192u/1u to 288u/1.5u, which gave 19.0 to 19.6 �
 ## Clock generator without an operating point at ss_cold in two block benches
 
 In the whole CI run after the switch rework, dacunit_sel and cmp_decide stopped in their operating points at ss_cold (gmin stepping, source stepping and the transient fallback all failed), where the clock generator's latch does not converge at −40 °C without hints. Both benches now give `.nodeset` levels of the clock generator for the clock level their operating point holds (CLK low for dacunit_sel, CLK high for cmp_decide's DC sweeps). Both then ran at tt, ss_cold and ff_hot with every row met (signoff sim of the two benches, after the CI run).
+
+## Half-step shift in the wrong direction
+
+The first calibration on the model ended one code below the nearest one: at 3.1 mV of OTA1 offset and 0.55 mV steps it stopped on code 25, where 26 was nearest. The search keeps a bit while the offset at the trial code is below zero, so it finds the highest code whose offset under CALM is still negative. The trim DAC's half cells moved the offset half a step up under CALM, which lowered that code by one and left a residual of half to one and a half steps. The cells now go to FN under CALM (to FP in normal mode, with the other half cell always on FN), in the schematic and in the drawn core, and the shift is −0.499 steps at tt (trim bench). The search then ends on the nearest code in every case of the calibration testbench. The own row trim_calm_shift had the old direction written into it and now asks for −0.6 to −0.4 steps.
+
+## Loop benches on the schematic core
+
+ota1_ac, ota2_ac and cm_loops are command benches, and their netlist holds only the cells that their configuration lists. int1core was not among them, so the benches took integ1's core from its schematic while the DC and step benches used the extracted one. With int1core listed, ota1_ac at tt gave 29.7 MHz instead of 42.2 MHz (the drawn core's wiring on the outputs) and a virtual-ground common mode 13.4 mV away from the switched run's, over the 10 mV of ota1_ac_op. The switched run's virtual grounds sit 14 mV below VCMI with the drawn core, so the AC closure now holds int1's virtual grounds at that run's phi2 average rather than at VCMI, and the distance is 1.7 mV (signoff sim of ota1_ac at tt, extracted core).
