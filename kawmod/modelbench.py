@@ -26,6 +26,7 @@ UNIT_SIGMA_INT1 = 0.047e-2
 UNIT_SIGMA_INT2 = 0.047e-2 * (0.667 / 0.1) ** 0.5
 MISMATCH_SAMPLES = 20
 MISMATCH_SEED = 2026
+SNDR_LIMIT = 78
 
 # Transistor record for the agreement row: 16 settling cycles and 48 under
 # the triangular mean. The weighted mean's truncation error over 32 cycles
@@ -66,6 +67,7 @@ def sndr_bench(folder):
     near = [level for level in AMPLITUDES_DBFS if abs(level - peak_level) <= 1.0]
     generator = np.random.default_rng(MISMATCH_SEED)
     worst = None
+    below = 0
     for sample in range(1, MISMATCH_SAMPLES + 1):
         drawn = dict(params)
         for unit in (1, 2, 3):
@@ -74,7 +76,9 @@ def sndr_bench(folder):
         best, _ = model.sndr_sweep(str(work), drawn, near, SIGNAL_BIN, CYCLES, NOISE_SEED)
         print(f"sndr_mismatch_{sample}_db = {best:.2f}")
         worst = best if worst is None else min(worst, best)
+        below += best < SNDR_LIMIT
     print(f"sndr_mismatch_worst_db = {worst:.2f}")
+    print(f"sndr_mismatch_below_limit = {below}")
 
 
 def transistor_record(folder):
