@@ -15,13 +15,19 @@ vx2 x2 0 0
 vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0)
 vd1 d1 0 pulse(0 {vdd} 981.25n 1n 1n 780.25n 1562.5n)
 
+* The operating point is the calibration run's (CALM high, mid code), where
+* the offset bench before trim starts too; CALM falls and the searched code
+* goes on while RST1 still holds the integrator.
+vcalm calm_s 0 pwl(0 {vdd} 700n {vdd} 701n 0)
+rcalm calm_s calm 100
+
 * trim code pins through 100 Ohm
-vt0 t0_s 0 {b0 * vdd}
-vt1 t1_s 0 {b1 * vdd}
-vt2 t2_s 0 {b2 * vdd}
-vt3 t3_s 0 {b3 * vdd}
-vt4 t4_s 0 {b4 * vdd}
-vt5 t5_s 0 {b5 * vdd}
+vt0 t0_s 0 pwl(0 0 700n 0 701n {b0 * vdd})
+vt1 t1_s 0 pwl(0 0 700n 0 701n {b1 * vdd})
+vt2 t2_s 0 pwl(0 0 700n 0 701n {b2 * vdd})
+vt3 t3_s 0 pwl(0 0 700n 0 701n {b3 * vdd})
+vt4 t4_s 0 pwl(0 0 700n 0 701n {b4 * vdd})
+vt5 t5_s 0 pwl(0 {vdd} 700n {vdd} 701n {b5 * vdd})
 rt0 t0_s t0 100
 rt1 t1_s t1 100
 rt2 t2_s t2 100
@@ -29,7 +35,7 @@ rt3 t3_s t3 100
 rt4 t4_s t4 100
 rt5 t5_s t5 100
 
-xrig vdd vin x2 vdd d1 0 rst 0 t0 t1 t2 t3 t4 t5 x1p x1n p1 p2 p2d integ1_rig
+xrig vdd vin x2 vdd d1 0 rst calm t0 t1 t2 t3 t4 t5 x1p x1n p1 p2 p2d integ1_rig
 
 .include integ1_rig_start.sp
 

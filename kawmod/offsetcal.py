@@ -100,6 +100,10 @@ def main():
         print(f"quantisation_code{code}_mv = {predicted * 1e3:.4f}")
         print(f"dac_and_trim_code{code}_mv = {(left - predicted) * 1e3:.4f}")
         worst = max(worst, abs(left))
+        if code == outcomes[2].code:
+            print(f"residual_mv = {left * 1e3:.4f}")
+            print(f"quantisation_mv = {predicted * 1e3:.4f}")
+            print(f"dac_and_trim_mv = {(left - predicted) * 1e3:.4f}")
     print(f"offset_mv = {worst * 1e3:.4f}")
 
 
