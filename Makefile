@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test crossings mismatch flow clean
+.PHONY: all netlists python layout extracted signoff test crossings mismatch flow plots clean
 
 all: netlists python layout extracted
 
@@ -68,6 +68,12 @@ mismatch: netlists layout extracted
 		status=$$?; cat build/mismatch.log; \
 		$(PYTHON) -m kawmod.mismatchdoc build/mismatch.log build/mismatch > doc/mismatch.md \
 		&& test $$status -eq 0
+
+# datasheet plots from a sign-off run's folders (or a signoff sim's)
+RUN ?= build/signoff/kawmodulator
+plots:
+	$(PYTHON) -m pip install -q -r requirements-doc.txt
+	$(PYTHON) doc/plots.py $(RUN) doc/plots
 
 # calibration logic through the kit's OpenROAD flow, for working by hand
 flow:
