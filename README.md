@@ -131,12 +131,18 @@ machine. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
-Two sweeps are too long for CI and are make targets whose results are
+Three sweeps are too long for CI and are make targets whose results are
 committed: `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature, process and passive ranges and
 writes `doc/crossings.md`; `make mismatch` runs the offset benches of
 OTA1, the comparators and OTA2 over 20 fixed-seed samples at three corners
-and writes `doc/mismatch.md`.
+and writes `doc/mismatch.md`; `make offset` runs the offset after
+calibration (offset_cal) over 20 fixed-seed samples at three corners and
+writes `doc/offset.md`. `make flow` runs the calibration logic through the
+kit's OpenROAD flow into `build/flow` (CI runs the same script as the
+bench cal_flow), and `make plots RUN=build/signoff/kawmodulator` redraws
+the datasheet's plots from a sign-off run (it installs matplotlib from
+`requirements-doc.txt`).
 
 The whole modulator runs 144 clock cycles on transistors for each DC
 point, with reltol 1e-4 and a 2 ns step limit, because every looser
@@ -152,7 +158,7 @@ part costs and the attempts to bring it down.
 | REFP, REFN | in | reference, 0.85 and 0.35 V |
 | CLK | in | 1.28 MHz clock, CLK high is phi1 |
 | RST1, RST2 | in | reset of int1 and int2 (short across each pair, common modes kept) |
-| CALM | in | calibration mode: input and both DACs parked, resonator off, trim shifted by half a step |
+| CALM | in | calibration mode: input and both DACs parked, resonator off, trim shifted half a step down |
 | T[5:0] | in | offset trim code, offset binary, mid code 100000 |
 | D[2:0] | out | thermometer code, valid from 14 ns after the fall of CLK to the next fall; D1 is the middle comparator |
 
@@ -164,7 +170,10 @@ part costs and the attempts to bring it down.
 | spice/ | integ1, integ2, quantizer and the top kawmod, and int1core, the drawn part of integ1 |
 | layout/ | the Magic script of the drawn core and its GDS fix-up |
 | benches/ | ngspice decks, one per bench |
-| kawmod/ | Python measurement code used by the benches |
-| signoff/ | sign-off configuration, locked limits copy, pending list |
-| tests/ | unit tests, planted faults (tests/faults) |
-| doc/ | design review table, design failures, plots |
+| model/ | the real-number SystemVerilog model, its conversion testbench and its parameter decks |
+| rtl/, tb/ | the calibration logic kawmod_cal and its testbench around the model |
+| flow/ | the OpenROAD configuration of kawmod_cal and its script |
+| kawmod/ | Python measurement code used by the benches, the model's runner and the spectrum |
+| signoff/ | sign-off configuration, locked limits copy, pending list, the configurations of the sweeps |
+| tests/ | unit tests, typed-in cases (tests/cases), planted faults (tests/faults) |
+| doc/ | datasheet, design review table, design failures, cost, sweep results, plots |
