@@ -54,34 +54,42 @@ Serious findings
      - A sign-only search leaves up to a whole trim step.
      - serious
      - Two Iu/2 cells in the trim DAC shift every trial by half a step
-       while CALM is high.
-     - trim bench prints the half-step shift; the offset row needs the
-       calibration, which is not built yet.
-     - trim part fixed (half-step shift 0.49 to 0.50 step); offset_cal not built yet
+       while CALM is high. The first model calibration showed that the
+       shift must lower the offset, because the search keeps a bit while
+       the offset is below zero; the cells were turned round.
+     - trim bench (trim_calm_shift, -0.499 steps at tt); cal_tb, where
+       every case ends on the nearest code; offset_cal over every sample
+       (`make offset`, outside CI).
+     - fixed; offset_cal runs outside CI (pending row)
    * - DR5
      - With only Cs1 parked, C2d keeps following the quantizer and the sign
        of x2 stops tracking the offset.
      - serious
      - CALM parks the bottom plates of Cs1 and C2d (dacunit) and of Cg, so
        no comparator output reaches a DAC in calibration.
-     - dacunit selection bench in both CALM states; the model fault is not
-       built yet.
-     - circuit fixed; model fault not built yet
+     - dacunit selection bench in both CALM states; cal_tb runs the search
+       with the model's C2d following the quantizer under CALM and needs
+       it to go wrong (6 of 6 offsets from -2.5 to 2.5 mV ended beyond
+       their bound, signoff sim of cal_tb at tt).
+     - fixed; covered
    * - DR6
      - Checking only the sample with the largest pre-trim offset reports
        about half the real worst residual.
      - serious
      - Every sample at every corner runs the whole procedure.
-     - offset_cal (not built yet).
-     - not built yet
+     - offset_cal: calibration-mode offset of integ1 on transistors, the
+       model's search, the residual of integ1 in normal mode with the
+       searched code; 20 samples at three corners by `make offset`.
+     - built; runs outside CI for its cost (pending row)
    * - DR7
      - DAC unit mismatch lowers peak SNDR below 78 dB on about one die in
        eight.
      - serious
      - The model reports SNDR over 20 capacitor samples as a row of the
        project's own; data-weighted averaging is the first mode to add.
-     - model rows (not built yet).
-     - not built yet
+     - sndr_dac_mismatch, in model_sndr: 74.85 dB worst of 20 draws at
+       tt with 4 below 78 dB, 74.1 dB at ss_cold (signoff sim, model).
+     - open: the units are not shuffled (pending row)
 
 Minor findings
 --------------
@@ -99,7 +107,8 @@ Minor findings
    * - 16 settling cycles are shorter than the bias start-up.
      - The calibration waits 32 cycles (428 in all); bias_startup holds
        the reference to 20 us.
-     - bias part covered (start-up 0.9 to 1.8 us, VCM settled by 21.4 us); calibration not built yet
+     - covered: start-up 0.9 to 1.8 us, VCM settled by 21.4 us; cal_tb
+       checks the 32 settling cycles and 428 in all
    * - The ladder's current through the reference resistance scales the
        DAC.
      - The quantizer ladder is 12 segments of 19.9 kOhm (239 kOhm).
@@ -109,13 +118,15 @@ Minor findings
        to 0.95 V and its leakage at ff_hot.
      - covered by tgate_ron (4.09 kOhm at ss_cold, 1.36 nA at ff_hot)
    * - Int2 saturates on the early calibration bits.
-     - Each one-cycle reset must recover it at ss_cold; checked with the
-       calibration.
-     - not built yet
+     - Each one-cycle reset must recover it; the model does not clip, so
+       this is judged on transistors by cal_cosim for the first two
+       search steps at tt.
+     - covered at tt by cal_cosim; other corners not run
    * - Cg's perimeter adds about 5 % to g.
      - Cg is sized with the kit's perimeter term, and resonator_g measures
        g on transistors.
-     - schematic g is 803 ppm at tt; extracted core not built yet
+     - the model takes g from resonator_g on the extracted core at each
+       corner (841 ppm at tt, model_sndr's parameter run)
    * - The CPU time of the 144-cycle run was an estimate.
      - A 16-cycle slice at ss_cold was timed before the full runs.
      - timed: a 16-cycle copy of mod_dc with its final settings took 348 CPU seconds at ss_cold (signoff sim, schematic), so about 52 CPU minutes for 144 cycles
@@ -172,19 +183,23 @@ Review after the first landing
        extracted core). Half a step (0.28 mV) plus the carry's 3-sigma
        (0.09 mV) and the plan's OTA2, comparator and DAC-unit terms
        (0.39 mV) is 0.76 mV, 0.84 mV with the decision's noise.
-     - trim part fixed; offset_cal (per-sample terms) not built yet
+     - trim part fixed; offset_cal prints the terms per sample (quantisation by the model, the rest on transistors), outside CI
    * - R3
      - The calibration's offsets cannot be shared between benches.
      - The mismatch benches' per-sample offsets are committed on the
        mismatch page (`make mismatch`), from which the worst sample's
        values can be typed into tests/cases for cal_model and cal_tb.
-     - not built yet (cal_model, cal_tb)
+     - covered: the worst samples' offsets are typed into
+       tests/cases/cal_worst_samples.txt with the run that made them;
+       cal_model and cal_tb read them
    * - R4
      - A circuit fault that acts only under CALM reruns the most expensive
        row.
-     - The model's planted fault is to be aimed at a short row (C2d drawn
-       twice its size, which collapses model_sndr at every corner).
-     - not built yet (fault_model)
+     - The model's planted fault is aimed at a short row: C2d drawn at
+       twice its area (tests/faults/c2d_double.patch) makes C2d/Ci2 = 1,
+       and the model, which reads its ratios from the cells, loses its
+       peak SNDR (about 72 dB with ideal parameters).
+     - covered by the fault run of sndr_peak
 
 Findings of the cost and margin review
 --------------------------------------
