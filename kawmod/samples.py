@@ -10,18 +10,25 @@ SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 STOPPED = re.compile(r"simulation\(s\) aborted|Timestep too small")
 
+# a command bench that failed says so on a line of its own
+FAILED = re.compile(r"(?m)^Error: ")
+
 
 def figures(folder):
-    """Every `name = number` line that a sample's deck and post script printed.
+    """Every `name = number` line that a sample's deck, post script or command printed.
 
     A run that ngspice stopped early gives no figures: what its control
-    block measured afterwards came from a cut record.
+    block measured afterwards came from a cut record. Nor does a command
+    bench's run that ended on an error.
     """
     found = {}
     log = folder / "run.log"
     if log.exists() and STOPPED.search(log.read_text(errors="replace")):
         return found
-    for name in ("run.log", "post.log"):
+    command = folder / "command.log"
+    if command.exists() and FAILED.search(command.read_text(errors="replace")):
+        return found
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.exists():
             for key, value in FIGURE.findall(path.read_text(errors="replace")):

@@ -40,3 +40,15 @@ def test_stopped_run_gives_no_figures(tmp_path):
     (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3e-05\n"
                                     "run simulation(s) aborted\noffset_worst_mv = 18\n")
     assert samples.figures(folder) == {}
+
+
+def test_command_bench_figures_and_failures(tmp_path):
+    good = tmp_path / "offset_cal" / "tt_sample_1"
+    bad = tmp_path / "offset_cal" / "tt_sample_2"
+    good.mkdir(parents=True)
+    bad.mkdir(parents=True)
+    (good / "command.log").write_text("vos_mv = 0.5\noffset_mv = 0.25\n")
+    (bad / "command.log").write_text("vos_mv = 0.5\nError: offset_after.log: ngspice reported 'Timestep too small'\n")
+    found = samples.collect(tmp_path, "offset_cal")
+    assert found["tt"][1] == {"vos_mv": 0.5, "offset_mv": 0.25}
+    assert found["tt"][2] == {}
