@@ -171,8 +171,10 @@ Review after the first landing
        whole run on a too-small time step, so the DC run keeps that
        setting. The simulation-cost page gives the attempts, the bench
        minutes of the CI run and the budget for the next additions.
-     - open: mod_dc_cost and ci_cost in the pending list; 402 of the CI run's 460 CPU minutes went to the five DC runs, 83 minutes the longest, and about 85 to 89
-       minutes a DC run on a loaded machine (signoff sim, extracted core)
+     - open: mod_dc_cost and ci_cost in the pending list; in the CI run of
+       commit 1109c34 (83 minutes, 434 CPU minutes) the five DC runs took
+       257.7 bench minutes, 52.5 the longest, model_dc 82.7 and cal_cosim
+       75.7, and offset_cal runs outside CI
    * - R2
      - The offset budget does not close at ff_hot with the measured trim
        step (0.845 mV a step, spread 1.73 over corners).

@@ -106,7 +106,8 @@ def find_points(run, bench):
     """
     found = {}
     for folder in sorted(run.rglob(f"spec/{bench}/*")):
-        if not folder.is_dir():
+        # planted-fault runs keep their own copy of the benches
+        if not folder.is_dir() or "faults" in folder.relative_to(run).parts:
             continue
         corner, conditions = split_point(folder.name)
         point = Point(bench, corner, folder, conditions)

@@ -53,13 +53,21 @@ def source(row):
     return "schematic"
 
 
+def shown(text):
+    """A figure to four significant digits, as the table prints it."""
+    try:
+        return f"{float(text):.4g}"
+    except ValueError:
+        return text
+
+
 def read_values(path):
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"]
             corner = next((name for name in CORNERS if where == name or where.startswith(name)), where)
-            values.setdefault(record["row"], {})[corner] = record["value"]
+            values.setdefault(record["row"], {})[corner] = shown(record["value"])
     if not values:
         raise DatasheetError(f"{path} holds no values")
     return values

@@ -59,10 +59,14 @@ adds about a fifth.
 
 ## CI
 
-The bench minutes of the CI run (92 minutes on eight cores, 460 CPU minutes, 402 of them in the five DC runs) are in the README's results section,
-printed by `.ci/run` from the run folders (`python3 -m kawmod.cputime`).
-They are wall minutes of single-threaded runs, so they equal CPU minutes
-only where each run had a core to itself.
+The bench minutes of the CI run of commit 1109c34 (83 minutes on eight
+cores, 434 CPU minutes) are in the README's results section, printed by
+`.ci/run` from the run folders (`python3 -m kawmod.cputime`). They are wall
+minutes of single-threaded runs, so they equal CPU minutes only where each
+run had a core to itself. The five DC runs took 257.7 of the 478.9 bench
+minutes, 52.5 the longest at ss_cold; in the CI run before it (commit
+7f7478d, 460 CPU minutes) the same runs took 402.5, on a machine that also
+ran other jobs.
 
 ## Outside CI
 
@@ -70,23 +74,36 @@ only where each run had a core to itself.
 |---|---|---|
 | `make crossings` | each block's shortest bench at five crossings | 116 CPU minutes for the first run of all twelve benches |
 | `make mismatch` | OTA1, comparator and OTA2 offsets, 20 samples at three corners | about 3 CPU minutes a sample of OTA1's bench at ss_cold and 2.3 of the comparators' |
+| `make offset` | offset after calibration, 20 samples at three corners | about 4 to 6 CPU minutes a sample, 300 to 400 in all |
+| `make flow` | the calibration logic through the OpenROAD flow | 1.4 minutes |
 
-## Budget for the model, the calibration logic and the offset procedure
+## The model, the calibration logic and the offset procedure
 
-The next additions, at the cost per cycle of the DC run above (about 35
-CPU seconds a cycle with reltol 1e-4 and a 2 ns step):
+What the budget of the previous cost review estimated for the additions,
+against what the CI run of commit 1109c34 measured:
 
-| Addition | Runs | Estimate (CPU minutes) |
-|---|---|---|
-| model_agreement: its own transistor record, 16 + 48 cycles | 3 corners | 110 |
-| cal_cosim: int1, int2 and the middle comparator for about 164 cycles | 2 samples | 60 to 100 (no top-level ladder or int2 DAC edges, half the devices) |
-| offset_cal: about 8 cycles of integ1 and operating points | 20 samples, 3 corners | 120 (OTA1's offset bench takes about 2 to 3 minutes for 12.5 cycles) |
-| model parameter benches, model runs, logic tests, the flow | 3 corners | 20 |
+| Addition | Runs | Estimate (CPU minutes) | Measured (bench minutes) |
+|---|---|---|---|
+| model_agreement: its own transistor record, 16 + 48 cycles | 3 corners | 110 | 82.7 (model_dc) |
+| cal_cosim: int1, int2 and the middle comparator for 164 cycles | 2 samples | 60 to 100 | 75.7 |
+| offset_cal: integ1 in calibration mode at three codes, then with the searched code | 20 samples, 3 corners | 120 | 300 to 400, outside CI (`make offset`) |
+| model parameter benches, model runs, logic tests, the flow | 3 corners | 20 | 9.6 (model_sndr, cal_model, cal_tb, cal_flow) |
 
-With the five DC runs (402 minutes in the CI run) and the rest of that run (58) the whole
-CI would come to about 790 CPU minutes, nearly four times the 200 that would land
-on two cores within 120 minutes. The cost has to come from the transistor
-runs: the solver failure that keeps the 2 ns limit, or fewer recorded
+The model's parameter benches are short: a capacitor deck read from the
+cells, OTA1's noise and loop deck, OTA2's loop deck, the trim bit weights
+and OTA2's offset from operating points, and resonator_g's 4.2 µs
+transient for g, which dominates the 2.6 minutes of a model_sndr run.
+
+cal_cosim holds XSPICE code models (the d_cosim instance and its bridges),
+and with any of them in a circuit ngspice lowers trtol from 7 to 1, which
+multiplies the time points; the deck sets `xtrtol=7` before the run, so it
+keeps mod_dc's settings. A 3 µs piece took 97 s before and 66 s after.
+
+offset_cal does not fit beside the DC runs, so it runs outside CI and its
+row stays on the pending list. Without it, the whole CI took 434 CPU
+minutes, over twice the 200 that would land on two cores within 120
+minutes. The cost still has to come from the transistor runs of the whole
+modulator: the solver failure that keeps the 2 ns limit, or fewer recorded
 cycles where the triangular mean's truncation error allows (about 0.25 %
 of full scale at 64 cycles against 0.06 % at 128). Until then the whole CI
 fits only on the eight cores of this machine.
