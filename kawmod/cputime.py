@@ -7,7 +7,6 @@ the time between the two is its CPU time to within what the machine's
 other load takes.
 """
 
-import os
 import sys
 from pathlib import Path
 

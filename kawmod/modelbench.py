@@ -1,7 +1,6 @@
 """Command benches of the model: SNDR, agreement with the transistors and calibration."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
