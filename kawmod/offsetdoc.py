@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+from kawmod import samples
 from kawmod.mismatchdoc import render
 
 COMMAND = ("signoff sim signoff/offset/offset.toml offset_cal --corner tt,ss_cold,ff_hot -j 6 "
@@ -26,8 +27,25 @@ INTRO = [
 def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: python3 -m kawmod.offsetdoc RUN_LOG OUT_FOLDER")
-    print(render("Offset after calibration", "make offset (kawmod/offsetdoc.py)", COMMAND, INTRO, FIGURES,
-                 Path(arguments[0]).read_text(), arguments[1]), end="")
+    text = render("Offset after calibration", "make offset (kawmod/offsetdoc.py)", COMMAND, INTRO, FIGURES,
+                  Path(arguments[0]).read_text(), arguments[1])
+    print(text.replace("\n## offset_cal\n", "\n" + worst_lines(Path(arguments[1]) / "spec") + "\n## offset_cal\n", 1),
+          end="")
+
+
+def worst_lines(spec):
+    """The worst sample of each corner over the samples that gave figures."""
+    lines = ["## Worst samples", ""]
+    for corner, found in sorted(samples.collect(spec, "offset_cal").items()):
+        measured = {number: values["offset_mv"] for number, values in found.items() if "offset_mv" in values}
+        missing = sorted(set(found) - set(measured))
+        if not measured:
+            lines.append(f"- {corner}: no sample gave a figure")
+            continue
+        number = max(measured, key=measured.get)
+        note = f"; no figure from sample{'s' if len(missing) > 1 else ''} {', '.join(map(str, missing))}" if missing else ""
+        lines.append(f"- {corner}: {measured[number]:.3f} mV at sample {number}, over {len(measured)} samples{note}")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

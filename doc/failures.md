@@ -99,3 +99,7 @@ The first calibration on the model ended one code below the nearest one: at 3.1 
 ## Loop benches on the schematic core
 
 ota1_ac, ota2_ac and cm_loops are command benches, and their netlist holds only the cells that their configuration lists. int1core was not among them, so the benches took integ1's core from its schematic while the DC and step benches used the extracted one. With int1core listed, ota1_ac at tt gave 29.7 MHz instead of 42.2 MHz (the drawn core's wiring on the outputs) and a virtual-ground common mode 13.4 mV away from the switched run's, over the 10 mV of ota1_ac_op. The switched run's virtual grounds sit 14 mV below VCMI with the drawn core, so the AC closure now holds int1's virtual grounds at that run's phi2 average rather than at VCMI, and the distance is 1.7 mV (signoff sim of ota1_ac at tt, extracted core).
+
+## Time step in the offset residual run
+
+The residual run of the offset after calibration (integ1 in normal mode with the searched code) stopped on "timestep too small" 5.47 µs in, at a clock edge, with ngspice naming the CALM node, on one of 60 samples with reltol 1e-3 (tt sample 9) and on two with the project's reltol of 1e-4 (tt samples 3 and 7), both with a 20 ns step limit. The calibration-mode run of the same samples got through. These samples have no figure on the offset page, and the row stays on the pending list until the residual run gets through every sample; the DC run's 2 ns step limit is the next setting to try.
