@@ -82,7 +82,7 @@ flow:
 # Offset after calibration: 20 fixed-seed samples at three corners, outside
 # CI (about six CPU minutes a sample). Writes doc/offset.md.
 offset: netlists layout extracted
-	signoff sim signoff/offset/offset.toml offset_cal --corner tt,ss_cold,ff_hot -j 6 \
+	signoff sim signoff/offset/offset.toml offset_cal --corner tt,ss_cold,ff_hot -j 8 \
 		--out build/offset > build/offset.log; \
 		status=$$?; cat build/offset.log; \
 		$(PYTHON) -m kawmod.offsetdoc build/offset.log build/offset > doc/offset.md \

@@ -41,10 +41,11 @@ xrig vdd vin x2 vdd d1 0 rst calm t0 t1 t2 t3 t4 t5 x1p x1n p1 p2 p2d integ1_rig
 
 .save v(x1p) v(x1n) v(p1) v(rst)
 * Off switches leave the sampling plates without a DC path in the operating
-* point. The project's reltol of 1e-4 stays: with 1e-3 one sample of 60
-* stopped on a too-small time step at a clock edge.
+* point. The project's reltol of 1e-4 and the DC run's 2 ns step limit:
+* with 1e-3, or with a 20 ns limit, one or two samples of 60 stopped on a
+* too-small time step at a clock edge.
 .option rshunt=1e15
-.tran 1n 7.42u 0 20n
+.tran 1n 7.42u 0 2n
 .control
 run
 let x1 = v(x1p) - v(x1n)

@@ -6,7 +6,7 @@ from pathlib import Path
 from kawmod import samples
 from kawmod.mismatchdoc import render
 
-COMMAND = ("signoff sim signoff/offset/offset.toml offset_cal --corner tt,ss_cold,ff_hot -j 6 "
+COMMAND = ("signoff sim signoff/offset/offset.toml offset_cal --corner tt,ss_cold,ff_hot -j 8 "
            "--out build/offset")
 FIGURES = [("offset_cal", ["vos_mv", "step_mv", "nearest_code", "code_clean", "code_plus", "code_minus",
                            "quantisation_mv", "dac_and_trim_mv", "residual_mv", "offset_mv"])]

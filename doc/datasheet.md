@@ -165,6 +165,18 @@ the run folders of the CI run of commit 1109c34.
 | ![dc](plots/dc_transfer.png) | weighted mean output of the whole modulator against its DC input | mod_dc, core extracted |
 | ![layout](int1core.png) | the drawn core of integ1 | layout/int1core.tcl |
 
+## Calibration logic
+
+kawmod_cal is synthesised, placed and routed by the kit's stock OpenROAD
+flow (`flow/cal_flow.sh`, run by the bench cal_flow and by `make flow`) on a
+110 by 110 µm die. In the CI run of commit 1109c34 synthesis gave 110 cells
+of 1,970 µm², routing ended with no violation, and OpenSTA on the routed
+database with its extracted parasitics and a 5 % derate gave 49.28 ns of
+setup and 0.326 ns of hold slack at the slow library corner, and 49.58 ns
+and 0.107 ns at the fast one. The setup figures are against the 50 ns that
+the outputs are given after each clock edge; paths between registers have
+several hundred nanoseconds to spare in the 781.25 ns period.
+
 ## Calibration on transistors
 
 In the CI run, cal_cosim ran kawmod_cal in Icarus through ngspice's d_cosim
