@@ -186,8 +186,12 @@ of both samples decided as OTA1's own offset called for (wrong_bits 0).
 cal_model ran the whole calibration on the model at every corner with the
 worst mismatch samples and offsets at both ends of the trim range: every
 case ended on the nearest code after 428 cycles. The offset left after
-calibration on transistors for every one of 20 samples at every corner is
-on the offset page (`make offset`, outside CI).
+calibration on transistors, for every one of 20 mismatch samples at every
+corner, is on the offset page (`make offset`, outside CI, integ1 with its
+core extracted): 0.743 mV at worst (tt sample 4), 0.627 mV at ss_cold and
+0.680 mV at ff_hot, against the 1 mV limit. Each sample's terms are given
+there: the quantisation that the trim leaves, and the rest (DAC unit
+mismatch and the trim's own errors) measured on transistors.
 
 ## Known limits
 

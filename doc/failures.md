@@ -102,4 +102,4 @@ ota1_ac, ota2_ac and cm_loops are command benches, and their netlist holds only 
 
 ## Time step in the offset residual run
 
-The residual run of the offset after calibration (integ1 in normal mode with the searched code) stopped on "timestep too small" 5.47 µs in, at a clock edge, with ngspice naming the CALM node, on one of 60 samples with reltol 1e-3 (tt sample 9) and on two with the project's reltol of 1e-4 (tt samples 3 and 7), both with a 20 ns step limit. The calibration-mode run of the same samples got through. These samples have no figure on the offset page, and the row stays on the pending list until the residual run gets through every sample; the DC run's 2 ns step limit is the next setting to try.
+The residual run of the offset after calibration (integ1 in normal mode with the searched code) stopped on "timestep too small" 5.47 µs in, at a clock edge, with ngspice naming the CALM node, on one of 60 samples with reltol 1e-3 (tt sample 9) and on two with the project's reltol of 1e-4 (tt samples 3 and 7), both with a 20 ns step limit. The calibration-mode run of the same samples got through. With the DC run's 2 ns step limit as well, every one of the 60 samples got through, and the offset page holds all of them (make offset).
