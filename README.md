@@ -106,8 +106,9 @@ clean, LVS matched, the step bench on the extracted core, the planted
 layout fault caught), and the modulator's configuration ended SIGNOFF OPEN:
 52 of its 54 rows were met, and the two that failed are on the pending
 list. offset_cal has no bench in CI, because its 60 sample runs would cost
-about 400 CPU minutes; it runs as `make offset` and its results are on the
-offset page (`doc/offset.md`). sndr_dac_mismatch, the project's own row of
+about 300 to 400 CPU minutes; it runs as `make offset`, whose last run met
+the row on all 60 samples (0.743 mV at worst, tt sample 4, integ1's core
+extracted), with every sample's figures on the offset page (`doc/offset.md`). sndr_dac_mismatch, the project's own row of
 peak SNDR over 20 draws of the DAC units, misses 78 dB at every corner
 (74.1 dB the worst), because the units are not shuffled yet. The stretch
 rows miss their values (peak SNDR 80.55 to 81.93 dB against 82, noise 20.31
