@@ -174,6 +174,12 @@ def run_deck(folder, name, parts, environment):
     return text
 
 
+def run_bench(folder, name, title, path, header, netlist, environment, extra=()):
+    """Simulate the bench deck at `path` with the run's header and netlist, `extra` lines ahead of it."""
+    parts = [f"{name}: {title}", f'.include "{header}"', f'.include "{netlist}"', *extra, *bench_text(path)]
+    return run_deck(folder, name, parts, environment)
+
+
 def bench_text(path):
     """A bench deck without its title, with its includes made absolute."""
     lines = path.read_text().split("\n")[1:]

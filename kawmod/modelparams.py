@@ -5,14 +5,13 @@ import re
 from pathlib import Path
 
 from kawmod import loop, noise
-from kawmod.loopbench import BenchError, bench_text, figures, run_deck
+from kawmod.loopbench import BenchError, figures, run_bench, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 
 REFERENCE = 0.5
-LOOP_FROM = 1e3
 
 # The P side's capacitors of each ratio, by instance name in the cells
 CAPACITORS = {
@@ -34,7 +33,6 @@ OTA2_EXTRA_LOAD = 0.29e-12
 SETTLE_WINDOW = 365e-9
 
 
-
 def capacitor_deck():
     """A deck that measures each ratio's capacitors as drawn in the cells, all of a kind in parallel."""
     lines = ["* caps: the integrators' capacitors at the corner, for the model's ratios"]
@@ -53,9 +51,7 @@ def capacitor_deck():
 
 
 def run(folder, name, path, header, netlist, environment):
-    parts = [f"{name}: model parameter bench", f'.include "{header}"', f'.include "{netlist}"',
-             *bench_text(path)]
-    return figures(run_deck(folder, name, parts, environment))
+    return figures(run_bench(folder, name, "model parameter bench", path, header, netlist, environment))
 
 
 def need(found, names, where):
@@ -66,13 +62,11 @@ def need(found, names, where):
 
 
 def low_gain_and_crossover(folder, stem):
-    freq, (v_drive, v_gate) = loop.read_wrdata(folder / f"{stem}_vrun.txt", 2)
-    freq_i, (i_drive, i_gate) = loop.read_wrdata(folder / f"{stem}_irun.txt", 2)
-    if freq.shape != freq_i.shape:
-        raise BenchError(f"{stem}: the probe runs have different frequencies")
-    gain = loop.loop_gain(freq, v_drive, v_gate, i_drive, i_gate)
-    upper = freq >= LOOP_FROM
-    return float(abs(gain[upper][0])), loop.unity_crossing(freq[upper], gain[upper])
+    freq, gain = noise.probe_loop(str(folder), stem)
+    try:
+        return float(abs(gain[0])), loop.unity_crossing(freq, gain)
+    except ValueError as problem:
+        raise BenchError(f"{stem}: {problem}")
 
 
 def slew(tail, load):

@@ -69,11 +69,11 @@ def estimate(temp_c, crossover, white, baseband_power, cs1=CS1, osr=OSR):
     return ktc, folded, baseband, total
 
 
-def measure(folder, temp):
-    """Loop crossover, margin, low-frequency loop gain and the noise terms from one run's files."""
+def probe_loop(folder, stem):
+    """Frequencies from LOOP_FROM up and the loop gain there, from a deck's two probe runs."""
     try:
-        freq, (v_drive, v_gate) = loop.read_wrdata(os.path.join(folder, "noise_vrun.txt"), 2)
-        ifreq, (i_drive, i_gate) = loop.read_wrdata(os.path.join(folder, "noise_irun.txt"), 2)
+        freq, (v_drive, v_gate) = loop.read_wrdata(os.path.join(folder, f"{stem}_vrun.txt"), 2)
+        ifreq, (i_drive, i_gate) = loop.read_wrdata(os.path.join(folder, f"{stem}_irun.txt"), 2)
     except (OSError, ValueError) as problem:
         raise RecordError(str(problem))
     if ifreq.shape != freq.shape or not np.allclose(ifreq, freq):
@@ -83,8 +83,17 @@ def measure(folder, temp):
     upper = freq >= LOOP_FROM
     try:
         gain = loop.loop_gain(freq, v_drive, v_gate, i_drive, i_gate)
-        crossover = loop.unity_crossing(freq[upper], gain[upper])
-        margin = loop.phase_margin(freq[upper], gain[upper])
+    except ValueError as problem:
+        raise RecordError(str(problem))
+    return freq[upper], gain[upper]
+
+
+def measure(folder, temp):
+    """Loop crossover, margin, low-frequency loop gain and the noise terms from one run's files."""
+    freq, gain = probe_loop(folder, "noise")
+    try:
+        crossover = loop.unity_crossing(freq, gain)
+        margin = loop.phase_margin(freq, gain)
     except ValueError as problem:
         raise RecordError(str(problem))
 
@@ -92,7 +101,7 @@ def measure(folder, temp):
     white = white_density(nfreq, density, crossover)
     baseband_power = band_power(nfreq, density, *BAND)
     ktc, folded, baseband, total = estimate(float(temp), crossover, white, baseband_power)
-    return {"crossover": crossover, "margin": margin, "loop_gain_low": float(abs(gain[upper][0])),
+    return {"crossover": crossover, "margin": margin, "loop_gain_low": float(abs(gain[0])),
             "white": white, "ktc": ktc, "folded": folded, "baseband": baseband, "total": total}
 
 

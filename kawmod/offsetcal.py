@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from kawmod import calbench, model, offset, records
-from kawmod.loopbench import BenchError, bench_text, run_deck
+from kawmod.loopbench import BenchError, run_bench
 from kawmod.modelbench import NOISE_SEED, worst_cases
 from kawmod.records import RecordError
 from kawmod.settle import crossings
@@ -26,10 +26,8 @@ LAST_READ = 9
 
 
 def deck(folder, name, path, extra=()):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return run_deck(folder, name, [f"{name}: offset after calibration", f'.include "{header}"',
-                                   f'.include "{netlist}"', *extra, *bench_text(path)], dict(os.environ))
+    return run_bench(folder, name, "offset after calibration", path, os.environ["SIGNOFF_HEADER"],
+                     os.environ["SIGNOFF_NETLIST"], dict(os.environ), extra)
 
 
 def calibration_offset(folder, vdd):
