@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test crossings mismatch flow plots clean
+.PHONY: all netlists python layout extracted signoff test crossings mismatch flow plots offset offset_cm clean
 
 all: netlists python layout extracted
 
@@ -79,13 +79,20 @@ plots:
 flow:
 	flow/cal_flow.sh build/flow
 
-# Offset after calibration: 20 fixed-seed samples at three corners, outside
-# CI (about six CPU minutes a sample). Writes doc/offset.md.
+# Offset after calibration at the three corners alone, the row that CI also
+# runs, and at ff_hot with the input common mode at both ends of its range
+# (outside CI, about 40 CPU minutes). Each writes its page in doc/.
+OFFSET_RUN := signoff sim signoff/kawmodulator.toml offset_cal --corner tt,ss_cold,ff_hot -j 8 --out build/offset
+OFFSET_CM_RUN := signoff sim signoff/kawmodulator.toml offset_cal --corner ff_hot --at input_cm=0.5,0.7 -j 8 --out build/offset_cm
+
 offset: netlists layout extracted
-	signoff sim signoff/offset/offset.toml offset_cal --corner tt,ss_cold,ff_hot -j 8 \
-		--out build/offset > build/offset.log; \
-		status=$$?; cat build/offset.log; \
-		$(PYTHON) -m kawmod.offsetdoc build/offset.log build/offset > doc/offset.md \
+	$(OFFSET_RUN) > build/offset.log; status=$$?; cat build/offset.log; \
+		$(PYTHON) -m kawmod.offsetdoc offset build/offset.log build/offset "$(OFFSET_RUN)" > doc/offset.md \
+		&& test $$status -eq 0
+
+offset_cm: netlists layout extracted
+	$(OFFSET_CM_RUN) > build/offset_cm.log; status=$$?; cat build/offset_cm.log; \
+		$(PYTHON) -m kawmod.offsetdoc offset_cm build/offset_cm.log build/offset_cm "$(OFFSET_CM_RUN)" > doc/offset_cm.md \
 		&& test $$status -eq 0
 
 clean:

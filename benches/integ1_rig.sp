@@ -3,14 +3,14 @@
 * VIN, the DAC bits, the x2 level, RST1, CALM and the trim code; int2 is held
 * in reset so that it loads x1 exactly as in the loop but stays at zero.
 
-.subckt integ1_rig VDD VIN X2 D0 D1 D2 RST1 CALM T0 T1 T2 T3 T4 T5 X1P X1N P1 P2 P2D
+.subckt integ1_rig VDD VIN X2 D0 D1 D2 RST1 CALM T0 T1 T2 T3 T4 T5 X1P X1N P1 P2 P2D incm=0.6
 * reference and input through their source resistances
 vrefp refp_s 0 0.85
 vrefn refn_s 0 0.35
 rrefp refp_s refp 100
 rrefn refn_s refn 100
-einp inp_s 0 vol='0.6 + v(VIN)/2'
-einn inn_s 0 vol='0.6 - v(VIN)/2'
+einp inp_s 0 vol='incm + v(VIN)/2'
+einn inn_s 0 vol='incm - v(VIN)/2'
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 

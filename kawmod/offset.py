@@ -36,11 +36,12 @@ def sample(times, values, at):
     raise RecordError("read time beyond the record")
 
 
-def runs(rows, vdd):
+def runs(rows, vdd, calibrating=True):
     """Split the record at the resets into runs of (code, x1 reads at mid phi1).
 
     A run starts at a fall of RST and ends at its next rise or at the end of
-    the record. The code and CALM must stay put over the reads of a run.
+    the record. The code must stay put over the reads of a run, and CALM
+    must be high throughout when `calibrating`, low otherwise.
     """
     times = [row[0] for row in rows]
     x1 = [row[1] for row in rows]
@@ -71,8 +72,9 @@ def runs(rows, vdd):
         codes = {round(sample(times, code, t)) for t in reads}
         if len(codes) != 1:
             raise RecordError(f"trim code changes within the run after {release:.4g} s")
-        if min(sample(times, calm, t) for t in reads) < vdd / 2:
-            raise RecordError(f"CALM low in the run after {release:.4g} s")
+        levels = [sample(times, calm, t) > vdd / 2 for t in reads]
+        if any(level != calibrating for level in levels):
+            raise RecordError(f"CALM {'low' if calibrating else 'high'} in the run after {release:.4g} s")
         found.append((codes.pop(), [sample(times, x1, t) for t in reads]))
     return found
 

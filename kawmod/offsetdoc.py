@@ -1,4 +1,4 @@
-"""doc/offset.md from a `make offset` run: the row and each sample's error terms."""
+"""The offset page from a run of offset_cal: the row and each sample's error terms."""
 
 import sys
 from pathlib import Path
@@ -6,30 +6,36 @@ from pathlib import Path
 from kawmod import samples
 from kawmod.mismatchdoc import render
 
-COMMAND = ("signoff sim signoff/offset/offset.toml offset_cal --corner tt,ss_cold,ff_hot -j 8 "
-           "--out build/offset")
-FIGURES = [("offset_cal", ["vos_mv", "step_mv", "nearest_code", "code_clean", "code_plus", "code_minus",
-                           "quantisation_mv", "dac_and_trim_mv", "residual_mv", "offset_mv"])]
+FIGURES = [("offset_cal", ["vos_cal_mv", "vos_mv", "step_mv", "shift_mv", "vos2_mv", "nearest_code", "code_plus",
+                           "code_minus", "worst_code", "quantisation_mv", "dac_and_trim_mv", "residual_strict",
+                           "offset_mv"])]
 INTRO = [
-    "Each sample runs integ1 (drawn core extracted, every other cell from its schematic):",
-    "OTA1's offset in calibration mode at codes 32, 0 and 63 gives vos_mv (normal mode, at",
-    "mid code) and the step; the model's calibration (kawmod_cal with the model) searches",
-    "with them; integ1 then runs in normal mode with the searched code and the DAC pattern of",
-    "a zero input, and the drift of x1 gives the offset left (residual_mv), DAC unit mismatch",
-    "included. quantisation_mv is what the trim leaves by the model, dac_and_trim_mv the rest.",
-    "OTA2's and the comparator's offsets are not drawn on the same die by this bench, so the",
-    "search also runs with the corner's worst of each from the mismatch results, at both",
-    "signs (code_plus, code_minus); offset_mv is the largest residual over the codes found.",
-    "A sample whose run stopped has no figures.",
+    "Each sample runs integ1 with its drawn core extracted and every other cell from its",
+    "schematic. OTA1's offset in calibration mode at code 32 (vos_cal_mv) comes from one reset",
+    "and three integrating cycles. Operating points of OTA1 with the trim DAC give the bit",
+    "weights (step_mv is bit 0) and the half-step shift under CALM (shift_mv), and one of OTA2",
+    "gives its offset (vos2_mv). These decks draw their own mismatch with the sample's seed, so",
+    "they are a die of the same statistics rather than the transistors of the integ1 run.",
+    "vos_mv is OTA1's offset in normal mode at code 32. The model's calibration (kawmod_cal",
+    "with the model) searches with these figures and with the corner's worst middle-comparator",
+    "threshold from the mismatch results at both signs (code_plus, code_minus). integ1 then",
+    "runs in normal mode with each code found, in turn, under the DAC pattern of a zero input,",
+    "and the drift of x1 over two cycles gives the offset left, DAC unit mismatch included.",
+    "offset_mv is the largest over the codes (at worst_code), quantisation_mv what the trim",
+    "leaves by the model there, and dac_and_trim_mv the rest. residual_strict is 1 where the",
+    "residual run stopped on a too-small time step with reltol 1e-3 and a 20 ns step limit",
+    "and was run again with reltol 1e-4 and a 2 ns limit. A sample whose run stopped has no",
+    "figures.",
 ]
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: python3 -m kawmod.offsetdoc RUN_LOG OUT_FOLDER")
-    text = render("Offset after calibration", "make offset (kawmod/offsetdoc.py)", COMMAND, INTRO, FIGURES,
-                  Path(arguments[0]).read_text(), arguments[1])
-    print(text.replace("\n## offset_cal\n", "\n" + worst_lines(Path(arguments[1]) / "spec") + "\n## offset_cal\n", 1),
+    if len(arguments) != 4:
+        raise SystemExit("usage: python3 -m kawmod.offsetdoc TARGET RUN_LOG OUT_FOLDER COMMAND")
+    target, log, folder, command = arguments
+    text = render("Offset after calibration", f"make {target} (kawmod/offsetdoc.py)", command, INTRO, FIGURES,
+                  Path(log).read_text(), folder)
+    print(text.replace("\n## offset_cal\n", "\n" + worst_lines(Path(folder) / "spec") + "\n## offset_cal\n", 1),
           end="")
 
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from kawmod import calbench, model, modelbench, modelparams, offsetcal
+from kawmod import calbench, model, modelbench, modelparams
 from kawmod.loopbench import BenchError
 
 
@@ -60,8 +60,3 @@ def test_worst_cases_exist_for_every_corner():
     with pytest.raises(BenchError):
         modelbench.worst_cases("nokit_corner")
 
-
-def test_linear_trim_shifts_half_a_step_down():
-    params = offsetcal.linear_trim(0.5e-3, 1e-3)
-    assert params["shift"] == pytest.approx(-0.25e-3)
-    assert params["w5"] == pytest.approx(16e-3)
