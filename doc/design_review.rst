@@ -232,9 +232,10 @@ Findings of the cost and margin review
      - OTA1's loads, sinks and boosters moved to long channels from their
        own diode, and the tail to 40 µA: 20.3 to 21.1 µV at the CI
        corners (noise bench, schematic, 105 C). A larger pair gave 19.0 to
-       19.6 µV but lost the phi1 loop's unity crossing at ss_cold.
-     - met; the 20 µV aim is missed (noise_margin), and the row is not yet
-       judged on the extracted core (noise_extracted)
+       19.6 µV but lost the phi1 loop's unity crossing at ss_cold. The
+       noise bench now holds OTA1 inside the extracted core, phi2 held,
+       with its own switches, trim DAC, CMFB and wiring: 19.3 to 19.7 µV.
+     - met, and under the 20 µV aim on the extracted core
    * - 4
      - cmp_threshold misses 5 mV at ss, 1.08 V, 105 C (8.48 mV).
      - Run at the crossings: 8.12 mV there, 4.68 mV at ff, 1.08 V, 105 C.

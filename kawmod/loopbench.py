@@ -225,6 +225,19 @@ def bias_nodeset(seeds, instance):
     return ".nodeset " + " ".join(f"v({instance}.{node})={seeds[f'bias_{node}']:.6g}" for node in BIAS_NODES)
 
 
+def rig_parts(folder, header, netlist, environment):
+    """The switched run's levels, and the lines that put the probed integrators ahead of a loop_rig deck."""
+    probed = folder / "integ_probed.sp"
+    probed.write_text("".join(integrator_copy(netlist.read_text(), cell, ota)
+                              for cell, ota in INTEGRATORS.items()))
+    levels = switched_levels(folder, header, netlist, environment)
+    parts = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{probed}"',
+             f".param ccvolt1={levels['tran_cc1']:.6g} ccvolt2={levels['seed_cc2']:.6g} "
+             f"vcmi_level={levels['seed_vcmi']:.6g} vg1_level={levels['tran_vg1_cm']:.6g}",
+             bias_nodeset(levels, "xbias")]
+    return levels, parts
+
+
 def read_probe(folder, stem):
     """T, A and the frequencies from the voltage and current runs of one probe."""
     freq, (v_drive, v_gate, v_out) = loop.read_wrdata(folder / f"{stem}_v.txt", 3)
@@ -247,14 +260,8 @@ def main(argv=None):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         environment = dict(os.environ)
 
-        probed = folder / "integ_probed.sp"
-        probed.write_text("".join(integrator_copy(netlist.read_text(), cell, ota)
-                                  for cell, ota in INTEGRATORS.items()))
-        levels = switched_levels(folder, header, netlist, environment)
-        parts = [f"{name}: loop gains inside the integrators", f'.include "{header}"', f'.include "{netlist}"',
-                 f'.include "{probed}"', f".param ccvolt1={levels['tran_cc1']:.6g} ccvolt2={levels['seed_cc2']:.6g} vcmi_level={levels['seed_vcmi']:.6g} vg1_level={levels['tran_vg1_cm']:.6g}",
-                 bias_nodeset(levels, "xbias"),
-                 *bench_text(BENCHES / f"{name}.sp")]
+        levels, top = rig_parts(folder, header, netlist, environment)
+        parts = [f"{name}: loop gains inside the integrators", *top, *bench_text(BENCHES / f"{name}.sp")]
         ac = figures(run_deck(folder, name, parts, environment))
         results = report(name, folder, levels, ac)
     except (BenchError, ValueError, KeyError, OSError) as error:

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from kawmod import loop, noise
+from kawmod import loop, noise, noisebench
 from kawmod.loopbench import BenchError, figures, run_bench, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,14 +77,12 @@ def slew(tail, load):
 def measure(folder, header, netlist, environment, with_g=True):
     """Every model parameter at the corner of `header`, in SI units, and the noise terms."""
     folder = Path(folder)
-    temp = environment["SIGNOFF_TEMP"]
 
     caps = figures(run_deck(folder, "model_caps", ["model_caps: model parameter bench", f'.include "{header}"',
                                                   *capacitor_deck()], environment))
     cs1, ci1, cap_g, c2x, ci2, c2d = need(caps, [f"cap_{name}" for name in CAPACITORS], "model_caps.log")
 
-    run(folder, "model_noise", BENCHES / "noise.sp", header, netlist, environment)
-    terms = noise.measure(str(folder), temp)
+    terms = noisebench.run(folder, header, netlist, environment, name="model_noise")
     beta1 = ci1 / (ci1 + cs1 + cap_g)
     load1 = OTA1_EXTRA_LOAD + ci1 * (cs1 + cap_g) / (ci1 + cs1 + cap_g)
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import sys
 
 import numpy as np
 
@@ -105,28 +104,13 @@ def measure(folder, temp):
             "white": white, "ktc": ktc, "folded": folded, "baseband": baseband, "total": total}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if not folder or temp is None:
-        raise RecordError("SIGNOFF_DIR or SIGNOFF_TEMP is not set")
-    found = measure(folder, temp)
-    crossover, margin, white = found["crossover"], found["margin"], found["white"]
-    ktc, folded, baseband, total = found["ktc"], found["folded"], found["baseband"], found["total"]
-
-    print("noise estimate (schematic): kT/C computed, OTA1 terms from .noise and the loop gain")
-    print(f"loop_crossover_mhz = {crossover / 1e6:.3f}")
-    print(f"loop_pm_deg = {margin:.1f}")
-    print(f"white_nv = {white * 1e9:.2f}")
-    print(f"ktc_uv = {ktc * 1e6:.2f}")
-    print(f"folded_uv = {folded * 1e6:.2f}")
-    print(f"baseband_uv = {baseband * 1e6:.2f}")
-    print(f"in_noise_uv = {total * 1e6:.2f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as problem:
-        print(f"noise post: {problem}", file=sys.stderr)
-        sys.exit(1)
+def report(found, netlist):
+    """Print the estimate's figures, with the netlist that the OTA1 terms came from."""
+    print(f"noise estimate ({netlist}): kT/C computed, OTA1 terms from .noise and the loop gain")
+    print(f"loop_crossover_mhz = {found['crossover'] / 1e6:.3f}")
+    print(f"loop_pm_deg = {found['margin']:.1f}")
+    print(f"white_nv = {found['white'] * 1e9:.2f}")
+    print(f"ktc_uv = {found['ktc'] * 1e6:.2f}")
+    print(f"folded_uv = {found['folded'] * 1e6:.2f}")
+    print(f"baseband_uv = {found['baseband'] * 1e6:.2f}")
+    print(f"in_noise_uv = {found['total'] * 1e6:.2f}")

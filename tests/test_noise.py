@@ -66,12 +66,12 @@ def test_estimate_follows_temperature():
     assert hot / cold == pytest.approx(math.sqrt(378.15 / 233.15), rel=1e-6)
 
 
-def test_main_end_to_end(tmp_path, monkeypatch, capsys):
+def test_measure_and_report_end_to_end(tmp_path, capsys):
     write_runs(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "105")
-    noise.main()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    noise.report(noise.measure(str(tmp_path), "105"), "extracted core")
+    printed = capsys.readouterr().out
+    assert printed.startswith("noise estimate (extracted core):")
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
     assert float(figures["loop_crossover_mhz"]) == pytest.approx(20.0, rel=0.01)
     assert float(figures["loop_pm_deg"]) == pytest.approx(90, abs=1)
     ktc, folded, baseband, total = noise.estimate(
@@ -80,21 +80,11 @@ def test_main_end_to_end(tmp_path, monkeypatch, capsys):
     assert float(figures["baseband_uv"]) == pytest.approx(baseband * 1e6, rel=0.01)
 
 
-def test_missing_record_fails(tmp_path, monkeypatch):
+def test_missing_record_fails(tmp_path):
     write_runs(tmp_path)
     (tmp_path / "noise_spectrum.txt").unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "105")
     with pytest.raises(noise.RecordError):
-        noise.main()
-
-
-def test_missing_temperature_fails(tmp_path, monkeypatch):
-    write_runs(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    with pytest.raises(noise.RecordError):
-        noise.main()
+        noise.measure(str(tmp_path), "105")
 
 
 @pytest.mark.parametrize("line", ["1e3 nan\n", "1e3 2e-8 5\n", "1e3 abc\n", "1e3 -2e-8\n"])
@@ -108,14 +98,12 @@ def test_garbled_spectrum_fails(tmp_path, line):
         noise.read_density(path)
 
 
-def test_garbled_probe_run_fails(tmp_path, monkeypatch):
+def test_garbled_probe_run_fails(tmp_path):
     write_runs(tmp_path)
     with open(tmp_path / "noise_vrun.txt", "a") as handle:
         handle.write("1e9 1 2\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "105")
     with pytest.raises(noise.RecordError):
-        noise.main()
+        noise.measure(str(tmp_path), "105")
 
 
 def test_band_outside_record_fails():

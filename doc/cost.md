@@ -90,9 +90,15 @@ against what the CI run of commit 1109c34 measured:
 | model parameter benches, model runs, logic tests, the flow | 3 corners | 20 | 9.6 (model_sndr, cal_model, cal_tb, cal_flow) |
 
 The model's parameter benches are short: a capacitor deck read from the
-cells, OTA1's noise and loop deck, OTA2's loop deck, the trim bit weights
-and OTA2's offset from operating points, and resonator_g's 4.2 µs
-transient for g, which dominates the 2.6 minutes of a model_sndr run.
+cells, OTA1's noise and loop deck inside the extracted core, OTA2's loop
+deck, the trim bit weights and OTA2's offset from operating points, and
+resonator_g's 4.2 µs transient for g. The noise deck starts from the loop
+benches' switched run of both integrators, as the noise bench does, and
+that run and resonator_g's transient take most of the 4.5 CPU minutes of
+a model_sndr run at tt (2.6 minutes before, when the noise deck built
+OTA1's loop from the schematic leaves). The noise bench itself takes 2.2
+to 2.6 CPU minutes a corner, nearly all of it in the switched run, where
+the schematic deck took 2 s.
 
 cal_cosim holds XSPICE code models (the d_cosim instance and its bridges),
 and with any of them in a circuit ngspice lowers trtol from 7 to 1, which
