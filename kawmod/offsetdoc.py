@@ -29,11 +29,22 @@ INTRO = [
 ]
 
 
+TITLES = {
+    "offset": ("Offset after calibration", []),
+    "offset_cm": ("Offset after calibration at the ends of the input common mode",
+                  ["These runs are at ff_hot with the input common mode at 0.5 V and 0.7 V in place of",
+                   "0.6 V, as the design review asks. The procedure is the same."]),
+}
+
+
 def main(arguments):
     if len(arguments) != 4:
         raise SystemExit("usage: python3 -m kawmod.offsetdoc TARGET RUN_LOG OUT_FOLDER COMMAND")
     target, log, folder, command = arguments
-    text = render("Offset after calibration", f"make {target} (kawmod/offsetdoc.py)", command, INTRO, FIGURES,
+    if target not in TITLES:
+        raise SystemExit(f"offsetdoc: no page for target {target}")
+    title, lead = TITLES[target]
+    text = render(title, f"make {target} (kawmod/offsetdoc.py)", command, lead + INTRO, FIGURES,
                   Path(log).read_text(), folder)
     print(text.replace("\n## offset_cal\n", "\n" + worst_lines(Path(folder) / "spec") + "\n## offset_cal\n", 1),
           end="")

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
-SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
+SAMPLE = re.compile(r"^(\S+?)_sample_(\d+)$")
 
 
 STOPPED = re.compile(r"simulation\(s\) aborted|Timestep too small")

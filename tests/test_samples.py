@@ -25,6 +25,15 @@ def test_figures_by_corner_and_sample(tmp_path):
     assert "| 1 | no figure |" in samples.table({"ss_cold": found["ss_cold"]}, ["offset_mid_mv"])
 
 
+def test_corners_with_conditions(tmp_path):
+    spec = tmp_path / "spec"
+    write(spec, "offset_cal", "ff_hot_input_cm_0.5_sample_3", "offset_mv = 0.25\n")
+    write(spec, "offset_cal", "ff_hot_input_cm_0.7_sample_3", "offset_mv = 0.5\n")
+    found = samples.collect(spec, "offset_cal")
+    assert found["ff_hot_input_cm_0.5"][3] == {"offset_mv": 0.25}
+    assert found["ff_hot_input_cm_0.7"][3] == {"offset_mv": 0.5}
+
+
 def test_missing_bench_fails(tmp_path):
     (tmp_path / "spec" / "cmp_offset" / "tt").mkdir(parents=True)
     with pytest.raises(ValueError):
