@@ -62,7 +62,7 @@ alogic_out [t5_d t4_d t3_d t2_d t1_d t0_d calm_d rst1_d rst2_d] [t5 t4 t3 t2 t1 
 .save v(vdd) v(x1p) v(x1n) v(x2p) v(x2n) v(p1) v(rst1) v(rst2) v(calm) v(cmp)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 * Off switches leave the sampling plates without a DC path in the operating point.
-* The step limit is the one that carries mod_dc through its clock edges.
+* kawmod.cosim sets reltol and the step limit of the .tran line.
 .option rshunt=1e15
 * The run ends 200 ns after the second decide cycle, at the logic's 164th
 * clock edge, so that the trim is read with its second decision.

@@ -59,9 +59,9 @@ Serious findings
        the offset is below zero; the cells were turned round.
      - trim bench (trim_calm_shift, -0.499 steps at tt); cal_tb, where
        every case ends on the nearest code; offset_cal over every sample
-       (`make offset`, outside CI).
-     - fixed; offset_cal 0.743 mV at worst over 60 samples (make offset,
-       outside CI, pending row for CI)
+       at every corner, in CI.
+     - fixed; offset_cal 0.762 mV at worst over 60 samples (make offset,
+       the same bench as CI)
    * - DR5
      - With only Cs1 parked, C2d keeps following the quantizer and the sign
        of x2 stops tracking the offset.
@@ -79,10 +79,12 @@ Serious findings
      - serious
      - Every sample at every corner runs the whole procedure.
      - offset_cal: calibration-mode offset of integ1 on transistors, the
-       model's search, the residual of integ1 in normal mode with the
-       searched code; 20 samples at three corners by `make offset`.
-     - built; met on all 60 samples, 0.743 mV at worst (make offset);
-       runs outside CI for its cost (pending row)
+       model's search, the residual of integ1 in normal mode with each
+       searched code; 20 samples at three corners in CI. `make offset_cm`
+       runs ff_hot with the input common mode at 0.5 V and 0.7 V.
+     - built; met on all 60 samples, 0.762 mV at worst (make offset), and
+       on all 40 at the ends of the input common mode, 0.563 mV at worst
+       (make offset_cm)
    * - DR7
      - DAC unit mismatch lowers peak SNDR below 78 dB on about one die in
        eight.
@@ -187,7 +189,7 @@ Review after the first landing
        extracted core). Half a step (0.28 mV) plus the carry's 3-sigma
        (0.09 mV) and the plan's OTA2, comparator and DAC-unit terms
        (0.39 mV) is 0.76 mV, 0.84 mV with the decision's noise.
-     - trim part fixed; offset_cal prints the terms per sample (quantisation by the model, the rest on transistors), outside CI
+     - trim part fixed; offset_cal prints the terms per sample (quantisation by the model, the rest on transistors), in CI
    * - R3
      - The calibration's offsets cannot be shared between benches.
      - The mismatch benches' per-sample offsets are committed on the

@@ -98,3 +98,18 @@ def test_fit_gives_the_slope_and_its_error():
     slope, error = cosim.fit([0.0, 0.0, 1.1, 1.9, 3.1, 3.9])
     assert slope == pytest.approx(0.98)
     assert error > 0
+
+
+def test_settings_replace_the_step_limit_and_add_reltol():
+    parts = ["title", ".option rshunt=1e15", ".tran 10n 128.325u 0 2n", ".control"]
+    fast = cosim.with_settings(parts, *cosim.FAST)
+    assert fast[2:4] == [".option reltol=0.001", ".tran 10n 128.325u 0 20n"]
+    strict = cosim.with_settings(parts, *cosim.STRICT)
+    assert strict[2:4] == [".option reltol=0.0001", ".tran 10n 128.325u 0 2n"]
+
+
+def test_deck_without_one_plain_tran_fails():
+    with pytest.raises(cosim.BenchError):
+        cosim.with_settings(["title", ".control"], *cosim.FAST)
+    with pytest.raises(cosim.BenchError):
+        cosim.with_settings([".tran 10n 128u"], *cosim.FAST)
