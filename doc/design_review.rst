@@ -120,10 +120,16 @@ Minor findings
        to 0.95 V and its leakage at ff_hot.
      - covered by tgate_ron (4.09 kOhm at ss_cold, 1.36 nA at ff_hot)
    * - Int2 saturates on the early calibration bits.
-     - Each one-cycle reset must recover it; the model does not clip, so
-       this is judged on transistors by cal_cosim for the first two
-       search steps at tt.
-     - covered at tt by cal_cosim; other corners not run
+     - Each one-cycle reset must recover it. The model clips each
+       integrator at its OTA's swing, taken from a DC sweep at the corner
+       (0.58 V for OTA1 on the extracted core and 0.68 V for OTA2 at tt),
+       so in cal_model and cal_tb int2 sits at its limit on every trial
+       whose offset is above about 2 mV. At tt both benches end on the
+       same codes and residuals as without clipping, because only the sign
+       of x2 is read. Recovery on transistors is judged by cal_cosim for the first
+       two search steps at tt.
+     - covered in the model by cal_model at every corner and cal_tb at
+       tt; on transistors at tt only, by cal_cosim
    * - Cg's perimeter adds about 5 % to g.
      - Cg is sized with the kit's perimeter term, and resonator_g measures
        g on transistors.

@@ -17,16 +17,17 @@ FULL_SCALE = 0.5
 LEVELS = (-3, -1, 1, 3)
 
 NAMES = (
-    "vref a1 g c2x c2d gain1 fu1 beta1 sr1 gain2 fu2 beta2 sr2 t_settle "
+    "vref a1 g c2x c2d gain1 fu1 beta1 sr1 vmax1 gain2 fu2 beta2 sr2 vmax2 t_settle "
     "th_lo th_mid th_hi cu1_1 cu1_2 cu1_3 cu2_1 cu2_2 cu2_3 "
     "vos1_mid w0 w1 w2 w3 w4 w5 shift vos2 noise_rms"
 ).split()
 
-# Ideal loop: no offsets or mismatch, large gain and fast OTAs, the planned noise
+# Ideal loop: no offsets or mismatch, large gain and fast OTAs that never
+# clip, the planned noise
 IDEAL = {
     "vref": 0.5, "a1": 0.25, "g": 8.03e-4, "c2x": 1.0, "c2d": 0.5,
-    "gain1": 1e4, "fu1": 50e6, "beta1": 0.8, "sr1": 50e6,
-    "gain2": 1e4, "fu2": 50e6, "beta2": 0.8, "sr2": 50e6,
+    "gain1": 1e4, "fu1": 50e6, "beta1": 0.8, "sr1": 50e6, "vmax1": 100.0,
+    "gain2": 1e4, "fu2": 50e6, "beta2": 0.8, "sr2": 50e6, "vmax2": 100.0,
     "t_settle": 365e-9,
     "th_lo": -0.5 / 6, "th_mid": 0.0, "th_hi": 0.5 / 6,
     "cu1_1": 1.0, "cu1_2": 1.0, "cu1_3": 1.0, "cu2_1": 1.0, "cu2_2": 1.0, "cu2_3": 1.0,

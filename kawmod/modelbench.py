@@ -43,6 +43,9 @@ def corner_parameters(folder, with_g=True):
     params = modelparams.measure(folder, header, netlist, dict(os.environ), with_g=with_g)
     for name, value in params.items():
         print(f"param_{name} = {value:.6g}")
+    _, sides = modelparams.swing_limits(folder)
+    for name, value in sides.items():
+        print(f"{name}_v = {value:.4f}")
     return params
 
 

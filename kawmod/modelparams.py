@@ -4,7 +4,9 @@ import math
 import re
 from pathlib import Path
 
-from kawmod import loop, noise
+import numpy as np
+
+from kawmod import loop, noise, records
 from kawmod.loopbench import BenchError, figures, run_bench, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +33,9 @@ OTA2_EXTRA_LOAD = 0.29e-12
 
 # phi2d to the end of phi2 at 1.28 MHz, the window int1 settles in
 SETTLE_WINDOW = 365e-9
+
+# Vmax: the differential output at which the OTA's incremental gain has fallen to a tenth of its gain at zero output
+SWING_GAIN_FRACTION = 0.1
 
 
 def capacitor_deck():
@@ -69,6 +74,48 @@ def low_gain_and_crossover(folder, stem):
         raise BenchError(f"{stem}: {problem}")
 
 
+def swing_limit(output, difference, fraction=SWING_GAIN_FRACTION):
+    """|output| where d(output)/d(difference) first falls to `fraction` of its value at the sweep's start.
+
+    The sweep starts at zero output and runs one way. The gain is taken
+    against the OTA's own input difference, not the drive, so the closure
+    of the bench does not enter it.
+    """
+    output = np.asarray(output, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if output.ndim != 1 or output.shape != difference.shape or output.size < 5:
+        raise BenchError("a swing sweep needs at least five points of output and input difference")
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(difference)):
+        raise BenchError("a swing sweep holds a value that is not finite")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = np.gradient(output) / np.gradient(difference)
+    if not gain[0] > 1 / fraction:
+        raise BenchError(f"the OTA's gain at zero output is {gain[0]:.3g}")
+    below = np.flatnonzero(~(gain > fraction * gain[0]))
+    if below.size == 0:
+        raise BenchError(f"the gain never fell to {fraction:g} of its start within the sweep")
+    end = below[0]
+    rising = np.sign(output[end] - output[0])
+    if rising == 0 or np.any(np.diff(output[:end + 1]) * rising <= 0):
+        raise BenchError("the output does not move one way up to the end of its swing")
+
+    # linear between the last point above the threshold and the first below
+    threshold = fraction * gain[0]
+    last = end - 1
+    share = (gain[last] - threshold) / (gain[last] - gain[end])
+    return float(abs(output[last] + share * (output[end] - output[last])))
+
+
+def swing_limits(folder):
+    """Vmax of OTA1 and OTA2, the smaller side of each, and every side's figure."""
+    sides = {}
+    for direction in ("rise", "fall"):
+        rows = np.array(records.read_columns(str(Path(folder) / f"swing_{direction}.txt"), 4))
+        for ota, column in ((1, 1), (2, 3)):
+            sides[f"swing{ota}_{direction}"] = swing_limit(rows[:, column], rows[:, column + 1])
+    return {f"vmax{ota}": min(sides[f"swing{ota}_rise"], sides[f"swing{ota}_fall"]) for ota in (1, 2)}, sides
+
+
 def slew(tail, load):
     """Differential slew rate of a folded cascode: the tail current into each side's load."""
     return 2 * tail / load
@@ -99,6 +146,9 @@ def measure(folder, header, netlist, environment, with_g=True):
     if min(weights) <= 0:
         raise BenchError("a trim bit lowers the offset")
 
+    run(folder, "model_swing", MODEL / "swing.sp", header, netlist, environment)
+    limits, _ = swing_limits(folder)
+
     offset2 = run(folder, "model_ota2_offset", BENCHES / "ota2_offset.sp", header, netlist, environment)
     (vos2_mv,) = need(offset2, ("vos_mv",), "model_ota2_offset.log")
 
@@ -120,6 +170,7 @@ def measure(folder, header, netlist, environment, with_g=True):
         "th_lo": -REFERENCE / 6, "th_mid": 0.0, "th_hi": REFERENCE / 6,
         "vos1_mid": vos1_mid, "shift": shift, "vos2": vos2_mv * 1e-3,
         "noise_rms": terms["total"],
+        **limits,
     }
     for bit, weight in enumerate(weights):
         params[f"w{bit}"] = weight

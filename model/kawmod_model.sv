@@ -3,6 +3,8 @@
 // of clk (end of phi1), and both integrators take their new state at the next
 // rise (end of phi2). Logic that samples d or cmp_mid at rising edge n + 1
 // therefore sees the decision on x2[n], whatever its own assignment style.
+// Each integrator saturates: its differential output stops at +-vmax, the
+// swing its OTA has at the corner, and the state is held there.
 
 `timescale 1ns / 1ps
 
@@ -23,8 +25,8 @@ module kawmod_model #(
 
     // loop and blocks, in volts, seconds and V/V
     real vref, a1, g, c2x, c2d;
-    real gain1, fu1, beta1, sr1;
-    real gain2, fu2, beta2, sr2;
+    real gain1, fu1, beta1, sr1, vmax1;
+    real gain2, fu2, beta2, sr2, vmax2;
     real t_settle;
     real th_lo, th_mid, th_hi;
     real cu1_1, cu1_2, cu1_3;
@@ -121,10 +123,12 @@ module kawmod_model #(
         fu1       = take("fu1");
         beta1     = take("beta1");
         sr1       = take("sr1");
+        vmax1     = take("vmax1");
         gain2     = take("gain2");
         fu2       = take("fu2");
         beta2     = take("beta2");
         sr2       = take("sr2");
+        vmax2     = take("vmax2");
         t_settle  = take("t_settle");
         th_lo     = take("th_lo");
         th_mid    = take("th_mid");
@@ -156,10 +160,12 @@ module kawmod_model #(
         check_positive("fu1", fu1);
         check_positive("beta1", beta1);
         check_positive("sr1", sr1);
+        check_positive("vmax1", vmax1);
         check_positive("gain2", gain2);
         check_positive("fu2", fu2);
         check_positive("beta2", beta2);
         check_positive("sr2", sr2);
+        check_positive("vmax2", vmax2);
         check_positive("t_settle", t_settle);
         if (noise_rms < 0.0)
             $fatal(1, "kawmod_model: noise_rms must not be negative");
@@ -188,6 +194,15 @@ module kawmod_model #(
             return sr * window / step;
 
         return 1.0 - linear_step / step * $exp(-(window - slew_time) / tau);
+    endfunction
+
+    // output clipping
+    function automatic real saturated(real x, real limit);
+        if (x > limit)
+            return limit;
+        if (x < -limit)
+            return -limit;
+        return x;
     endfunction
 
     function automatic real dac_level(logic [2:0] code, real unit_1, real unit_2, real unit_3);
@@ -249,9 +264,9 @@ module kawmod_model #(
         end
 
         x1 <= rst1_sampled ? 0.0
-            : p1 * x1 + settled_fraction(step1, fu1, beta1, sr1, t_settle) * step1;
+            : saturated(p1 * x1 + settled_fraction(step1, fu1, beta1, sr1, t_settle) * step1, vmax1);
         x2 <= rst2_sampled ? 0.0
-            : p2 * x2 + settled_fraction(step2, fu2, beta2, sr2, t_settle) * step2;
+            : saturated(p2 * x2 + settled_fraction(step2, fu2, beta2, sr2, t_settle) * step2, vmax2);
     end
 
 endmodule

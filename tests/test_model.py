@@ -10,12 +10,13 @@ from kawmod.records import RecordError
 HERE = os.path.dirname(os.path.abspath(__file__))
 CAL_TRIAL_SOURCES = [os.path.join(model.ROOT, "model", "kawmod_model.sv"),
                      os.path.join(HERE, "cases", "model_cal_trial_tb.sv")]
+CLIP_SOURCES = [os.path.join(model.ROOT, "model", "kawmod_model.sv"), os.path.join(HERE, "cases", "model_clip_tb.sv")]
 
 NOISELESS = dict(model.IDEAL, noise_rms=0.0)
 
 
-def reference_levels(parameters, amp, bin, dc, cycles):
-    """The state equations in plain Python, with the model's order of operations."""
+def reference_levels(parameters, amp, bin, dc, cycles, states=None):
+    """The state equations in plain Python, with the model's order of operations; `states` gets x1 and x2."""
     p = parameters
     tau1 = 1 / (2 * math.pi * p["fu1"] * p["beta1"])
     tau2 = 1 / (2 * math.pi * p["fu2"] * p["beta2"])
@@ -29,6 +30,9 @@ def reference_levels(parameters, amp, bin, dc, cycles):
         if slew >= p["t_settle"]:
             return sr * p["t_settle"] / step
         return 1 - linear / step * math.exp(-(p["t_settle"] - slew) / tau)
+
+    def saturated(x, limit):
+        return max(-limit, min(limit, x))
 
     p1 = 1 - (1 + p["a1"] + p["g"]) / p["gain1"]
     p2 = 1 - (1 + p["c2x"] + p["c2d"]) / p["gain2"]
@@ -45,9 +49,11 @@ def reference_levels(parameters, amp, bin, dc, cycles):
         if n == 0:
             x1 = x2 = 0.0
         else:
-            x1, x2 = (p1 * x1 + settled(step1, tau1, p["sr1"]) * step1,
-                      p2 * x2 + settled(step2, tau2, p["sr2"]) * step2)
+            x1, x2 = (saturated(p1 * x1 + settled(step1, tau1, p["sr1"]) * step1, p["vmax1"]),
+                      saturated(p2 * x2 + settled(step2, tau2, p["sr2"]) * step2, p["vmax2"]))
         levels.append(2 * sum(bits) - 3)
+        if states is not None:
+            states.append((x1, x2))
     return np.array(levels) / 3
 
 
@@ -59,6 +65,74 @@ def test_model_follows_state_equations(tmp_path):
     levels = model.record(tmp_path, parameters, amp, bin, dc, cycles)
     expected = reference_levels(parameters, amp, bin, dc, cycles)
     assert np.array_equal(levels, expected)
+
+
+def test_clipping_follows_state_equations(tmp_path):
+    # an input beyond full scale with low limits, so that both states clip
+    parameters = dict(NOISELESS, gain1=300.0, gain2=200.0, vmax1=0.12, vmax2=0.15, vos1_mid=2e-3)
+    amp, bin, dc, cycles = 0.4, 5, 0.15, 512
+    levels = model.record(tmp_path, parameters, amp, bin, dc, cycles)
+    states = []
+    assert np.array_equal(levels, reference_levels(parameters, amp, bin, dc, cycles, states))
+
+    for index, limit in ((0, 0.12), (1, 0.15)):
+        held = [x[index] for x in states if abs(x[index]) == limit]
+        assert len(held) >= 10
+        assert max(abs(x[index]) for x in states) == limit
+
+    unclipped = dict(parameters, vmax1=100.0, vmax2=100.0)
+    assert not np.array_equal(levels, model.record(tmp_path, unclipped, amp, bin, dc, cycles))
+
+
+def clip_run(folder, parameters, push, back, offset):
+    executable = model.compile_model(folder, CLIP_SOURCES, top="model_clip_tb")
+    params_path = os.path.join(folder, "params.txt")
+    model.write_parameters(parameters, params_path)
+    text = model.simulate(folder, executable, params_path, {"push": push, "return": back, "offset": offset})
+    states, marks = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "state":
+            states[int(words[1])] = (float(words[2]), float(words[3]))
+        elif words and words[0] in ("turn", "reset"):
+            marks[words[0]] = int(words[1])
+        elif words and words[0] == "limits":
+            marks["limits"] = (float(words[1]), float(words[2]))
+    return states, marks
+
+
+def test_saturated_integrators_hold_and_recover(tmp_path):
+    # Under CALM int1 ramps by a1 times the offset each cycle and int2 integrates x1.
+    parameters = dict(NOISELESS, vmax1=0.1, vmax2=0.3)
+    offset = 20e-3
+    states, marks = clip_run(tmp_path, parameters, 40, 60, offset)
+    turn, reset = marks["turn"], marks["reset"]
+    assert marks["limits"] == (0.1, 0.3)
+    assert sorted(states) == list(range(1, reset + 2))
+    x1 = {n: value[0] for n, value in states.items()}
+    x2 = {n: value[1] for n, value in states.items()}
+
+    # driven past the limit, each state stops there and is held
+    for state, limit in ((x1, 0.1), (x2, 0.3)):
+        assert max(state.values()) == limit
+        assert min(state.values()) == -limit
+        assert sum(1 for n in range(1, turn + 1) if state[n] == limit) >= 10
+
+    # Both leave the limit in the first cycle that turns them back, so no
+    # charge beyond the limit is kept.
+    p = parameters
+    p1 = 1 - (1 + p["a1"] + p["g"]) / p["gain1"]
+    p2 = 1 - (1 + p["c2x"] + p["c2d"]) / p["gain2"]
+    assert x1[turn] == 0.1
+    assert x1[turn + 1] == pytest.approx(p1 * 0.1 - p["a1"] * (offset + p["shift"]), abs=1e-12)
+    leave = min(n for n in range(turn, reset) if x2[n] == 0.3 and x2[n + 1] < 0.3)
+    assert all(x2[n] == 0.3 for n in range(turn, leave + 1))
+    assert x1[leave] < 0
+    assert x2[leave + 1] == pytest.approx(p2 * 0.3 + p["c2x"] * x1[leave], abs=1e-12)
+
+    # one reset cycle clears both
+    assert x1[reset] == -0.1 and x2[reset] == -0.3
+    assert states[reset + 1] == (0.0, 0.0)
 
 
 def test_ideal_sndr_at_minus_6_dbfs(tmp_path):

@@ -103,3 +103,7 @@ ota1_ac, ota2_ac and cm_loops are command benches, and their netlist holds only 
 ## Time step in the offset residual run
 
 The residual run of the offset after calibration (integ1 in normal mode with the searched code) stopped on "timestep too small" 5.47 µs in, at a clock edge, with ngspice naming the CALM node, on one of 60 samples with reltol 1e-3 (tt sample 9) and on two with the project's reltol of 1e-4 (tt samples 3 and 7), both with a 20 ns step limit. The calibration-mode run of the same samples got through. With the DC run's 2 ns step limit as well, every one of the 60 samples got through, and the offset page holds all of them (make offset).
+
+## Swing sweep without an operating point under tight tolerances
+
+The first swing deck of the model's clipping set reltol 1e-7 and vntol 1e-10, to resolve the microvolts across the OTAs' inputs. Its operating point failed at tt through gmin stepping, source stepping and the transient fallback, with ngspice pointing at an rppd node of the bias cell. With the header's reltol 1e-4 the operating point converges at tt, ss_cold and ff_hot, and the incremental gain from the sweep is still smooth (OTA1 10,115 at zero output and 10,095 at 40 mV at tt), so the deck keeps the header's settings.
