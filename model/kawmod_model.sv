@@ -3,8 +3,8 @@
 // of clk (end of phi1), and both integrators take their new state at the next
 // rise (end of phi2). Logic that samples d or cmp_mid at rising edge n + 1
 // therefore sees the decision on x2[n], whatever its own assignment style.
-// Each integrator saturates: its differential output stops at +-vmax, the
-// swing its OTA has at the corner, and the state is held there.
+// Each integrator saturates. Its differential output stops at +-vmax, the
+// swing that its OTA has at the corner, and the state is held there.
 
 `timescale 1ns / 1ps
 
