@@ -186,13 +186,14 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
 Three sweeps are too long for CI and are make targets whose results are
-committed: `make crossings` runs each block's shortest bench at the
+committed. `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature, process and passive ranges and
-writes `doc/crossings.md`; `make mismatch` runs the offset benches of
+writes `doc/crossings.md`. `make mismatch` runs the offset benches of
 OTA1, the comparators and OTA2 over 20 fixed-seed samples at three corners
-and writes `doc/mismatch.md`; `make offset` runs the offset after
-calibration (offset_cal) over 20 fixed-seed samples at three corners and
-writes `doc/offset.md`. `make flow` runs the calibration logic through the
+and writes `doc/mismatch.md`. `make offset_cm` runs the offset after
+calibration at ff_hot with the input common mode at 0.5 V and 0.7 V and
+writes `doc/offset_cm.md`. `make offset` runs CI's offset_cal bench alone
+at the three corners and writes its per-sample page, `doc/offset.md`. `make flow` runs the calibration logic through the
 kit's OpenROAD flow into `build/flow` (CI runs the same script as the
 bench cal_flow), and `make plots RUN=build/signoff/kawmodulator` redraws
 the datasheet's plots from a sign-off run (it installs matplotlib from
