@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test crossings mismatch flow plots clean
+.PHONY: all netlists python layout extracted signoff test crossings mismatch mismatch-bench flow plots clean
 
 all: netlists python layout extracted
 
@@ -56,9 +56,12 @@ test: netlists
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 # Writes doc/crossings.md; the runs take about an hour on three cores.
-# BENCHES="ota1_ac noise" reruns some of them and keeps the others' results.
+# BENCHES="ota1_ac noise" reruns some of them and keeps the others' results,
+# from their run folders or else from the page. CROSSINGS_CORES sets the
+# simulations run at once.
+CROSSINGS_CORES ?= 3
 crossings: netlists layout extracted
-	$(PYTHON) -m kawmod.crossings $(BENCHES)
+	CROSSINGS_CORES=$(CROSSINGS_CORES) $(PYTHON) -m kawmod.crossings $(BENCHES)
 
 # Mismatch: 20 fixed-seed samples of each offset bench at three corners,
 # outside CI (OTA1's bench takes minutes a sample). Writes doc/mismatch.md.
@@ -68,6 +71,19 @@ mismatch: netlists layout extracted
 		status=$$?; cat build/mismatch.log; \
 		$(PYTHON) -m kawmod.mismatchdoc build/mismatch.log build/mismatch > doc/mismatch.md \
 		&& test $$status -eq 0
+
+# One bench of the mismatch page alone, for example
+# make mismatch-bench MISMATCH_BENCH=cmp_offset. The page keeps the other
+# benches' figures from the run that made it, and says so.
+MISMATCH_BENCH ?= cmp_offset
+mismatch-bench: netlists layout extracted
+	signoff sim signoff/mismatch/mismatch.toml $(MISMATCH_BENCH) \
+		--corner tt,ss_cold,ff_hot -j 2 --out build/mismatch_$(MISMATCH_BENCH) \
+		> build/mismatch_$(MISMATCH_BENCH).log; \
+		status=$$?; cat build/mismatch_$(MISMATCH_BENCH).log; \
+		$(PYTHON) -m kawmod.mismatchdoc --bench $(MISMATCH_BENCH) build/mismatch_$(MISMATCH_BENCH).log \
+		build/mismatch_$(MISMATCH_BENCH) doc/mismatch.md > build/mismatch.md \
+		&& mv build/mismatch.md doc/mismatch.md && test $$status -eq 0
 
 # datasheet plots from a sign-off run's folders (or a signoff sim's)
 RUN ?= build/signoff/kawmodulator

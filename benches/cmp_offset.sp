@@ -53,9 +53,8 @@ cd2b d2b 0 30f
 * (.nodeset takes numbers only, and 1.1 V is a hint near every supply).
 .nodeset v(xclk.clkb)=0 v(xclk.a1)=1.1 v(xclk.p1)=1.1 v(xclk.p1d)=1.1 v(xclk.f1)=1.1
 + v(xclk.a2)=0 v(xclk.p2)=0 v(xclk.p2d)=0 v(xclk.f2)=0
-* Only the decisions count. reltol = 1e-3 moved a trip point by less than
-* one step against 1e-4, at half the time.
-.option reltol=1e-3
+* The project's reltol of 1e-4 stays: with 1e-3 one run in six stopped on a
+* too-small time step in the clock generator at a rise of CLK.
 .tran 1n 45.1u 0 20n
 .control
 run

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings/crossings.toml"
 OUT = "build/crossings"
 DOCUMENT = "doc/crossings.md"
-CORES = 3
+CORES = int(os.environ.get("CROSSINGS_CORES", "3"))
 
 # block, bench
 BENCHES = [
@@ -113,6 +113,37 @@ def read_values(path):
     return values
 
 
+CELL = re.compile(r"^\*{0,2}(\S+)(?: \(([^)]*)\))?(?: \(not judged\))?(?: missed)?\*{0,2}$")
+
+
+def page_results(text, corners):
+    """Figures, CPU seconds and failed benches as the page `text` gives them.
+
+    A rerun of some benches keeps the others' figures from the page when
+    their run folders are not at hand.
+    """
+    names = [corner["name"] for corner in corners]
+    benches = {bench for _, bench in BENCHES}
+    values, cpu_seconds, failed = {}, {}, set()
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 4 + len(names) and cells[0] in benches:
+            for name, cell in zip(names, cells[4:]):
+                if cell == "no figure":
+                    continue
+                match = CELL.match(cell)
+                if not match:
+                    raise CrossingError(f"{DOCUMENT}: unreadable figure '{cell}' of {cells[1]}")
+                qualifier = match.group(2) or ""
+                values[(cells[1], name)] = (float(match.group(1)), "" if qualifier == "not judged" else qualifier)
+        elif len(cells) == 4 and cells[1] in benches:
+            if cells[2] != "not timed":
+                cpu_seconds[cells[1]] = float(cells[2])
+            if cells[3] != "ran":
+                failed.add(cells[1])
+    return values, cpu_seconds, failed
+
+
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
@@ -182,7 +213,7 @@ def bench_lines(cpu_seconds, failed):
     return lines
 
 
-def document(command, corners, rows, values, checked, cpu_seconds, failed=()):
+def document(command, corners, rows, values, checked, cpu_seconds, failed=(), carried=()):
     lines, misses = table(rows, corners, values)
     text = [
         "# Crossings",
@@ -199,6 +230,8 @@ def document(command, corners, rows, values, checked, cpu_seconds, failed=()):
         "The last column says whether every deck of that crossing was read back and carried its process, "
         "supply, temperature and passive corners.",
         "",
+        *([f"The figures of {', '.join(carried)} are those of the page's earlier run, whose decks are not "
+           "counted above, and only the other benches were run again.", ""] if carried else []),
         "## Results",
         "",
         "Each block is run with its shortest bench. OTA1 has three (its loop, the integrator step and "
@@ -259,10 +292,22 @@ def main():
             failed.append(bench)
     times_path.parent.mkdir(parents=True, exist_ok=True)
     times_path.write_text(json.dumps(cpu_seconds))
+
+    # benches not rerun and without run folders keep the page's figures
+    page = ROOT / DOCUMENT
+    earlier = page_results(page.read_text(), corners) if page.exists() and chosen != benches else ({}, {}, set())
+    carried = []
     for bench in benches:
         values_path = ROOT / OUT / bench / "spec" / "values.csv"
         if values_path.exists():
             values.update(read_values(values_path))
+        elif bench not in chosen and bench in earlier[1]:
+            carried.append(bench)
+            figures = {row["name"] for row in rows if row["figure"].startswith(bench + ".")}
+            values.update({key: value for key, value in earlier[0].items() if key[0] in figures})
+            cpu_seconds[bench] = earlier[1][bench]
+            if bench in earlier[2]:
+                failed.append(bench)
         elif bench not in failed:
             failed.append(bench)
 
@@ -280,7 +325,7 @@ def main():
 
     command = (f"signoff sim {CONFIG} BENCH --corner {names} --samples 0 -j {CORES} "
                f"--out {OUT}/BENCH")
-    text = document(command, corners, rows, values, checked, cpu_seconds, failed)
+    text = document(command, corners, rows, values, checked, cpu_seconds, failed, carried)
     (ROOT / DOCUMENT).write_text(text)
     print(text)
 

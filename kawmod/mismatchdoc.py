@@ -1,5 +1,6 @@
 """doc/mismatch.md from a `make mismatch` run: its rows and each sample's figures."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -49,9 +50,50 @@ def document(log_text, out):
     return render("Mismatch", "make mismatch (kawmod/mismatchdoc.py)", COMMAND, intro, FIGURES, log_text, out)
 
 
+def bench_command(bench):
+    return (f"signoff sim signoff/mismatch/mismatch.toml {bench} "
+            f"--corner tt,ss_cold,ff_hot -j 2 --out build/mismatch_{bench}")
+
+
+def update(page, bench, log_text, out):
+    """The page with one bench's rows and section taken from a run of that bench alone.
+
+    Every other row and section keeps the figures of the run that made the page.
+    """
+    names = dict(FIGURES).get(bench)
+    if names is None:
+        raise ValueError(f"{bench} is not a bench of the mismatch page")
+    rows = row_lines(log_text)
+    header, rest = page.split("\n## Rows\n", 1)
+    old_rows, sections = rest.split("\n## ", 1)
+    heading = f"## {bench}\n"
+    sections = "## " + sections
+    parts = re.split(r"(?m)^(?=## )", sections)
+    if not any(part.startswith(heading) for part in parts):
+        raise ValueError(f"the page has no section {bench}")
+    table = samples.table(samples.collect(Path(out) / "spec", bench), names)
+    parts = ["\n".join([heading.strip(), "", *table]) + "\n" if part.startswith(heading) else part
+             for part in parts]
+
+    # the bench's rows are those that the run's rows name
+    own = {line.split(",")[0] for line in rows}
+    kept = [line for line in old_rows.strip().splitlines() if line[2:].split(",")[0] not in own]
+    note = (f"The {bench} rows and section come from a later run of that bench alone, "
+            f"`{bench_command(bench)}`, and the rest of the page from the run above.")
+    header = "\n".join(line for line in header.splitlines()
+                        if not line.startswith(f"The {bench} rows and section"))
+    return (header.rstrip() + "\n" + note + "\n\n## Rows\n\n"
+            + "\n".join(kept + [f"- {line}" for line in rows]) + "\n\n" + "".join(parts))
+
+
 def main(arguments):
+    if len(arguments) == 5 and arguments[0] == "--bench":
+        bench, log, out, page = arguments[1:]
+        print(update(Path(page).read_text(), bench, Path(log).read_text(), out), end="")
+        return
     if len(arguments) != 2:
-        raise SystemExit("usage: python3 -m kawmod.mismatchdoc RUN_LOG OUT_FOLDER")
+        raise SystemExit("usage: python3 -m kawmod.mismatchdoc RUN_LOG OUT_FOLDER\n"
+                         "       python3 -m kawmod.mismatchdoc --bench BENCH RUN_LOG OUT_FOLDER PAGE")
     print(document(Path(arguments[0]).read_text(), arguments[1]), end="")
 
 

@@ -82,3 +82,26 @@ def test_garbled_values_fail(tmp_path):
     path.write_text("row,where,value,unit,netlist\ntgate_ron,,x,kOhm,schematic\n")
     with pytest.raises((crossings.CrossingError, ValueError)):
         crossings.read_values(path)
+
+
+def test_page_results_read_back_the_table():
+    rows = [{"name": "tgate_ron", "figure": "tgate_ron.ron_max_kohm", "max": 5, "unit": "kOhm"},
+            {"name": "cmp_supply", "figure": "cmp_decide.idd_ua", "max": 35, "unit": "uA", "corners": ["tt"]},
+            {"name": "noise", "figure": "noise.in_noise_uv", "max": 25, "unit": "uV"}]
+    corners = [{"name": "ss_hot_low", "process": "ss", "vdd": 1.08, "temp": 105},
+               {"name": "ff_hot_low", "process": "ff", "vdd": 1.08, "temp": 105}]
+    values = {("tgate_ron", "ss_hot_low"): (6.2, ""), ("tgate_ron", "ff_hot_low"): (3.1, ""),
+              ("cmp_supply", "ss_hot_low"): (23.4, ""), ("noise", "ff_hot_low"): (20.64, "temp=105")}
+    checked = {"ss_hot_low": "3 read, all as set", "ff_hot_low": "3 read, all as set"}
+    text = crossings.document("signoff sim", corners, rows, values, checked,
+                              {"tgate_ron": 3.0, "noise": 16.0}, failed=["noise"])
+    found, cpu_seconds, failed = crossings.page_results(text, corners)
+    assert found == values
+    assert cpu_seconds == {"tgate_ron": 3.0, "noise": 16.0}
+    assert failed == {"noise"}
+
+
+def test_page_with_unreadable_figure_fails():
+    corners = [{"name": "ss_hot_low"}]
+    with pytest.raises(crossings.CrossingError):
+        crossings.page_results("| tgate_ron | tgate_ron | ≤ 5 | kOhm | about six |\n", corners)
