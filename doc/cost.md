@@ -74,7 +74,8 @@ ran other jobs.
 |---|---|---|
 | `make crossings` | each block's shortest bench at five crossings | 116 CPU minutes for the first run of all twelve benches |
 | `make mismatch` | OTA1, comparator and OTA2 offsets, 20 samples at three corners | about 3 CPU minutes a sample of OTA1's bench at ss_cold and 2.3 of the comparators' |
-| `make offset` | offset after calibration, 20 samples at three corners | about 4 to 6 CPU minutes a sample, 300 to 400 in all |
+| `make offset` | CI's offset_cal alone, 20 samples at three corners, for its per-sample page | about 1.5 CPU minutes a sample, 96.4 bench minutes in all |
+| `make offset_cm` | offset_cal at ff_hot with the input common mode at 0.5 V and 0.7 V, 40 samples | about 1.5 CPU minutes a sample |
 | `make flow` | the calibration logic through the OpenROAD flow | 1.4 minutes |
 
 ## The model, the calibration logic and the offset procedure
@@ -102,14 +103,36 @@ the schematic deck took 2 s.
 
 cal_cosim holds XSPICE code models (the d_cosim instance and its bridges),
 and with any of them in a circuit ngspice lowers trtol from 7 to 1, which
-multiplies the time points; the deck sets `xtrtol=7` before the run, so it
-keeps mod_dc's settings. A 3 µs piece took 97 s before and 66 s after.
+multiplies the time points; the deck sets `xtrtol=7` before the run. A 3 µs
+piece took 97 s before and 66 s after.
 
-offset_cal does not fit beside the DC runs, so it runs outside CI and its
-row stays on the pending list. Without it, the whole CI took 434 CPU
-minutes, over twice the 200 that would land on two cores within 120
-minutes. The cost still has to come from the transistor runs of the whole
-modulator: the solver failure that keeps the 2 ns limit, or fewer recorded
-cycles where the triangular mean's truncation error allows (about 0.25 %
-of full scale at 64 cycles against 0.06 % at 128). Until then the whole CI
-fits only on the eight cores of this machine.
+## The offset procedure and the co-simulation in CI
+
+The first offset procedure ran integ1 in calibration mode at codes 32, 0
+and 63 for the trim step, and then one residual run of nine cycles for
+each code that the searches found, with reltol 1e-4 and a 2 ns step limit.
+That took 4 to 7 CPU minutes a sample. Three changes brought it to about
+1.5 (96.4 bench minutes for the 60 samples of `make offset`, run five at a
+time beside other jobs):
+
+- the trim bit weights and the half-step shift come from the operating
+  points of OTA1 with its trim DAC, so the calibration-mode run holds the
+  mid code only (one reset and three integrating cycles);
+- every code found goes into one residual run, a segment of one reset and
+  three cycles each, and the offset left is read over two cycles, one with
+  the toggling DAC unit high and one low (against six cycles, this moved
+  the residual of tt sample 1 by 6 µV);
+- the residual run takes reltol 1e-3 with a 20 ns step limit, which moved
+  the residual by about 0.02 mV against 1e-4 with 2 ns, at two fifths of the
+  time. A run that these settings stop on a too-small time step is run
+  again with 1e-4 and 2 ns, and the bench prints which settings gave the
+  figure (residual_strict). None of the 60 samples needed it.
+
+cal_cosim takes the same pair of settings with the same rerun. At tt its
+two samples took 17.3 CPU minutes each with the fast pair, with the same
+decisions and wrong_bits 0 (signoff sim of cal_cosim), against 38.2 bench
+minutes each with the strict pair in the CI run of commit 1109c34.
+
+The whole modulator's DC runs cannot take the fast pair, because their
+runs are 144 cycles long and every looser setting stopped them part of the
+way (section Solver settings).
