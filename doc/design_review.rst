@@ -237,8 +237,10 @@ Findings of the cost and margin review
        judged on the extracted core (noise_extracted)
    * - 4
      - cmp_threshold misses 5 mV at ss, 1.08 V, 105 C (8.48 mV).
-     - Run at the crossings: 8.12 mV there, 4.68 mV at ff, 1.08 V, 105 C.
-     - open outside CI (cmp_threshold_crossing)
+     - The pairs' drains sat in triode there. Loads at W/L = 1 in the
+       resized comparator lift them: 0.24 mV at ss, 1.08 V, 105 C and at
+       most 0.36 mV over the crossings (make crossings, schematic).
+     - met at the crossings
    * - 5
      - The offset budget at ff_hot.
      - As R2.

@@ -6,13 +6,15 @@ The three corners of the sign-off pair slow silicon with cold and low supply, an
 
 | Crossing | Process | VDD (V) | Temperature (°C) | Resistors | Capacitors | Decks |
 |---|---|---|---|---|---|---|
-| ss_hot_low | ss | 1.08 | 105 | typ | typ | 12 read, all as set |
-| ff_hot_low | ff | 1.08 | 105 | typ | typ | 12 read, all as set |
-| ff_cold_high | ff | 1.32 | -40 | typ | typ | 12 read, all as set |
-| tt_passives_wcs | tt | 1.2 | 27 | wcs | wcs | 12 read, all as set |
-| tt_passives_bcs | tt | 1.2 | 27 | bcs | bcs | 12 read, all as set |
+| ss_hot_low | ss | 1.08 | 105 | typ | typ | 5 read, all as set |
+| ff_hot_low | ff | 1.08 | 105 | typ | typ | 5 read, all as set |
+| ff_cold_high | ff | 1.32 | -40 | typ | typ | 5 read, all as set |
+| tt_passives_wcs | tt | 1.2 | 27 | wcs | wcs | 5 read, all as set |
+| tt_passives_bcs | tt | 1.2 | 27 | bcs | bcs | 5 read, all as set |
 
 The last column says whether every deck of that crossing was read back and carried its process, supply, temperature and passive corners.
+
+The figures of bias_startup, tgate_ron, dacunit_sel, clk_gen, ota2_ac, integ1_step, noise are those of the page's earlier run, whose decks are not counted above, and only the other benches were run again.
 
 ## Results
 
@@ -24,13 +26,13 @@ Each block is run with its shortest bench. OTA1 has three (its loop, the integra
 | tgate | tgate_ron | 3 | ran |
 | dacunit | dacunit_sel | 761 | ran |
 | clkgen | clk_gen | 288 | ran |
-| comparator | cmp_decide | 889 | exit status non-zero |
-| trimdac | trim | 13 | ran |
-| ota1 | ota1_ac | 1385 | exit status non-zero |
+| comparator | cmp_decide | 594 | ran |
+| trimdac | trim | 7 | ran |
+| ota1 | ota1_ac | 788 | ran |
 | ota2 | ota2_ac | 1111 | ran |
-| cmfb | cm_loops | 1336 | exit status non-zero |
+| cmfb | cm_loops | 781 | ran |
 | integ1 | integ1_step | 838 | ran |
-| resonator | resonator_g | 625 | exit status non-zero |
+| resonator | resonator_g | 493 | ran |
 | noise | noise | 16 | ran |
 
 Rows that the sign-off holds at tt only (the current budgets) are printed but not judged, stretch rows are left out, and the noise row runs at 105 °C wherever it runs. A missed figure is in bold.
@@ -53,65 +55,30 @@ Rows that the sign-off holds at tt only (the current budgets) are printed but no
 | clk_gen | clk_nonoverlap | ≥ 2 | ns | 13.62 | 10.68 | 6.114 | 9.347 | 8.335 |
 | clk_gen | clk_p1d_lag | ≥ 1 | ns | 4.146 | 3.162 | 1.888 | 2.831 | 2.564 |
 | clk_gen | clk_lat_after_p1 | ≥ 0 | ns | 0.541 | 0.299 | 0.201 | 0.325 | 0.325 |
-| cmp_decide | cmp_decision | ≤ 14 | ns | 2.079 | 1.351 | 1.378 | 1.524 | 1.509 |
-| cmp_decide | cmp_before_p2d | ≥ 0 | ns | 20.37 | 15.99 | 8.397 | 13.55 | 12.03 |
-| cmp_decide | cmp_threshold | ≤ 5 | mV | **8.123 missed** | 4.675 | 0.1319 | 0.06497 | 0.07929 |
-| cmp_decide | cmp_supply | ≤ 35 | uA | 23.35 (not judged) | 25.22 (not judged) | 24.59 (not judged) | 23.93 (not judged) | 23.94 (not judged) |
+| cmp_decide | cmp_decision | ≤ 14 | ns | 2.986 | 2.387 | 2.428 | 2.607 | 2.578 |
+| cmp_decide | cmp_before_p2d | ≥ 0 | ns | 19.47 | 14.94 | 7.284 | 12.43 | 10.93 |
+| cmp_decide | cmp_threshold | ≤ 5 | mV | 0.2439 | 0.1857 | 0.3574 | 0.06501 | 0.07938 |
+| cmp_decide | cmp_supply | ≤ 35 | uA | 24.39 (not judged) | 25.66 (not judged) | 25.17 (not judged) | 24.71 (not judged) | 24.76 (not judged) |
 | trim | trim_range | ≥ 12 | mV | 18.63 | 16.74 | 14.21 | 15.96 | 16.73 |
 | trim | trim_carry | ≤ 0.25 | steps | 0.007416 | 0.006167 | 0.01166 | 0.009518 | 0.009044 |
-| trim | trim_calm_shift | 0.4 to 0.6 | steps | 0.5011 | 0.5012 | 0.4963 | 0.4984 | 0.4989 |
-| ota1_ac | ota1_gain | ≥ 60 | dB | no figure | no figure | no figure | no figure | no figure |
-| ota1_ac | ota1_ugb | ≥ 10 | MHz | no figure | no figure | no figure | no figure | no figure |
-| ota1_ac | ota1_pm | ≥ 55 | deg | no figure | no figure | no figure | no figure | no figure |
-| ota1_ac | ota1_ac_op | ≤ 10 | mV | no figure | no figure | no figure | no figure | no figure |
+| trim | trim_calm_shift | -0.6 to -0.4 | steps | -0.5011 | -0.5012 | -0.4962 | -0.4984 | -0.4989 |
+| ota1_ac | ota1_gain | ≥ 60 | dB | 76.15 | 75.4 | 82.35 | 80.36 | 79.38 |
+| ota1_ac | ota1_ugb | ≥ 10 | MHz | 29.18 | 31.28 | 31.19 | 25.22 | 35.4 |
+| ota1_ac | ota1_pm | ≥ 55 | deg | 81.9 | 78.98 | 82.06 | 82.95 | 81.28 |
+| ota1_ac | ota1_ac_op | ≤ 10 | mV | 1.513 | 1.592 | 1.903 | 1.777 | 1.632 |
 | ota2_ac | ota2_pm | ≥ 55 | deg | 82.88 | 82.97 | 82.69 | 82.95 | 82.79 |
-| cm_loops | cm1_pm | ≥ 45 | deg | no figure | no figure | no figure | no figure | no figure |
-| cm_loops | cm2_pm | ≥ 45 | deg | no figure | no figure | no figure | no figure | no figure |
+| cm_loops | cm1_pm | ≥ 45 | deg | 93.26 | 92.11 | 89.78 | 90.36 | 91.75 |
+| cm_loops | cm2_pm | ≥ 45 | deg | 88.32 | 87.69 | 86.3 | 86.47 | 87.48 |
 | integ1_step | settling | ≤ 340 | ns | 107.4 | 101 | 115.5 | 129.9 | 93.3 |
 | integ1_step | integ1_step_size | 237.5 to 262.5 | mV | 250.4 | 250.2 | 251 | 250.4 | 250.5 |
 | integ1_step | ota1_tail_headroom | ≥ 150 | mV | 434.3 | 527.5 | 629.2 | 528.6 | 516.4 |
-| resonator_g | resonator_g | 723 to 883 | ppm | no figure | no figure | no figure | no figure | no figure |
+| resonator_g | resonator_g | 723 to 883 | ppm | 842 | 840.7 | 840.3 | 834.5 | 848.9 |
 | noise | noise | ≤ 25 | uV | 20.68 (temp=105) | 20.64 (temp=105) | 20.63 (temp=105) | 20.24 (temp=105) | 21.02 (temp=105) |
 
 ## Misses
 
-- cmp_decide, cmp_threshold at ss_hot_low: 8.123 mV
-- ota1_ac, ota1_gain at ss_hot_low: no figure
-- ota1_ac, ota1_gain at ff_hot_low: no figure
-- ota1_ac, ota1_gain at ff_cold_high: no figure
-- ota1_ac, ota1_gain at tt_passives_wcs: no figure
-- ota1_ac, ota1_gain at tt_passives_bcs: no figure
-- ota1_ac, ota1_ugb at ss_hot_low: no figure
-- ota1_ac, ota1_ugb at ff_hot_low: no figure
-- ota1_ac, ota1_ugb at ff_cold_high: no figure
-- ota1_ac, ota1_ugb at tt_passives_wcs: no figure
-- ota1_ac, ota1_ugb at tt_passives_bcs: no figure
-- ota1_ac, ota1_pm at ss_hot_low: no figure
-- ota1_ac, ota1_pm at ff_hot_low: no figure
-- ota1_ac, ota1_pm at ff_cold_high: no figure
-- ota1_ac, ota1_pm at tt_passives_wcs: no figure
-- ota1_ac, ota1_pm at tt_passives_bcs: no figure
-- ota1_ac, ota1_ac_op at ss_hot_low: no figure
-- ota1_ac, ota1_ac_op at ff_hot_low: no figure
-- ota1_ac, ota1_ac_op at ff_cold_high: no figure
-- ota1_ac, ota1_ac_op at tt_passives_wcs: no figure
-- ota1_ac, ota1_ac_op at tt_passives_bcs: no figure
-- cm_loops, cm1_pm at ss_hot_low: no figure
-- cm_loops, cm1_pm at ff_hot_low: no figure
-- cm_loops, cm1_pm at ff_cold_high: no figure
-- cm_loops, cm1_pm at tt_passives_wcs: no figure
-- cm_loops, cm1_pm at tt_passives_bcs: no figure
-- cm_loops, cm2_pm at ss_hot_low: no figure
-- cm_loops, cm2_pm at ff_hot_low: no figure
-- cm_loops, cm2_pm at ff_cold_high: no figure
-- cm_loops, cm2_pm at tt_passives_wcs: no figure
-- cm_loops, cm2_pm at tt_passives_bcs: no figure
-- resonator_g, resonator_g at ss_hot_low: no figure
-- resonator_g, resonator_g at ff_hot_low: no figure
-- resonator_g, resonator_g at ff_cold_high: no figure
-- resonator_g, resonator_g at tt_passives_wcs: no figure
-- resonator_g, resonator_g at tt_passives_bcs: no figure
+Every row is met at every crossing.
 
 ## How these figures were made
 
-`make crossings` ran `signoff sim signoff/crossings/crossings.toml BENCH --corner ss_hot_low,ff_hot_low,ff_cold_high,tt_passives_wcs,tt_passives_bcs --samples 0 -j 3 --out build/crossings/BENCH` for each bench (121 CPU minutes in all) and wrote this page.
+`make crossings` ran `signoff sim signoff/crossings/crossings.toml BENCH --corner ss_hot_low,ff_hot_low,ff_cold_high,tt_passives_wcs,tt_passives_bcs --samples 0 -j 2 --out build/crossings/BENCH` for each bench (95 CPU minutes in all) and wrote this page.
