@@ -31,12 +31,14 @@ Figures from the CI run of 2026-12-23 (`.ci/run` on a clean clone beside a copy
 of shared/, commit 1109c34), written into this table by
 `python3 -m kawmod.datasheet VALUES_CSV README.md doc/datasheet.md` from
 that run's `values.csv`. The benches that hold integ1 (mod_dc, model_dc,
-integ1_step, resonator_g, ota1_ac, ota2_ac, cm_loops, cal_cosim) simulate
+integ1_step, resonator_g, ota1_ac, ota2_ac, cm_loops, cal_cosim, noise,
+offset_cal) simulate
 its drawn core from the extracted netlist and every other cell from its
 schematic ("schematic, core extracted"); the rest run on schematics alone.
 signoff labels every row "on the schematic", because each of these benches
 also holds cells that have no layout. The noise figure is an estimate from
-`.noise` plus computed kT/C, on the schematic, as the specification asks.
+`.noise` of OTA1 inside the extracted core plus computed kT/C, as the
+specification asks.
 The model's rows come from the real-number model with parameters that the
 same bench measures at that corner.
 

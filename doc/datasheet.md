@@ -84,8 +84,8 @@ The table is written by `python3 -m kawmod.datasheet VALUES_CSV
 doc/datasheet.md README.md` from the `values.csv` of the CI run named
 below it. "schematic, core extracted" means that the bench simulates
 integ1's drawn core from its extracted netlist and every other cell from
-its schematic. The noise figure is an estimate from `.noise` of OTA1 on its
-schematic plus computed kT/C. The model's figures come from its own
+its schematic. The noise figure is an estimate from `.noise` of OTA1 inside
+the extracted core, with phi2 held, plus computed kT/C. The model's figures come from its own
 parameter benches at the same corner (capacitor ratios from the cells, g
 on transistors, OTA loop gains, trim bit weights, OTA2's offset and the
 noise estimate), run by the same command.
@@ -161,7 +161,7 @@ the run folders of the CI run of commit 1109c34.
 | ![spectrum](plots/model_spectrum.png) | the model's output spectrum at the peak amplitude at tt (−3 dBFS, 80.91 dB) | model_sndr, model |
 | ![sndr](plots/sndr_amplitude.png) | SNDR in 10 kHz against input amplitude at the three corners | model_sndr, model |
 | ![settling](plots/int1_settling.png) | x1 through a reset and a full-scale step | integ1_step, core extracted |
-| ![noise](plots/noise_density.png) | OTA1's input-referred noise density at 105 °C | noise, schematic |
+| ![noise](plots/noise_density.png) | OTA1's input-referred noise density at 105 °C | noise, core extracted |
 | ![dc](plots/dc_transfer.png) | weighted mean output of the whole modulator against its DC input | mod_dc, core extracted |
 | ![layout](int1core.png) | the drawn core of integ1 | layout/int1core.tcl |
 
