@@ -62,22 +62,34 @@ def shown(text):
 
 
 def read_values(path):
+    """{row: {corner: [values as printed]}}, every sample and condition of a corner together."""
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"]
             corner = next((name for name in CORNERS if where == name or where.startswith(name)), where)
-            values.setdefault(record["row"], {})[corner] = shown(record["value"])
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(record["value"])
     if not values:
         raise DatasheetError(f"{path} holds no values")
     return values
+
+
+def worst(row, found):
+    """The value with the least margin to the row's limits, as the row is judged over samples."""
+    def margin(text):
+        try:
+            value = float(text)
+        except ValueError:
+            return float("-inf")
+        return min(value - row.get("min", float("-inf")), row.get("max", float("inf")) - value)
+    return shown(min(found, key=margin))
 
 
 def table(config, values_path):
     values = read_values(values_path)
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Source |", "|---|---|---|---|---|---|"]
     for row in rows_of(config):
-        figures = values.get(row["name"], {})
+        figures = {where: worst(row, found) for where, found in values.get(row["name"], {}).items()}
         cells = [figures.get(corner, "") for corner in CORNERS]
         others = [f"{where}: {value}" for where, value in figures.items() if where not in CORNERS]
         if others:

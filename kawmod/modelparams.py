@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kawmod import loop, noise, noisebench, records
+from kawmod import loop, noise, records
+from kawmod.records import RecordError
 from kawmod.loopbench import BenchError, figures, run_bench, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,7 +130,15 @@ def measure(folder, header, netlist, environment, with_g=True):
                                                   *capacitor_deck()], environment))
     cs1, ci1, cap_g, c2x, ci2, c2d = need(caps, [f"cap_{name}" for name in CAPACITORS], "model_caps.log")
 
-    terms = noisebench.run(folder, header, netlist, environment, name="model_noise")
+    # OTA1's noise and loop terms come from its schematic deck, which holds
+    # CMC where the CMFB settles. The extracted core's loop rig leaves x1's
+    # common mode 197 mV above VCMO at ss_cold, so the noise bench's deck
+    # refuses that corner's -40 C.
+    run(folder, "model_noise", MODEL / "ota1_noise.sp", header, netlist, environment)
+    try:
+        terms = noise.measure(str(folder), environment["SIGNOFF_TEMP"])
+    except RecordError as problem:
+        raise BenchError(str(problem))
     beta1 = ci1 / (ci1 + cs1 + cap_g)
     load1 = OTA1_EXTRA_LOAD + ci1 * (cs1 + cap_g) / (ci1 + cs1 + cap_g)
 

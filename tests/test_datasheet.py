@@ -27,3 +27,16 @@ def test_empty_values_fail(tmp_path):
     values.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.table("signoff/kawmodulator.toml", values)
+
+
+@pytest.mark.parametrize("order", [("0.2556", "0.762", "0.0566"), ("0.762", "0.0566", "0.2556")])
+def test_samples_give_the_worst_in_either_order(tmp_path, order):
+    values = tmp_path / "values.csv"
+    lines = [f"offset_cal,tt sample {k + 1},{value},mV,schematic" for k, value in enumerate(order)]
+    lines += ["sndr_peak,tt sample 1,80.1,dB,schematic", "sndr_peak,tt sample 2,79.5,dB,schematic",
+              "resonator_g,tt,700,ppm,schematic", "resonator_g,tt,890,ppm,schematic"]
+    values.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    text = datasheet.table("signoff/kawmodulator.toml", values)
+    assert "| offset_cal | ≤ 1 mV | 0.762 |" in text
+    assert "| sndr_peak | ≥ 78 dB | 79.5 |" in text
+    assert "| resonator_g | 723 to 883 ppm | 700 |" in text
