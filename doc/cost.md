@@ -59,14 +59,14 @@ adds about a fifth.
 
 ## CI
 
-The bench minutes of the CI run of commit 1109c34 (83 minutes on eight
-cores, 434 CPU minutes) are in the README's results section, printed by
+The bench minutes of the CI run of commit 4442b87 (80 minutes on eight
+cores, 552 CPU minutes) are in the README's results section, printed by
 `.ci/run` from the run folders (`python3 -m kawmod.cputime`). They are wall
 minutes of single-threaded runs, so they equal CPU minutes only where each
-run had a core to itself. The five DC runs took 257.7 of the 478.9 bench
-minutes, 52.5 the longest at ss_cold; in the CI run before it (commit
-7f7478d, 460 CPU minutes) the same runs took 402.5, on a machine that also
-ran other jobs.
+run had a core to itself. The five DC runs took 246.5 of the 538.2 bench
+minutes, 50.4 the longest at ss_cold, offset_cal 97.2 over its 60 samples,
+model_dc 55.3 and cal_cosim 45.2. The CI run before it (commit 1109c34,
+without offset_cal) took 83 minutes and 434 CPU minutes.
 
 ## Outside CI
 
@@ -81,14 +81,14 @@ ran other jobs.
 ## The model, the calibration logic and the offset procedure
 
 What the budget of the previous cost review estimated for the additions,
-against what the CI run of commit 1109c34 measured:
+against what the CI runs of commits 1109c34 and 4442b87 measured:
 
-| Addition | Runs | Estimate (CPU minutes) | Measured (bench minutes) |
-|---|---|---|---|
-| model_agreement: its own transistor record, 16 + 48 cycles | 3 corners | 110 | 82.7 (model_dc) |
-| cal_cosim: int1, int2 and the middle comparator for 164 cycles | 2 samples | 60 to 100 | 75.7 |
-| offset_cal: integ1 in calibration mode at three codes, then with the searched code | 20 samples, 3 corners | 120 | 300 to 400, outside CI (`make offset`) |
-| model parameter benches, model runs, logic tests, the flow | 3 corners | 20 | 9.6 (model_sndr, cal_model, cal_tb, cal_flow) |
+| Addition | Runs | Estimate (CPU minutes) | 1109c34 (bench minutes) | 4442b87 (bench minutes) |
+|---|---|---|---|---|
+| model_agreement: its own transistor record, 16 + 48 cycles | 3 corners | 110 | 82.7 (model_dc) | 55.3, ss_cold stopped early |
+| cal_cosim: int1, int2 and the middle comparator for 164 cycles | 2 samples | 60 to 100 | 75.7 | 45.2, fast settings |
+| offset_cal: calibration-mode offset, search, residual of every code found | 20 samples, 3 corners | 120 | outside CI | 97.2 |
+| model parameter benches, model runs, logic tests, the flow | 3 corners | 20 | 9.6 (model_sndr, cal_model, cal_tb, cal_flow) | 32.3, ss_cold stopped early |
 
 The model's parameter benches are short: a capacitor deck read from the
 cells, OTA1's noise and loop deck inside the extracted core, OTA2's loop
@@ -135,4 +135,8 @@ minutes each with the strict pair in the CI run of commit 1109c34.
 
 The whole modulator's DC runs cannot take the fast pair, because their
 runs are 144 cycles long and every looser setting stopped them part of the
-way (section Solver settings).
+way (section Solver settings). With offset_cal in CI, the whole run takes
+552 CPU minutes, over twice the 200 that would land on two cores within 120
+minutes, and it fits only on the eight cores of this machine. The rest has
+to come from the DC runs: the solver failure that keeps the 2 ns limit, or
+the device count of the comparators and the clock generator.
