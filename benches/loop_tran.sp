@@ -14,8 +14,9 @@ vd1 d1 0 pulse(0 {vdd} 0 1n 1n 780.25n 1562.5n)
 xrig vdd vin x2 d0 d1 0 0 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 * Both CMFBs start at their balance and both integrators at their common
-* modes. Charge injection still moves the output common mode by a few mV
-* over the first cycles, so ten cycles are run.
+* modes. The switched loads still pull VCMO away from its operating point,
+* and at ss_cold the bias cell takes about 15 us to bring it back, so 24
+* cycles are run and the last two are read.
 .ic v(x1p)={vcmo_seed} v(x1n)={vcmo_seed} v(xrig.xint1.xcore.vgp)={vcmi_seed} v(xrig.xint1.xcore.vgn)={vcmi_seed}
 .ic v(xrig.xint1.xcore.cmc)={vbc1_seed}
 .ic v(xrig.x2load_p)={vcmo_seed} v(xrig.x2load_n)={vcmo_seed} v(xrig.xint2.vgp)={vcmi_seed} v(xrig.xint2.vgn)={vcmi_seed}
@@ -23,7 +24,7 @@ xrig vdd vin x2 d0 d1 0 0 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 .save v(x1p) v(x1n) v(p2) v(xrig.xint1.xcore.vgp) v(xrig.xint1.xcore.vgn) v(xrig.xint1.xcore.cmc)
 + v(xrig.x2load_p) v(xrig.x2load_n) v(xrig.xint2.cmc) v(vdd)
-.tran 0.5n 7.07u 0 2n
+.tran 0.5n 18.05u 0 2n
 
 .control
 run
@@ -34,16 +35,16 @@ let cc2 = (v(xrig.x2load_p) + v(xrig.x2load_n)) / 2 - v(xrig.xint2.cmc)
 let half = v(vdd)[0] / 2
 
 * P2 starts high, so the phi2 of cycle k runs from its rise k to its fall k + 1
-meas tran phi2_start when v(p2)=half rise=9
-meas tran phi2_end when v(p2)=half fall=10
+meas tran phi2_start when v(p2)=half rise=23
+meas tran phi2_end when v(p2)=half fall=24
 meas tran vg1_avg avg vg1_cm from=$&phi2_start to=$&phi2_end
 meas tran out1_avg avg out1_cm from=$&phi2_start to=$&phi2_end
 meas tran cc1_avg avg cc1 from=$&phi2_start to=$&phi2_end
 meas tran cc2_avg avg cc2 from=$&phi2_start to=$&phi2_end
 
 * two cycles earlier, at the same DAC code, to show the levels have settled
-meas tran phi2_before when v(p2)=half rise=7
-meas tran phi2_before_end when v(p2)=half fall=8
+meas tran phi2_before when v(p2)=half rise=21
+meas tran phi2_before_end when v(p2)=half fall=22
 meas tran vg1_before avg vg1_cm from=$&phi2_before to=$&phi2_before_end
 meas tran out1_before avg out1_cm from=$&phi2_before to=$&phi2_before_end
 let vg1_drift_mv = abs(vg1_avg - vg1_before) * 1e3

@@ -131,9 +131,7 @@ def measure(folder, header, netlist, environment, with_g=True):
     cs1, ci1, cap_g, c2x, ci2, c2d = need(caps, [f"cap_{name}" for name in CAPACITORS], "model_caps.log")
 
     # OTA1's noise and loop terms come from its schematic deck, which holds
-    # CMC where the CMFB settles. The extracted core's loop rig leaves x1's
-    # common mode 197 mV above VCMO at ss_cold, so the noise bench's deck
-    # refuses that corner's -40 C.
+    # CMC where the CMFB settles and needs no switched run of the rig.
     run(folder, "model_noise", MODEL / "ota1_noise.sp", header, netlist, environment)
     try:
         terms = noise.measure(str(folder), environment["SIGNOFF_TEMP"])

@@ -116,9 +116,13 @@ failed without it. The model now takes OTA1's noise and loop terms from
 OTA1's schematic deck again (the noise row itself stays on the extracted
 core, at 105 °C), and after that change `signoff sim` gave sndr_peak 80.91,
 81.93 and 80.55 dB at tt, ss_cold and ff_hot and cal_cycles 428 at ss_cold
-(model). The whole CI has not been run again on that change. The rig's
-common mode at ss_cold is on the pending list, because ota1_ac, ota2_ac
-and cm_loops take their ss_cold figures there.
+and model_agreement 0.2222 % FS at ss_cold (model). The same fault had
+put ota1_ac, ota2_ac and cm_loops at ss_cold on an unsettled common mode:
+the loop rig's switched run now lasts 24 cycles, and signoff sim of
+ota1_ac, ota2_ac, cm_loops and noise at the three corners met every row
+(ota1_ugb 23.5 MHz at ss_cold, ota1_pm 77.4° at ff_hot, ota2_pm 82.8°,
+cm1_pm and cm2_pm 90.98° and 86.47° at worst, noise 19.29 to 19.7 µV). The
+whole CI has not been run again on these two changes.
 
 sndr_dac_mismatch, the project's own row of peak SNDR over 20 draws of the
 DAC units, misses 78 dB at every corner (74.1 dB the worst, signoff sim

@@ -140,3 +140,10 @@ way (section Solver settings). With offset_cal in CI, the whole run takes
 minutes, and it fits only on the eight cores of this machine. The rest has
 to come from the DC runs: the solver failure that keeps the 2 ns limit, or
 the device count of the comparators and the clock generator.
+
+After that CI run the loop rig's switched run grew from ten to 24 cycles,
+because at ss_cold VCMO had not recovered from the switched loads after
+ten (design failure log). ota1_ac took 33.0 bench minutes for its three
+corners in a signoff sim run beside eleven other runs (11.6 the longest),
+against 10.4 in the CI run, and ota2_ac, cm_loops and the noise bench grow
+alike. The CI cost after that change was not measured.

@@ -113,3 +113,8 @@ The first swing deck of the model's clipping set reltol 1e-7 and vntol 1e-10, to
 make mismatch read 10 of the 50 comparator samples that ran at the ends of cmp_offset's ±18 mV ramp. The ramp was not short: the trip points spread with a sigma of 9.9 mV at tt and 10.8 mV at ss_cold, where ±17 mV over 180 trip points needs about 4 mV. A DC sweep of 40 preamps under the kit's mismatch at tt put 6.9 mV of it in the tails, 4.2 mV in the loads and 4.0 mV in the pairs, and the latch added about 5 mV behind a preamp gain of only 3. Each pair has a tail a side joined by its degeneration resistor, so a tail mismatch ΔI moves the trip point by ΔI·R/2, and the tails were 2u/2u against 100 kOhm. The tails are now 6u/6u, the degeneration 50 kOhm, the pairs 6u/1.5u (28 fF at each x2 input, as the loop benches assume), the loads 4u/4u with 3.2u/4u cross-coupled, and the latch's input and cross-coupled devices larger. At W/L = 1 the loads drop less, so the pairs' drains also leave triode at ss, 1.08 V, 105 °C, where a DC sweep of the high comparator's threshold error went from 8.4 to 0.3 mV. Over the 58 samples that ran, the trip points now spread with a sigma of 3.3 mV at tt, 4.2 mV at ss_cold and 3.1 mV at ff_hot (each of the three comparators counted, 2 mV ramp steps included), and the worst is 9.96 mV (ss_cold sample 6), so none is near the ramp's ends (make mismatch-bench, schematic).
 
 The same make mismatch lost 10 samples to "timestep too small" in the clock generator at a rise of CLK. The bench had loosened reltol to 1e-3, and with the project's 1e-4 one of them (tt sample 2, old comparator) got through at twice the CPU time. Two of the 60 samples of the new comparator still stopped there at ss_cold (samples 14 and 15, nodes xclk.latb and xclk.a2, both at a rise of CLK).
+
+## Loop rig unsettled at ss_cold
+
+In the CI run of commit 4442b87 every model bench stopped at ss_cold: its noise deck, then built on the extracted core's loop rig, found x1's common mode 197 mV above VCMO at -40 °C and refused the corner. The rig's switched run was ten cycles long, and at ss_cold the switched CMFB loads pull VCMO up by about 80 mV, which the bias cell takes about 15 µs to bring back, so the run ended mid-recovery (out1 drifting 84 mV over two cycles). ota1_ac, ota2_ac and cm_loops had taken their ss_cold levels from the same point without a check. The switched run now lasts 24 cycles and reads the last two: x1's common mode ends 6.5 mV below VCMO at ss_cold, drifting 9 mV over two cycles, and 0.2 mV at tt and ff_hot (signoff sim of the four benches at the three corners, every row met). The model takes OTA1's noise and loop terms from OTA1's schematic deck again, which holds CMC where the CMFB settles.
+
