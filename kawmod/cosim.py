@@ -35,11 +35,6 @@ CLOCK_PORTS = ("p1", "p1d", "p2", "p2d")
 # A slope within four standard errors of zero cannot be judged.
 FLAT_LIMIT = 4.0
 
-# reltol and step limit: the fast pair first, and the DC run's strict pair
-# for a run that the fast one stops on a too-small time step
-FAST = (1e-3, 20e-9)
-STRICT = (1e-4, 2e-9)
-
 
 def compile_logic(folder):
     """kawmod_cal.vvp in the run folder.
@@ -178,18 +173,6 @@ def with_settings(parts, reltol, limit):
     return out
 
 
-def simulate(folder, parts, environment):
-    """The log of the run, fast first; whether it needed the strict settings."""
-    try:
-        return loopbench.run_deck(folder, "cal_cosim", with_settings(parts, *FAST), environment), False
-    except BenchError:
-        log = folder / "cal_cosim.log"
-        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        log.rename(folder / "cal_cosim_fast.log")
-    return loopbench.run_deck(folder, "cal_cosim", with_settings(parts, *STRICT), environment), True
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -202,7 +185,9 @@ def main():
         parts = [DECK.read_text().split("\n")[0], f'.include "{header}"', f'.include "{netlist}"',
                  integ1_text(netlist.read_text()), *hints(folder, header, netlist, environment),
                  *loopbench.bench_text(DECK)]
-        log, strict = simulate(folder, parts, environment)
+        log, strict = loopbench.strict_if_stopped(
+            folder, "cal_cosim",
+            lambda settings: loopbench.run_deck(folder, "cal_cosim", with_settings(parts, *settings), environment))
         print(f"strict = {int(strict)}")
         end = loopbench.figures(log).get("cal_cosim_end")
         if end is None or end < STOP_TIME * (1 - 1e-6):

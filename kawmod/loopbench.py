@@ -174,6 +174,30 @@ def run_deck(folder, name, parts, environment):
     return text
 
 
+# reltol and step limit of the short transistor runs that allow them, and
+# the DC run's strict pair for a run that the fast pair stops on a
+# too-small time step
+FAST_SETTINGS = (1e-3, 20e-9)
+STRICT_SETTINGS = (1e-4, 2e-9)
+
+
+def strict_if_stopped(folder, name, simulate):
+    """simulate(FAST_SETTINGS), or simulate(STRICT_SETTINGS) where ngspice stopped the first on a too-small time step.
+
+    simulate runs the deck `name` in `folder`; the stopped run's log is kept
+    as NAME_fast.log. Returns simulate's result and whether it needed the
+    strict settings.
+    """
+    try:
+        return simulate(FAST_SETTINGS), False
+    except BenchError:
+        log = folder / f"{name}.log"
+        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        log.rename(folder / f"{name}_fast.log")
+    return simulate(STRICT_SETTINGS), True
+
+
 def run_bench(folder, name, title, path, header, netlist, environment, extra=()):
     """Simulate the bench deck at `path` with the run's header and netlist, `extra` lines ahead of it."""
     parts = [f"{name}: {title}", f'.include "{header}"', f'.include "{netlist}"', *extra, *bench_text(path)]

@@ -117,6 +117,21 @@ def swing_limits(folder):
     return {f"vmax{ota}": min(sides[f"swing{ota}_rise"], sides[f"swing{ota}_fall"]) for ota in (1, 2)}, sides
 
 
+def trim_and_ota2(folder, header, netlist, environment, prefix="model"):
+    """Trim bit weights, the half-step shift, the mid-code offset and OTA2's offset, from operating points."""
+    trim = run(folder, f"{prefix}_trim", MODEL / "trim_weights.sp", header, netlist, environment)
+    weights = need(trim, [f"trim_w{bit}" for bit in range(6)], f"{prefix}_trim.log")
+    shift, vos1_mid = need(trim, ("trim_shift", "trim_vos_mid"), f"{prefix}_trim.log")
+    if min(weights) <= 0:
+        raise BenchError("a trim bit lowers the offset")
+
+    offset2 = run(folder, f"{prefix}_ota2_offset", BENCHES / "ota2_offset.sp", header, netlist, environment)
+    (vos2_mv,) = need(offset2, ("vos_mv",), f"{prefix}_ota2_offset.log")
+
+    found = {f"w{bit}": weight for bit, weight in enumerate(weights)}
+    return found | {"shift": shift, "vos1_mid": vos1_mid, "vos2": vos2_mv * 1e-3}
+
+
 def slew(tail, load):
     """Differential slew rate of a folded cascode: the tail current into each side's load."""
     return 2 * tail / load
@@ -145,17 +160,10 @@ def measure(folder, header, netlist, environment, with_g=True):
     beta2 = ci2 / (ci2 + c2x + c2d)
     load2 = OTA2_EXTRA_LOAD + ci2 * (c2x + c2d) / (ci2 + c2x + c2d)
 
-    trim = run(folder, "model_trim", MODEL / "trim_weights.sp", header, netlist, environment)
-    weights = need(trim, [f"trim_w{bit}" for bit in range(6)], "model_trim.log")
-    shift, vos1_mid = need(trim, ("trim_shift", "trim_vos_mid"), "model_trim.log")
-    if min(weights) <= 0:
-        raise BenchError("a trim bit lowers the offset")
+    offsets = trim_and_ota2(folder, header, netlist, environment)
 
     run(folder, "model_swing", MODEL / "swing.sp", header, netlist, environment)
     limits, _ = swing_limits(folder)
-
-    offset2 = run(folder, "model_ota2_offset", BENCHES / "ota2_offset.sp", header, netlist, environment)
-    (vos2_mv,) = need(offset2, ("vos_mv",), "model_ota2_offset.log")
 
     if with_g:
         resonator = run(folder, "model_resonator", BENCHES / "resonator_g.sp", header, netlist, environment)
@@ -173,12 +181,12 @@ def measure(folder, header, netlist, environment, with_g=True):
         "gain2": low2 / beta2, "fu2": crossing2 / beta2, "beta2": beta2, "sr2": slew(OTA2_TAIL, load2),
         "t_settle": SETTLE_WINDOW,
         "th_lo": -REFERENCE / 6, "th_mid": 0.0, "th_hi": REFERENCE / 6,
-        "vos1_mid": vos1_mid, "shift": shift, "vos2": vos2_mv * 1e-3,
+        "vos1_mid": offsets["vos1_mid"], "shift": offsets["shift"], "vos2": offsets["vos2"],
         "noise_rms": terms["total"],
         **limits,
     }
-    for bit, weight in enumerate(weights):
-        params[f"w{bit}"] = weight
+    for bit in range(6):
+        params[f"w{bit}"] = offsets[f"w{bit}"]
     for integrator in (1, 2):
         for unit in (1, 2, 3):
             params[f"cu{integrator}_{unit}"] = 1.0

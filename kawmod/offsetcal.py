@@ -10,8 +10,8 @@ import os
 import sys
 from pathlib import Path
 
-from kawmod import calbench, model, offset, records
-from kawmod.loopbench import BenchError, figures, run_bench
+from kawmod import calbench, model, modelparams, offset, records
+from kawmod.loopbench import FAST_SETTINGS, BenchError, run_bench, strict_if_stopped
 from kawmod.modelbench import NOISE_SEED, worst_cases
 from kawmod.records import RecordError
 
@@ -31,12 +31,8 @@ CODE_AFTER_RESET = 20e-9
 RECORD_AFTER_RELEASE = 3 * PERIOD + 450e-9
 MID_CODE = 32
 
-# reltol 1e-3 with a 20 ns step limit moves the residual by about 0.02 mV
-# against 1e-4 with 2 ns, at two fifths of the time. A run that the fast
-# settings stop on a too-small time step is repeated with the DC run's strict
-# ones, which carried every one of 60 samples through.
-FAST = (1e-3, 20e-9)
-STRICT = (1e-4, 2e-9)
+# The fast settings move the residual by about 0.02 mV against the strict
+# ones, at two fifths of the time.
 
 
 # The input common mode of the specification; the design review's runs at
@@ -61,19 +57,13 @@ def calibration_offset(folder, vdd):
 
 def operating_points(folder):
     """Trim bit weights, the half-step shift and OTA2's offset from operating points."""
-    trim = figures(deck(folder, "offset_trim", MODEL / "trim_weights.sp"))
-    ota2 = figures(deck(folder, "offset_ota2", BENCHES / "ota2_offset.sp"))
-    wanted = [f"trim_w{bit}" for bit in range(6)] + ["trim_shift"]
-    if missing := [name for name in wanted if name not in trim] + [name for name in ["vos_mv"] if name not in ota2]:
-        raise BenchError(f"the operating points printed no {', '.join(missing)}")
-    params = {f"w{bit}": trim[f"trim_w{bit}"] for bit in range(6)}
-    params["shift"] = trim["trim_shift"]
-    if min(params[f"w{bit}"] for bit in range(6)) <= 0:
-        raise BenchError("a trim bit lowers the offset")
-    return params, ota2["vos_mv"] * 1e-3
+    found = modelparams.trim_and_ota2(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                      dict(os.environ), "offset")
+    trim = {name: found[name] for name in [f"w{bit}" for bit in range(6)] + ["shift"]}
+    return trim, found["vos2"]
 
 
-def stimulus(codes, vdd, strict=False):
+def stimulus(codes, vdd, settings=FAST_SETTINGS):
     """RST1, CALM, trim pins and .tran of the residual run, one segment a code."""
     def pwl(points):
         return "pwl(" + " ".join(f"{time * 1e9:.3f}n {level:g}" for time, level in points) + ")"
@@ -93,7 +83,7 @@ def stimulus(codes, vdd, strict=False):
         for change, before, after in zip(changes, levels, levels[1:]):
             points += [(change, before * vdd), (change + 1e-9, after * vdd)]
         lines.append(f"vt{bit} t{bit}_s 0 {pwl(points)}")
-    reltol, limit = STRICT if strict else FAST
+    reltol, limit = settings
     lines.append(f".option reltol={reltol:g}")
     lines.append(f".tran 1n {(releases[-1] + RECORD_AFTER_RELEASE) * 1e9:.0f}n 0 {limit * 1e9:g}n")
     return lines
@@ -104,16 +94,10 @@ def residuals(folder, vdd, codes):
 
     Returns the offsets by code and whether the run needed the strict settings.
     """
-    try:
-        deck(folder, "offset_after", BENCHES / "offset_residual.sp", stimulus(codes, vdd, strict=False))
-        strict = False
-    except BenchError:
-        log = folder / "offset_after.log"
-        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        log.rename(folder / "offset_after_fast.log")
-        deck(folder, "offset_after", BENCHES / "offset_residual.sp", stimulus(codes, vdd, strict=True))
-        strict = True
+    def simulate(settings):
+        deck(folder, "offset_after", BENCHES / "offset_residual.sp", stimulus(codes, vdd, settings))
+
+    _, strict = strict_if_stopped(folder, "offset_after", simulate)
     rows = records.read_columns(str(folder / "offset_residual.txt"), 5)
     found = offset.runs(rows, vdd, calibrating=False)
     if [code for code, _ in found] != list(codes):

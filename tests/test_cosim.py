@@ -1,6 +1,6 @@
 import pytest
 
-from kawmod import cosim
+from kawmod import cosim, loopbench
 from kawmod.records import RecordError
 
 PERIOD = 781.25e-9
@@ -102,14 +102,14 @@ def test_fit_gives_the_slope_and_its_error():
 
 def test_settings_replace_the_step_limit_and_add_reltol():
     parts = ["title", ".option rshunt=1e15", ".tran 10n 128.325u 0 2n", ".control"]
-    fast = cosim.with_settings(parts, *cosim.FAST)
+    fast = cosim.with_settings(parts, *loopbench.FAST_SETTINGS)
     assert fast[2:4] == [".option reltol=0.001", ".tran 10n 128.325u 0 20n"]
-    strict = cosim.with_settings(parts, *cosim.STRICT)
+    strict = cosim.with_settings(parts, *loopbench.STRICT_SETTINGS)
     assert strict[2:4] == [".option reltol=0.0001", ".tran 10n 128.325u 0 2n"]
 
 
 def test_deck_without_one_plain_tran_fails():
     with pytest.raises(cosim.BenchError):
-        cosim.with_settings(["title", ".control"], *cosim.FAST)
+        cosim.with_settings(["title", ".control"], *loopbench.FAST_SETTINGS)
     with pytest.raises(cosim.BenchError):
-        cosim.with_settings([".tran 10n 128u"], *cosim.FAST)
+        cosim.with_settings([".tran 10n 128u"], *loopbench.FAST_SETTINGS)

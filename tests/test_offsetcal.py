@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from kawmod import offset, offsetcal
+from kawmod import loopbench, offset, offsetcal
 from test_offset import VDD, record
 
 
@@ -38,7 +38,7 @@ def test_each_code_goes_on_while_the_reset_is_high():
 
 def test_strict_settings_tighten_reltol_and_step():
     fast = offsetcal.stimulus([32], VDD)
-    strict = offsetcal.stimulus([32], VDD, strict=True)
+    strict = offsetcal.stimulus([32], VDD, loopbench.STRICT_SETTINGS)
     assert ".option reltol=0.001" in fast and fast[-1].endswith(" 20n")
     assert ".option reltol=0.0001" in strict and strict[-1].endswith(" 2n")
 
@@ -53,3 +53,25 @@ def test_normal_mode_runs_need_calm_low():
         offset.runs(rows, VDD)
     with pytest.raises(offset.RecordError):
         offset.runs(record([(33, 0.4e-3)], cycles=4), VDD, calibrating=False)
+
+
+def test_strict_rerun_only_after_a_too_small_time_step(tmp_path):
+    tried = []
+
+    def stopped(settings):
+        tried.append(settings)
+        if settings == loopbench.FAST_SETTINGS:
+            (tmp_path / "deck.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+            raise loopbench.BenchError("deck.log: stopped")
+        return "done"
+
+    assert loopbench.strict_if_stopped(tmp_path, "deck", stopped) == ("done", True)
+    assert tried == [loopbench.FAST_SETTINGS, loopbench.STRICT_SETTINGS]
+    assert (tmp_path / "deck_fast.log").exists()
+
+    def broken(settings):
+        (tmp_path / "other.log").write_text("Error: unknown subckt\n")
+        raise loopbench.BenchError("other.log: error")
+
+    with pytest.raises(loopbench.BenchError):
+        loopbench.strict_if_stopped(tmp_path, "other", broken)
