@@ -69,8 +69,9 @@ Serious findings
      - CALM parks the bottom plates of Cs1 and C2d (dacunit) and of Cg, so
        no comparator output reaches a DAC in calibration.
      - dacunit selection bench in both CALM states; cal_tb runs the search
-       with the model's C2d following the quantizer under CALM and needs
-       it to go wrong (6 of 6 offsets from -2.5 to 2.5 mV ended beyond
+       on a copy of the model patched so that C2d follows the quantizer
+       under CALM (tests/cases/c2d_follows_in_cal.patch) and needs it to
+       go wrong (6 of 6 offsets from -2.5 to 2.5 mV ended beyond
        their bound, signoff sim of cal_tb at tt).
      - fixed; covered
    * - DR6

@@ -63,9 +63,10 @@ def bound(parameters, case):
 def compile_bench(folder, fault):
     executable = os.path.join(folder, "cal_tb_fault.vvp" if fault else "cal_tb.vvp")
     command = ["iverilog", "-g2012", "-s", "cal_tb", "-o", executable]
+    sources = list(SOURCES)
     if fault:
-        command.append("-Pcal_tb.C2D_FOLLOWS=1")
-    result = subprocess.run(command + SOURCES, cwd=folder, capture_output=True, text=True)
+        sources[1] = model.patched_model(folder, model.C2D_FOLLOWS_PATCH)
+    result = subprocess.run(command + sources, cwd=folder, capture_output=True, text=True)
     if result.returncode or not os.path.exists(executable):
         raise model.ModelError(f"iverilog of the calibration bench failed:\n{result.stdout}{result.stderr}")
     return executable

@@ -12,6 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("kawmod_model.sv", "kawmod_model_tb.sv")]
 EXECUTABLE = "kawmod_model.vvp"
 
+# DR5's design error (C2d following the quantizer under CALM), as a patch
+# applied to a copy of the model
+C2D_FOLLOWS_PATCH = os.path.join(ROOT, "tests", "cases", "c2d_follows_in_cal.patch")
+
 VREF = 0.5
 FULL_SCALE = 0.5
 LEVELS = (-3, -1, 1, 3)
@@ -58,6 +62,22 @@ def _run(command, folder, what):
     if result.returncode != 0 or flagged:
         raise ModelError(f"{what} failed (exit {result.returncode}):\n{text.strip()}")
     return text
+
+
+def patched_model(folder, patch_path):
+    """Copy the model into `folder`/patched and apply a patch to the copy; return the copy's path."""
+    copy = os.path.join(folder, "patched", "model", "kawmod_model.sv")
+    os.makedirs(os.path.dirname(copy), exist_ok=True)
+    with open(os.path.join(ROOT, "model", "kawmod_model.sv")) as source, open(copy, "w") as target:
+        target.write(source.read())
+    _run(["patch", "--batch", "--forward", "-p1", "-i", os.path.abspath(patch_path)],
+         os.path.join(folder, "patched"), "patch")
+    with open(copy) as handle:
+        text = handle.read()
+    with open(os.path.join(ROOT, "model", "kawmod_model.sv")) as handle:
+        if text == handle.read():
+            raise ModelError(f"{patch_path} left the model unchanged")
+    return copy
 
 
 def compile_model(folder, sources=SOURCES, top=None):

@@ -8,9 +8,7 @@
 
 `timescale 1ns / 1ps
 
-module kawmod_model #(
-    parameter bit c2d_follows_in_cal = 1'b0
-) (
+module kawmod_model (
     input  logic       clk,
     input  logic       rst1, rst2, calm,
     input  logic [5:0] trim,
@@ -256,8 +254,6 @@ module kawmod_model #(
         if (calm_sampled) begin
             step1 = a1 * (noise_sampled - offset1);
             step2 = c2x * x1 - (c2x + c2d) * vos2;
-            if (c2d_follows_in_cal)
-                step2 -= c2d * vref * v2;
         end else begin
             step1 = a1 * (u_sampled + noise_sampled - vref * v1 - offset1) - g * x2;
             step2 = c2x * x1 - c2d * vref * v2 - (c2x + c2d) * vos2;

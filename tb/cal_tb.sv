@@ -2,9 +2,7 @@
 
 `timescale 1ns / 1ps
 
-module cal_tb #(
-    parameter bit C2D_FOLLOWS = 1'b0
-);
+module cal_tb;
 
     localparam real PERIOD = 781.25;
     localparam int  CYCLE_LIMIT = 600;
@@ -25,7 +23,7 @@ module cal_tb #(
         .cal_mode(cal_mode), .rst1(rst1), .rst2(rst2), .cal_done(cal_done)
     );
 
-    kawmod_model #(.c2d_follows_in_cal(C2D_FOLLOWS)) model (
+    kawmod_model model (
         .clk(clk), .rst1(rst1), .rst2(rst2), .calm(cal_mode), .trim(trim),
         .u(0.0), .d(d), .cmp_mid(cmp_mid)
     );

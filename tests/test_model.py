@@ -170,14 +170,30 @@ def test_triangular_mean():
 
 
 def cal_trials(folder, parameters, count=31):
-    executable = model.compile_model(folder, CAL_TRIAL_SOURCES, top="model_cal_trial_tb")
-    params_path = os.path.join(folder, "params.txt")
-    model.write_parameters(parameters, params_path)
-    text = model.simulate(folder, executable, params_path, {"offsets": count, "first": -3e-3, "last": 3e-3})
-    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("trial ")]
-    assert len(rows) == count
-    return [(float(offset) + float(shift), float(x2_healthy), int(mid_healthy), float(x2_faulty), int(mid_faulty))
-            for offset, shift, x2_healthy, mid_healthy, x2_faulty, mid_faulty in rows]
+    """Trials on the model and on a copy with DR5's patch: (offset, x2, cmp_mid, faulty x2, faulty cmp_mid)."""
+    runs = []
+    for name, model_source in (("healthy", CAL_TRIAL_SOURCES[0]),
+                               ("faulty", model.patched_model(folder / "faulty", model.C2D_FOLLOWS_PATCH))):
+        work = folder / name
+        executable = model.compile_model(work, [model_source, CAL_TRIAL_SOURCES[1]], top="model_cal_trial_tb")
+        params_path = os.path.join(work, "params.txt")
+        model.write_parameters(parameters, params_path)
+        text = model.simulate(work, executable, params_path, {"offsets": count, "first": -3e-3, "last": 3e-3})
+        rows = [line.split()[1:] for line in text.splitlines() if line.startswith("trial ")]
+        assert len(rows) == count
+        runs.append(rows)
+    return [(float(offset) + float(shift), float(x2_healthy), int(mid_healthy), float(faulty[2]), int(faulty[3]))
+            for (offset, shift, x2_healthy, mid_healthy), faulty in zip(*runs)]
+
+
+def test_c2d_patch_applies_to_a_copy_only(tmp_path):
+    copy = model.patched_model(tmp_path, model.C2D_FOLLOWS_PATCH)
+    with open(copy) as handle:
+        assert "(c2x + c2d) * vos2 - c2d * vref * v2;" in handle.read()
+    with open(CAL_TRIAL_SOURCES[0]) as handle:
+        assert "(c2x + c2d) * vos2 - c2d * vref * v2;" not in handle.read()
+    with open(model.C2D_FOLLOWS_PATCH) as handle:
+        assert handle.readline().startswith("This is a deliberate test bug")
 
 
 def test_c2d_following_quantizer_under_calm(tmp_path):

@@ -1,4 +1,4 @@
-// One calibration trial per offset, on a healthy model and on one whose C2d follows the quantizer under CALM
+// One calibration trial per offset on the model that is compiled with it
 
 `timescale 1ns / 1ps
 
@@ -15,20 +15,15 @@ module model_cal_trial_tb;
     logic       calm = 1'b1;
     logic [5:0] trim = 6'd32;
     real        u = 0.0;
-    logic [2:0] d_healthy, d_faulty;
-    logic       mid_healthy, mid_faulty;
+    logic [2:0] d;
+    logic       mid;
 
     integer offsets;
     real    first, last, offset;
 
-    kawmod_model healthy (
+    kawmod_model model (
         .clk(clk), .rst1(rst1), .rst2(rst2), .calm(calm), .trim(trim),
-        .u(u), .d(d_healthy), .cmp_mid(mid_healthy)
-    );
-
-    kawmod_model #(.c2d_follows_in_cal(1'b1)) faulty (
-        .clk(clk), .rst1(rst1), .rst2(rst2), .calm(calm), .trim(trim),
-        .u(u), .d(d_faulty), .cmp_mid(mid_faulty)
+        .u(u), .d(d), .cmp_mid(mid)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -44,8 +39,7 @@ module model_cal_trial_tb;
             offset = first + (last - first) * k / (offsets - 1);
 
             // Offsets change at the start of a reset cycle, so the racing transfer at this edge is discarded.
-            healthy.vos1_mid = offset;
-            faulty.vos1_mid = offset;
+            model.vos1_mid = offset;
 
             for (int cycle = 0; cycle <= DECIDE_CYCLE; cycle++) begin
                 rst1 = (cycle == 0);
@@ -56,10 +50,9 @@ module model_cal_trial_tb;
 
             // The decision of the last cycle is read at its closing edge, before x2 moves on.
             @(posedge clk);
-            if (mid_healthy !== (healthy.x2 > healthy.th_mid) || mid_faulty !== (faulty.x2 > faulty.th_mid))
+            if (mid !== (model.x2 > model.th_mid))
                 $fatal(1, "model_cal_trial_tb: cmp_mid does not match x2 of the decide cycle");
-            $display("trial %.6e %.6e %.6e %0d %.6e %0d", offset, healthy.shift,
-                     healthy.x2, mid_healthy, faulty.x2, mid_faulty);
+            $display("trial %.6e %.6e %.6e %0d", offset, model.shift, model.x2, mid);
         end
         $finish;
     end
