@@ -183,9 +183,9 @@ Review after the first landing
        setting. The simulation-cost page gives the attempts, the bench
        minutes of the CI run and the budget for the next additions.
      - open: mod_dc_cost and ci_cost in the pending list; in the CI run of
-       commit 4442b87 (80 minutes, 552 CPU minutes, offset_cal included)
-       the five DC runs took 246.5 bench minutes, 50.4 the longest,
-       offset_cal 97.2, model_dc 55.3 and cal_cosim 45.2
+       commit a256c34 (about 80 minutes, 499.5 bench minutes, offset_cal
+       included) the five DC runs took 225.0 bench minutes, 45.7 the
+       longest, offset_cal 69.0, model_dc 63.4 and cal_cosim 39.5
    * - R2
      - The offset budget does not close at ff_hot with the measured trim
        step (0.845 mV a step, spread 1.73 over corners).
