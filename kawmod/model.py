@@ -68,14 +68,14 @@ def patched_model(folder, patch_path):
     """Copy the model into `folder`/patched and apply a patch to the copy; return the copy's path."""
     copy = os.path.join(folder, "patched", "model", "kawmod_model.sv")
     os.makedirs(os.path.dirname(copy), exist_ok=True)
-    with open(os.path.join(ROOT, "model", "kawmod_model.sv")) as source, open(copy, "w") as target:
-        target.write(source.read())
+    with open(SOURCES[0]) as handle:
+        original = handle.read()
+    with open(copy, "w") as handle:
+        handle.write(original)
     _run(["patch", "--batch", "--forward", "-p1", "-i", os.path.abspath(patch_path)],
          os.path.join(folder, "patched"), "patch")
     with open(copy) as handle:
-        text = handle.read()
-    with open(os.path.join(ROOT, "model", "kawmod_model.sv")) as handle:
-        if text == handle.read():
+        if handle.read() == original:
             raise ModelError(f"{patch_path} left the model unchanged")
     return copy
 
