@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test crossings mismatch mismatch-bench flow plots offset offset_cm clean
+.PHONY: all netlists python layout extracted signoff test crossings mismatch mismatch-bench flow dwacells plots offset offset_cm clean
 
 all: netlists python layout extracted
 
@@ -91,9 +91,24 @@ plots:
 	$(PYTHON) -m pip install -q -r requirements-doc.txt
 	$(PYTHON) doc/plots.py $(RUN) doc/plots
 
-# calibration logic through the kit's OpenROAD flow, for working by hand
+# one logic block through the kit's OpenROAD flow, for working by hand
+# (make flow FLOW_DESIGN=kawmod_dwa)
+FLOW_DESIGN ?= kawmod_cal
 flow:
-	flow/cal_flow.sh build/flow
+	flow/flow.sh $(FLOW_DESIGN) build/flow/$(FLOW_DESIGN)
+
+# kawmod_dwa's routed cells as a SPICE subcircuit of the kit's standard cells,
+# which it includes from the kit. The subcircuit is committed, so the modulator
+# runs need no flow run; this target rewrites it after a change to the logic.
+DWA_ROUTED := build/flow/kawmod_dwa/results/ihp-sg13g2/kawmod_dwa/base/6_final.v
+
+dwacells: spice/kawmod_dwa.sp
+
+spice/kawmod_dwa.sp: $(DWA_ROUTED) kawmod/dwacells.py
+	$(PYTHON) -m kawmod.dwacells $< $@
+
+$(DWA_ROUTED): rtl/kawmod_dwa.sv flow/kawmod_dwa.mk flow/kawmod_dwa.sdc flow/flow.sh
+	flow/flow.sh kawmod_dwa build/flow/kawmod_dwa
 
 # Offset after calibration at the three corners alone, the row that CI also
 # runs, and at ff_hot with the input common mode at both ends of its range

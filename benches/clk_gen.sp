@@ -1,6 +1,9 @@
 * clkgen phases, non-overlap and supply current
 
-vdd vdd 0 {vdd}
+* Power-up as on the chip: the supply rises from zero with CLK low, so the
+* operating point is the one with every node at zero and the generator's
+* NOR pair takes its state from CLK as the supply comes up.
+vdd vdd 0 pwl(0 0 50n {vdd})
 vclk clks 0 pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
 
@@ -13,23 +16,25 @@ clat lat 0 0.1p
 
 .control
 tran 0.05n 2500n
-let vh = 0.5 * v(vdd)[0]
-let vl = 0.1 * v(vdd)[0]
+let supply = v(vdd)[length(v(vdd)) - 1]
+let vh = 0.5 * supply
+let vl = 0.1 * supply
 
+* Edges count from 80 ns on, because the phases come up with the supply.
 * third period: CLK rises at 1662.5 ns
-meas tran t_p2_fall when v(p2)=vh fall=3
-meas tran t_p2d_rise when v(p2d)=vh rise=2
+meas tran t_p2_fall when v(p2)=vh fall=3 td=80n
+meas tran t_p2d_rise when v(p2d)=vh rise=2 td=80n
 let window_ns = (t_p2_fall - t_p2d_rise) * 1e9
 echo "window_ns = $&window_ns"
 
 * non-overlaps between the 10 % points: falling phase off, rising phase on
-meas tran a1 when v(p1d)=vl fall=2
-meas tran b1 when v(p2)=vl rise=2
-meas tran a2 when v(p2d)=vl fall=3
-meas tran b2 when v(p1)=vl rise=3
-meas tran a3 when v(p1)=vl fall=2
-meas tran a4 when v(p2)=vl fall=3
-meas tran b4 when v(p1d)=vl rise=3
+meas tran a1 when v(p1d)=vl fall=2 td=80n
+meas tran b1 when v(p2)=vl rise=2 td=80n
+meas tran a2 when v(p2d)=vl fall=3 td=80n
+meas tran b2 when v(p1)=vl rise=3 td=80n
+meas tran a3 when v(p1)=vl fall=2 td=80n
+meas tran a4 when v(p2)=vl fall=3 td=80n
+meas tran b4 when v(p1d)=vl rise=3 td=80n
 let gaps = vector(4)
 let gaps[0] = b1 - a1
 let gaps[1] = b2 - a2
@@ -39,13 +44,13 @@ let nonoverlap_ns = vecmin(gaps) * 1e9
 echo "nonoverlap_ns = $&nonoverlap_ns"
 
 * delayed phases and latch clock
-meas tran r1 when v(p1)=vh rise=3
-meas tran r1d when v(p1d)=vh rise=3
-meas tran f1 when v(p1)=vh fall=2
-meas tran f1d when v(p1d)=vh fall=2
-meas tran r2 when v(p2)=vh rise=2
-meas tran lr when v(lat)=vh rise=2
-meas tran lf when v(lat)=vh fall=3
+meas tran r1 when v(p1)=vh rise=3 td=80n
+meas tran r1d when v(p1d)=vh rise=3 td=80n
+meas tran f1 when v(p1)=vh fall=2 td=80n
+meas tran f1d when v(p1d)=vh fall=2 td=80n
+meas tran r2 when v(p2)=vh rise=2 td=80n
+meas tran lr when v(lat)=vh rise=2 td=80n
+meas tran lf when v(lat)=vh fall=3 td=80n
 let p1d_rise_ns = (r1d - r1) * 1e9
 let p1d_fall_ns = (f1d - f1) * 1e9
 let p2_gap_ns = (r2 - f1d) * 1e9

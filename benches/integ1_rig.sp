@@ -2,8 +2,10 @@
 * Shared by the integ1 benches. The caller drives the differential input
 * VIN, the DAC bits, the x2 level, RST1, CALM and the trim code; int2 is held
 * in reset so that it loads x1 exactly as in the loop but stays at zero.
+* pulses > 0 stops CLK low after that many clock periods, which holds the
+* last phi2 to the end of the run (0 runs the clock throughout).
 
-.subckt integ1_rig VDD VIN X2 D0 D1 D2 RST1 CALM T0 T1 T2 T3 T4 T5 X1P X1N P1 P2 P2D incm=0.6
+.subckt integ1_rig VDD VIN X2 D0 D1 D2 RST1 CALM T0 T1 T2 T3 T4 T5 X1P X1N P1 P2 P2D incm=0.6 pulses=0
 * reference and input through their source resistances
 vrefp refp_s 0 0.85
 vrefn refn_s 0 0.35
@@ -19,7 +21,7 @@ ex2p x2p 0 vol='v(vcmo) + v(X2)/2'
 ex2n x2n 0 vol='v(vcmo) - v(X2)/2'
 
 * 1.28 MHz clock, 1 ns edges from 50 Ohm
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 389.625n 781.25n)
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 389.625n 781.25n {pulses})
 rclk clk_s clk 50
 
 xbias VDD 0 ib1 ib2 ibc ibt vcmo vcmi bias

@@ -9,8 +9,14 @@ vdd vdd 0 {vdd}
 vvin vin 0 0.5
 vx2 x2 0 0
 vrst rst 0 pwl(0 {vdd} 790n {vdd} 791n 0)
+
+* The clock stops low after two periods, so the phi2 of the step lasts to
+* the end of the run, four times its normal length, and x1 there is the
+* settled reference. Up to the CLK rise that would end the normal phi2 the
+* run is the normal one, so kawmod.settle reads the normal phi2 off the same
+* record.
 * trim at mid code
-xrig vdd vin x2 0 0 0 rst 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
+xrig vdd vin x2 0 0 0 rst 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig pulses=2
 
 .include integ1_rig_start.sp
 
@@ -18,7 +24,7 @@ xrig vdd vin x2 0 0 0 rst 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 .save v(vdd) v(xrig.vcmo) v(x1p) v(x1n) v(p2) v(p2d) v(xrig.xint1.xcore.xota_tail)
 * Off switches leave the sampling plates without a DC path in the operating point.
 .option rshunt=1e15
-.tran 0.2n 1.6u 0 0.2n
+.tran 0.2n 2.75u 0 0.2n
 .control
 run
 let x1 = v(x1p) - v(x1n)

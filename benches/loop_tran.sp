@@ -14,9 +14,11 @@ vd1 d1 0 pulse(0 {vdd} 0 1n 1n 780.25n 1562.5n)
 xrig vdd vin x2 d0 d1 0 0 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 * Both CMFBs start at their balance and both integrators at their common
-* modes. The switched loads still pull VCMO away from its operating point,
-* and at ss_cold the bias cell takes about 15 us to bring it back, so 24
-* cycles are run and the last two are read.
+* modes. At ss_cold the operating point comes from ngspice's transient
+* fallback, which leaves x1's common mode about 0.35 V high in the first
+* cycles. Int1's virtual grounds, which have no DC path, then close about a
+* quarter of their remaining distance every two cycles, so 48 cycles are run
+* and the last two are read (0.4 mV of drift there at ss_cold).
 .ic v(x1p)={vcmo_seed} v(x1n)={vcmo_seed} v(xrig.xint1.xcore.vgp)={vcmi_seed} v(xrig.xint1.xcore.vgn)={vcmi_seed}
 .ic v(xrig.xint1.xcore.cmc)={vbc1_seed}
 .ic v(xrig.x2load_p)={vcmo_seed} v(xrig.x2load_n)={vcmo_seed} v(xrig.xint2.vgp)={vcmi_seed} v(xrig.xint2.vgn)={vcmi_seed}
@@ -24,7 +26,7 @@ xrig vdd vin x2 d0 d1 0 0 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 .save v(x1p) v(x1n) v(p2) v(xrig.xint1.xcore.vgp) v(xrig.xint1.xcore.vgn) v(xrig.xint1.xcore.cmc)
 + v(xrig.x2load_p) v(xrig.x2load_n) v(xrig.xint2.cmc) v(vdd)
-.tran 0.5n 18.05u 0 2n
+.tran 0.5n 36.8u 0 2n
 
 .control
 run
@@ -35,20 +37,22 @@ let cc2 = (v(xrig.x2load_p) + v(xrig.x2load_n)) / 2 - v(xrig.xint2.cmc)
 let half = v(vdd)[0] / 2
 
 * P2 starts high, so the phi2 of cycle k runs from its rise k to its fall k + 1
-meas tran phi2_start when v(p2)=half rise=23
-meas tran phi2_end when v(p2)=half fall=24
+meas tran phi2_start when v(p2)=half rise=47
+meas tran phi2_end when v(p2)=half fall=48
 meas tran vg1_avg avg vg1_cm from=$&phi2_start to=$&phi2_end
 meas tran out1_avg avg out1_cm from=$&phi2_start to=$&phi2_end
 meas tran cc1_avg avg cc1 from=$&phi2_start to=$&phi2_end
 meas tran cc2_avg avg cc2 from=$&phi2_start to=$&phi2_end
 
 * two cycles earlier, at the same DAC code, to show the levels have settled
-meas tran phi2_before when v(p2)=half rise=21
-meas tran phi2_before_end when v(p2)=half fall=22
+meas tran phi2_before when v(p2)=half rise=45
+meas tran phi2_before_end when v(p2)=half fall=46
 meas tran vg1_before avg vg1_cm from=$&phi2_before to=$&phi2_before_end
 meas tran out1_before avg out1_cm from=$&phi2_before to=$&phi2_before_end
+meas tran cc1_before avg cc1 from=$&phi2_before to=$&phi2_before_end
 let vg1_drift_mv = abs(vg1_avg - vg1_before) * 1e3
 let out1_drift_mv = abs(out1_avg - out1_before) * 1e3
+let cc1_drift_mv = abs(cc1_avg - cc1_before) * 1e3
 
 echo "tran_vg1_cm = $&vg1_avg"
 echo "tran_out1_cm = $&out1_avg"
@@ -56,4 +60,5 @@ echo "tran_cc1 = $&cc1_avg"
 echo "tran_cc2 = $&cc2_avg"
 echo "tran_vg1_drift_mv = $&vg1_drift_mv"
 echo "tran_out1_drift_mv = $&out1_drift_mv"
+echo "tran_cc1_drift_mv = $&cc1_drift_mv"
 .endc

@@ -32,19 +32,31 @@ vt0 t0 0 0
 xdut vdd 0 inp inn refp refn clk rst rst calm t5 t4 t3 t2 t1 t0 d2 d1 d0 kawmod
 
 .save v(d0) v(d1) v(d2) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo)
-* Off switches leave the sampling plates without a DC path in the operating point.
-.option rshunt=1e15
-* The kit's MOS models stop this run on a too-small time step at clock edges
-* unless reltol stays at the project's 1e-4 and the step at 2 ns: every
-* looser setting tried (reltol 1e-3, trtol 20, KLU, trap, looser abstol,
-* vntol and chgtol, a 5 ns limit, no limit) stopped somewhere between 0.1 and
-* 74 us at tt or ss_cold. The failure log holds each attempt.
-.tran 10n 112.5u 0 2n
+* Off switches leave the sampling plates without a DC path in the operating
+* point; 1 TOhm moves a unit's charge by under a microvolt a cycle.
+.option rshunt=1e12
+* A long step into a rise of P2 can stop a run with no step limit on a
+* too-small time step (cost page, where the fast settings stop), because the
+* kit's OSDI models retry a step from the failed iterate. Each run therefore
+* starts with reltol 1e-3, vntol 1e-5 and no limit, and a run that these
+* settings stop is run again with the project's reltol 1e-4 and a 2 ns limit.
+.option reltol=1e-3 vntol=1e-5
+.tran 10n 112.5u
 .control
 run
 
-* a run that stopped early leaves no record, so the post fails
 let tend = time[length(time) - 1]
+let strict_rerun = 0
+if tend < 112.4u
+  echo "mod_dc: the fast run stopped at $&tend s, run again with reltol 1e-4 and a 2 ns limit"
+  option reltol=1e-4 vntol=1e-6
+  tran 10n 112.5u 0 2n
+  let tend = time[length(time) - 1]
+  let strict_rerun = 1
+end
+echo "strict_rerun = $&strict_rerun"
+
+* a run that stopped early leaves no record, so the post fails
 if tend < 112.4u
   echo "mod_dc: the run stopped at $&tend s"
   quit

@@ -183,9 +183,9 @@ Review after the first landing
        setting. The simulation-cost page gives the attempts, the bench
        minutes of the CI run and the budget for the next additions.
      - open: mod_dc_cost and ci_cost in the pending list; in the CI run of
-       commit a256c34 (about 80 minutes, 499.5 bench minutes, offset_cal
-       included) the five DC runs took 225.0 bench minutes, 45.7 the
-       longest, offset_cal 69.0, model_dc 63.4 and cal_cosim 39.5
+       commit fea0262 (87.5 minutes, 540 CPU minutes, 502.8 bench minutes)
+       the five DC runs took 104.6 bench minutes with the fast settings,
+       22.1 the longest, offset_cal 88.3 and the four loop benches 161
    * - R2
      - The offset budget does not close at ff_hot with the measured trim
        step (0.845 mV a step, spread 1.73 over corners).
@@ -261,3 +261,99 @@ Findings of the cost and margin review
        aid; the row cm_start reads both common modes at the end of every
        phase after 16 cycles against 120 mV.
      - covered by cm_start at the DC run's corners
+
+Review of the shuffled DAC units and the model
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - Failing case
+     - Fix and coverage
+     - Status
+   * - S1
+     - The model's finite-gain leak: pole 1 − (1 + a1 + g)/gain with the
+       step unscaled overstates int1's leak about five times and int2's
+       1.7 times.
+     - Pole and step factor from the charge at the virtual ground
+       (design failure log); tests/test_model.py holds the state
+       equations and a case with no input capacitor.
+     - fixed; sndr_peak before and after in the design failure log
+   * - S2
+     - The model's comparators are ideal, and int1's input gain is a1
+       alone although the input is sampled on the three DAC units.
+     - Trip points of the three preamps on the ladder at the corner
+       (model/cmp_trip.sp); input gain a1 times the units' mean. The
+       calibration rows keep the worst sample's comparator offset.
+     - fixed, in every model bench
+   * - S3
+     - One record and one noise seed a point leave the peak SNDR
+       uncertain by about 1 dB.
+     - Ten records a point, forty for the three best, with the standard
+       error printed (0.10 to 0.12 dB at the peak).
+     - fixed, in model_sndr
+   * - S4
+     - The model carried a switch for DR5's design error.
+     - A patch that cal_tb and its unit test apply to a copy.
+     - fixed
+   * - S5
+     - integ1_step judged settling against x1 at the end of phi2 itself.
+     - The same step with phi2 held four times as long gives the settled
+       value; the bench prints the error left at the end of the normal
+       phi2 and the reference's own drift (design failure log).
+     - fixed, in integ1_step at every corner
+   * - S6
+     - The loop benches read the switched run without a bound on its
+       drift, and half of ota1_ac_op could not fail.
+     - The loop benches refuse a switched run that drifts over 1 mV in its
+       last two cycles and print the drift; the run is 48 cycles long.
+       ota1_ac_op compares only the output common mode.
+     - fixed, in ota1_ac, ota2_ac, cm_loops and noise
+   * - S7
+     - The residual after calibration is below the model's quantisation
+       on 59 of 60 samples (mean −0.21 mV).
+     - Not found yet.
+     - not built yet: offset_residual_cause in the pending list
+   * - S8
+     - OTA1's part of the mismatch page predates the turned half-step
+       cells.
+     - make mismatch-bench MISMATCH_BENCH=ota1_offset, about 150 CPU
+       minutes.
+     - not built yet: mismatch_ota1_rerun in the pending list
+   * - S9
+     - The README's and the datasheet's tables came from a run without
+       model figures.
+     - Both tables are written from the values of the last whole CI run.
+     - fixed by each CI run's tables
+   * - S10
+     - A pointer clocked on CLK swaps a unit pair inside phi2d.
+     - kawmod_dwa's pointer moves at the rise of phi1; its d-to-sel path
+       is constrained to 5 ns in the flow.
+     - covered by dwa_flow (4.40 ns of slack at the slow library) and by
+       dwa_sel on transistors at every corner (0.95 ns at ss_cold, no
+       switch edge under REF)
+   * - S11
+     - Simulation cost: about 1,020 time points a cycle, 390 of them
+       forced by the 2 ns limit; without it ss_cold stops on refp.
+     - The stop is a long step into a rise of P2 that the kit's OSDI
+       models cannot retry from; refp is only the first node checked
+       (cost page). mod_dc runs first with reltol 1e-3, vntol 1e-5 and no
+       step limit, and a run that stops is run again with the strict
+       settings.
+     - open: mod_dc_cost and ci_cost in the pending list
+   * - S12
+     - clk_gen's operating point converged only through the transient
+       fallback.
+     - clk_gen starts from a supply ramp with CLK low, as the chip does.
+       integ1_step and resonator_g still take the fallback at ss_cold.
+     - clk_gen fixed; opfallback_integ1_step in the pending list
+   * - S13
+     - The shuffled DAC block of the plan: with the units unshuffled, one
+       die in five misses 78 dB.
+     - kawmod_dwa (RTL, testbenches, flow, planted fault) and DWA in the
+       model, the normal mode; sndr_dac_mismatch over the same 20 draws
+       in DWA mode, and dc_tone over a sweep of DC inputs.
+     - model and logic built; the cells in the transistor modulator and
+       the DWA_EN pin not yet (dwa_cells in the pending list)

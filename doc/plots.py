@@ -182,18 +182,24 @@ def save(figure, path, made_from):
         raise Skip(f"{path.name} came out at {size} bytes, over {LIMIT_BYTES}")
 
 
-def model_spectrum(run, out):
+def model_run_at_tt(run, wanted):
+    """model_sndr's folder at tt, its figures and the model's parameters; `wanted` must be among the figures."""
     points = [p for p in need(nominal(find_points(run, "model_sndr")), "model_sndr", run) if p.corner == "tt"]
     if not points:
         raise Skip("no model_sndr folder at tt")
     point = points[0]
     figures = log_figures(point, "command.log")
-    if "peak_dbfs" not in figures:
-        raise Skip(f"{point.folder}/command.log has no peak_dbfs line")
+    if wanted not in figures:
+        raise Skip(f"{point.folder}/command.log has no {wanted} line")
     try:
         params = model_parameters(figures)
     except RecordError as problem:
         raise Skip(f"{point.folder}/command.log: {problem}")
+    return point, figures, params
+
+
+def model_spectrum(run, out):
+    point, figures, params = model_run_at_tt(run, "peak_dbfs")
     peak = figures["peak_dbfs"]
 
     # Rerun in a scratch folder to keep the run folders as they were left.
@@ -225,6 +231,46 @@ def model_spectrum(run, out):
     axes.text(0.02, 0.04, f"{modelbench.CYCLES} cycles, Blackman-Harris window", transform=axes.transAxes,
               fontsize=8)
     save(figure, out / "model_spectrum.png", f"model_sndr {point.label}")
+
+
+def dwa_tone(run, out):
+    point, figures, params = model_run_at_tt(run, "tone_draw")
+    draw = int(figures["tone_draw"])
+    drawn = dict(modelbench.unit_draws(params)[draw - 1], noise_rms=0.0)
+
+    # the DC input whose tone the unshuffled DAC makes largest
+    names = {modelbench.tone_name(volts): volts for volts in modelbench.TONE_INPUTS}
+    unshuffled = {name: figures[f"tone_unshuffled_{name}_dbfs"] for name in names
+                  if f"tone_unshuffled_{name}_dbfs" in figures}
+    if not unshuffled:
+        raise Skip(f"{point.folder}/command.log has no unshuffled tone lines")
+    volts = names[max(unshuffled, key=unshuffled.get)]
+
+    figure, axes = new_figure()
+    with tempfile.TemporaryDirectory(prefix="plots_dwa_") as work:
+        for dwa, label, colour in ((False, "units not shuffled", "tab:red"), (True, "DWA", "tab:blue")):
+            levels = model.record(work, drawn, 0.0, 1, volts, modelbench.TONE_CYCLES, modelbench.NOISE_SEED, dwa)
+            power = spectrum.power_spectrum(levels)
+            band = int(round(levels.size * spectrum.BAND / spectrum.FS))
+            bins = np.arange(spectrum.LOBE + 1, band + 1)
+            freq = bins * spectrum.FS / levels.size
+            dbfs = 10 * np.log10(np.maximum(power[bins], 1e-30) / spectrum.centre_share() / 0.5)
+            tone = spectrum.largest_tone_dbfs(levels, modelbench.TONE_CYCLES)
+
+            # largest of every eight bins, which keeps every tone and the file small
+            usable = dbfs.size // 8 * 8
+            freq = freq[:usable].reshape(-1, 8).mean(axis=1)
+            dbfs = dbfs[:usable].reshape(-1, 8).max(axis=1)
+            axes.plot(freq / 1e3, dbfs, linewidth=0.6, color=colour, label=f"{label}, largest tone {tone:.1f} dBFS")
+    axes.axhline(-85, color="black", linestyle="--", linewidth=0.8, label="dc_tone limit")
+    axes.set_xlim(0, spectrum.BAND / 1e3)
+    axes.set_ylim(-180, -60)
+    axes.set_xlabel("Frequency (kHz)")
+    axes.set_ylabel("Tone level, largest of 8 bins (dBFS)")
+    axes.set_title(f"model at {point.label}, DAC draw {draw}, {volts * 1e3:.2f} mV DC, no thermal noise")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    save(figure, out / "dwa_tone.png", f"model_sndr {point.label}")
 
 
 def sndr_amplitude(run, out):
@@ -360,6 +406,7 @@ def dc_transfer(run, out):
 PLOTS = {
     "model_spectrum.png": model_spectrum,
     "sndr_amplitude.png": sndr_amplitude,
+    "dwa_tone.png": dwa_tone,
     "int1_settling.png": int1_settling,
     "noise_density.png": noise_density,
     "dc_transfer.png": dc_transfer,

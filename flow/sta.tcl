@@ -1,13 +1,13 @@
-# Slack of the routed design at one library corner, named by CAL_CORNER
-set corner $::env(CAL_CORNER)
-set results $::env(CAL_RESULTS)
+# Slack of the routed design at one library corner, named by STA_CORNER
+set corner $::env(STA_CORNER)
+set results $::env(STA_RESULTS)
 
 read_db $results/6_final.odb
-read_liberty $::env(CAL_LIBERTY)
+read_liberty $::env(STA_LIBERTY)
 read_spef $results/6_final.spef
 
 set ::clock_tree_built 1
-source $::env(CAL_SDC_FILE)
+source $::env(KAWMOD_SDC_FILE)
 
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
@@ -21,4 +21,9 @@ foreach {side name} {max setup min hold} {
     exit 1
   }
   puts [format "%s_slack_%s_ns = %.3f" $name $corner $slack]
+}
+
+# the design's own path figures
+if {$::env(STA_PATHS) ne ""} {
+  source $::env(STA_PATHS)
 }

@@ -29,8 +29,13 @@ class Case:
     name: str
     vos1_mid: float
     vos2: float = 0.0
-    th_mid: float = 0.0
+    th_mid: float | None = None
     fault: bool = False
+
+
+def trip_point(parameters, case):
+    """The middle comparator's trip point: the case's own, or else the corner's without mismatch."""
+    return parameters["th_mid"] if case.th_mid is None else case.th_mid
 
 
 @dataclass
@@ -57,7 +62,7 @@ def offset_at(parameters, vos1_mid, code):
 def bound(parameters, case):
     """Half a step plus what OTA2, the comparator and the noise may add."""
     step = (offset_at(parameters, 0, 63) - offset_at(parameters, 0, 0)) / 63
-    return step / 2 + OTA2_SHARE * abs(case.vos2) + COMPARATOR_SHARE * abs(case.th_mid) + NOISE_ALLOWANCE
+    return step / 2 + OTA2_SHARE * abs(case.vos2) + COMPARATOR_SHARE * abs(trip_point(parameters, case)) + NOISE_ALLOWANCE
 
 
 def compile_bench(folder, fault):
@@ -95,7 +100,7 @@ def run_case(folder, executables, parameters, case, seed=1):
         os.remove(out_path)
     model.simulate(folder, executables[case.fault], params_path,
                    {"seed": seed, "vos1_mid": repr(case.vos1_mid), "vos2": repr(case.vos2),
-                    "th_mid": repr(case.th_mid), "out": out_path})
+                    "th_mid": repr(trip_point(parameters, case)), "out": out_path})
     found = read_outcome(out_path)
     code = found["code"]
     best = min(range(64), key=lambda trial: abs(offset_at(parameters, case.vos1_mid, trial)))

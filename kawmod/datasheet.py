@@ -16,6 +16,7 @@ SOURCES = {
     "model_sndr": "model", "cal_model": "model", "cal_tb": "logic and model (Icarus)",
     "model_dc": "model and transistors, core extracted", "cal_flow": "routed logic (OpenROAD)",
     "cal_cosim": "logic (Icarus) with transistors, core extracted", "noise": "schematic, core extracted (estimate)",
+    "dwa_tb": "logic (Icarus)", "dwa_reset_tb": "logic (Icarus)", "dwa_flow": "routed logic (OpenROAD)",
 }
 EXTRACTED_CORE = {"mod_dc", "integ1_step", "resonator_g", "ota1_ac", "ota2_ac", "cm_loops", "offset_cal"}
 

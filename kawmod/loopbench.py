@@ -1,5 +1,6 @@
 """Command bench for the OTA loops inside their integrators."""
 
+import math
 import os
 import re
 import subprocess
@@ -35,6 +36,13 @@ CLOCK_LEVELS = {"clkb": 1, "a1": 0, "p1": 0, "p1d": 0, "f1": 0, "a2": 1, "p2": 1
 # decides it. The seed run solves the bias cell with less around it, so its
 # levels at the corner are written as .nodeset in the rig decks.
 BIAS_NODES = ("nbias", "pbias", "ncas", "ncas_mid", "start", "degen")
+
+# The switched run's levels close about a quarter of their remaining
+# distance every two cycles at ss_cold, so a level still lies about three
+# times its last two-cycle drift from where it ends. 1 mV keeps that within
+# about 3 mV, under a third of ota1_ac_op's 10 mV.
+DRIFT_LIMIT_MV = 1.0
+DRIFTS = {"vg1": "int1's virtual-ground common mode", "out1": "x1's common mode", "cc1": "int1's CMFB voltage"}
 
 NGSPICE_ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -232,9 +240,10 @@ def switched_levels(folder, header, netlist, environment):
     start.append(bias_nodeset(seeds, "xrig.xbias"))
     levels = figures(run_deck(folder, "loop_tran", ["loop_tran: switched int1 and int2", *top, *start,
                                                     *bench_text(BENCHES / "loop_tran.sp")], environment))
-    wanted = ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", "tran_vg1_drift_mv", "tran_out1_drift_mv")
+    wanted = ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", *(f"tran_{name}_drift_mv" for name in DRIFTS))
     if missing := [name for name in wanted if name not in levels]:
         raise BenchError(f"loop_tran.log: no value of {', '.join(missing)}")
+    levels["tran_drift_mv"] = check_drift(levels)
 
     # The rig holds int2 in reset, so its Cc is taken at the CMFB's refresh
     # level, VCMO - VBC, where the switched CMFB settles without charge injection.
@@ -242,6 +251,18 @@ def switched_levels(folder, header, netlist, environment):
     levels["seed_vcmi"] = seeds["vcmi"]
     levels |= {name: seeds[name] for name in bias}
     return levels
+
+
+def check_drift(levels):
+    """The largest drift of the switched run's levels over its last two cycles, refused above DRIFT_LIMIT_MV."""
+    drifts = {name: levels[f"tran_{name}_drift_mv"] for name in DRIFTS}
+    if unread := [name for name, drift in drifts.items() if not math.isfinite(drift)]:
+        raise BenchError(f"loop_tran: the drift of {', '.join(DRIFTS[name] for name in unread)} is not a number")
+    name, drift = max(drifts.items(), key=lambda pair: pair[1])
+    if drift > DRIFT_LIMIT_MV:
+        raise BenchError(f"loop_tran: {DRIFTS[name]} still drifts {drift:.3f} mV over the last two cycles of the "
+                         f"switched run, more than {DRIFT_LIMIT_MV:g} mV, so the run has not reached an operating point")
+    return drift
 
 
 def bias_nodeset(seeds, instance):
@@ -320,24 +341,30 @@ def report(name, folder, levels, ac):
             results[f"{probe}_pm_deg"] = loop.worst(margins)
     if name == "ota1_ac":
         results |= operating_point(levels, ac)
+    if "tran_drift_mv" in levels:
+        results["tran_drift_mv"] = levels["tran_drift_mv"]
     return results
 
 
 def operating_point(levels, ac):
-    """Distance of the AC bench's common modes from the switched run's phi2 averages."""
+    """Distance of the AC bench's output common modes from the switched run's phi2 average.
+
+    The closure holds the virtual grounds at the switched run's level, so
+    only the output common mode, which the CMFB sets, is compared.
+    """
     found = {}
     for phase in ("phi1", "phi2"):
-        for quantity, switched in (("vg1_cm", "tran_vg1_cm"), ("out1_cm", "tran_out1_cm")):
-            key = f"ac_{quantity}_{phase}"
-            if key not in ac:
-                raise BenchError(f"the AC run printed no {key}")
-            found[f"{quantity}_{phase}_error_mv"] = abs(ac[key] - levels[switched]) * 1e3
+        key = f"ac_out1_cm_{phase}"
+        if key not in ac:
+            raise BenchError(f"the AC run printed no {key}")
+        found[f"out1_cm_{phase}_error_mv"] = abs(ac[key] - levels["tran_out1_cm"]) * 1e3
     found["op_error_mv"] = loop.worst(found.values(), lowest=False)
     for shifted in ("vghigh", "vglow"):
         key = f"ac_vg1_cm_phi2_{shifted}"
         if key in ac:
             found[f"vg1_cm_{shifted}"] = ac[key]
-    for key in ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", "tran_vg1_drift_mv", "tran_out1_drift_mv", "seed_cc2"):
+    for key in ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", "seed_cc2",
+                *(f"tran_{name}_drift_mv" for name in DRIFTS)):
         found[key] = levels[key]
     return found
 

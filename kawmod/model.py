@@ -124,8 +124,12 @@ def read_levels(path, cycles):
     return np.array(codes) / 3
 
 
-def record(folder, parameters, amp, bin, dc=0.0, cycles=4096, seed=1):
-    """Levels of one conversion run of `cycles` samples with a sine of `amp` V peak at FFT bin `bin`."""
+def record(folder, parameters, amp, bin, dc=0.0, cycles=4096, seed=1, dwa=True):
+    """Levels of one conversion run of `cycles` samples with a sine of `amp` V peak at FFT bin `bin`.
+
+    `dwa` rotates the DAC units (the product's normal mode); False lets each
+    comparator drive its own unit.
+    """
     executable = compile_model(folder)
     params_path = os.path.join(folder, "params.txt")
     write_parameters(parameters, params_path)
@@ -134,7 +138,7 @@ def record(folder, parameters, amp, bin, dc=0.0, cycles=4096, seed=1):
         os.remove(out_path)
     simulate(folder, executable, params_path,
              {"seed": seed, "cycles": cycles, "amp": repr(float(amp)), "bin": bin,
-              "dc": repr(float(dc)), "out": out_path})
+              "dc": repr(float(dc)), "dwa": int(bool(dwa)), "out": out_path})
     return read_levels(out_path, cycles)
 
 
@@ -152,14 +156,33 @@ def triangular_mean(levels, vref=VREF):
     return float(vref * np.sum(weights * values) / np.sum(weights))
 
 
-def sndr_sweep(folder, parameters, amplitudes_dbfs, bin, cycles=4096, seed=1):
-    """SNDR at each amplitude (dBFS), run one after the other in `folder`; returns (peak, [(dBFS, SNDR)])."""
+def sndr_point(folder, parameters, level_dbfs, bin, cycles=4096, seeds=(1,), dwa=True):
+    """SNDR at one amplitude (dBFS) over records of several noise seeds, and its scatter.
+
+    The records' signal and noise powers are summed, as one record of the
+    summed length would give them. The scatter is the standard deviation of
+    the single records' SNDR over the square root of their number, the
+    standard error of the figure; with one seed it is not known (nan).
+    """
+    if not seeds:
+        raise ModelError("no noise seeds")
+    amp = FULL_SCALE * 10 ** (level_dbfs / 20)
+    results = [spectrum.sndr(record(folder, parameters, amp, bin, 0.0, cycles, seed, dwa), signal_bin=bin,
+                             length=cycles) for seed in seeds]
+    sndr_db = 10 * np.log10(sum(r.signal for r in results) / sum(r.noise for r in results))
+    singles = np.array([r.sndr_db for r in results])
+    scatter = float(np.std(singles, ddof=1) / np.sqrt(singles.size)) if singles.size > 1 else float("nan")
+    return float(sndr_db), scatter
+
+
+def sndr_sweep(folder, parameters, amplitudes_dbfs, bin, cycles=4096, seeds=(1,), dwa=True):
+    """SNDR at each amplitude (dBFS), one after the other in `folder`.
+
+    Returns (peak, [(dBFS, SNDR, scatter)]).
+    """
     if not amplitudes_dbfs:
         raise ModelError("no amplitudes to sweep")
     results = []
     for level_dbfs in amplitudes_dbfs:
-        amp = FULL_SCALE * 10 ** (level_dbfs / 20)
-        levels = record(folder, parameters, amp, bin, 0.0, cycles, seed)
-        result = spectrum.sndr(levels, signal_bin=bin, length=cycles)
-        results.append((level_dbfs, result.sndr_db))
-    return max(value for _, value in results), results
+        results.append((level_dbfs, *sndr_point(folder, parameters, level_dbfs, bin, cycles, seeds, dwa)))
+    return max(value for _, value, _ in results), results

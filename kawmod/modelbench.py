@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kawmod import calbench, dcmean, model, modelparams
+from kawmod import calbench, dcmean, model, modelparams, spectrum
 from kawmod.loopbench import BenchError, bench_text, run_deck
 from kawmod.records import RecordError
 
@@ -14,18 +14,35 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Conversion record: 2**14 samples, a sine at bin 37 (2.89 kHz), so that the
 # second and third harmonics fall in band; the sweep brackets the peak.
+# One record's SNDR scatters by 0.6 to 1 dB from seed to seed near the
+# peak, so each point of the sweep sums ten records, and the three best
+# points are measured again on forty, for a standard error under 0.2 dB.
 CYCLES = 16384
 SIGNAL_BIN = 37
 AMPLITUDES_DBFS = (-40, -20, -10, -6, -4, -3, -2, -1.5, -1, -0.5)
 NOISE_SEED = 1
+SWEEP_SEEDS = tuple(range(1, 11))
+PEAK_SEEDS = tuple(range(1, 41))
+PEAK_POINTS = 3
 
 # DAC unit mismatch: the kit's MIM matching gives 0.047 % for int1's
-# 0.667 pF units; int2's 0.1 pF units scale with 1/sqrt(area).
+# 0.667 pF units; int2's 0.1 pF units scale with 1/sqrt(area). Each draw
+# runs in both modes on two seeds a point.
 UNIT_SIGMA_INT1 = 0.047e-2
 UNIT_SIGMA_INT2 = 0.047e-2 * (0.667 / 0.1) ** 0.5
 MISMATCH_SAMPLES = 20
 MISMATCH_SEED = 2026
+DRAW_SEEDS = (1, 2)
 SNDR_LIMIT = 78
+
+# DC inputs for the tone search, in volts: zero and a few millivolts either
+# side, 1/3 of a level (vref / 3) and a millivolt around it, where the loop
+# itself has bursts, and +-0.25 V. The search runs without thermal noise,
+# which would dither the loop and bury a tone below -100 dBFS.
+THIRD = 0.5 / 3
+TONE_INPUTS = (0.0, 0.002, -0.002, 0.005, -0.005, THIRD, THIRD - 0.001, THIRD + 0.001,
+               -THIRD, -THIRD + 0.001, -THIRD - 0.001, 0.25, -0.25)
+TONE_CYCLES = 65536
 
 # Transistor record for the agreement row: 16 settling cycles and 48 under
 # the triangular mean. The weighted mean's truncation error over 32 cycles
@@ -53,51 +70,103 @@ def level_name(level):
     return f"{'m' if level < 0 else 'p'}{abs(level):g}".replace(".", "p")
 
 
-def sndr_bench(folder):
-    """Peak SNDR over the amplitude sweep, then over DAC unit mismatch samples."""
-    params = corner_parameters(folder)
-    work = folder / "model"
-    work.mkdir(exist_ok=True)
-    peak, sweep = model.sndr_sweep(str(work), params, AMPLITUDES_DBFS, SIGNAL_BIN, CYCLES, NOISE_SEED)
-    for level, value in sweep:
-        print(f"sndr_{level_name(level)}_dbfs_db = {value:.2f}")
-    peak_level = max(sweep, key=lambda item: item[1])[0]
-    print(f"peak_dbfs = {peak_level:g}")
-    print(f"sndr_db = {peak:.2f}")
-
-    # the peak of each sample over the sweep's points within 1 dB of the nominal peak
-    near = [level for level in AMPLITUDES_DBFS if abs(level - peak_level) <= 1.0]
+def unit_draws(params):
+    """The fixed-seed draws of both integrators' DAC units, as parameter sets."""
     generator = np.random.default_rng(MISMATCH_SEED)
-    worst = None
-    below = 0
-    for sample in range(1, MISMATCH_SAMPLES + 1):
+    draws = []
+    for _ in range(MISMATCH_SAMPLES):
         drawn = dict(params)
         for unit in (1, 2, 3):
             drawn[f"cu1_{unit}"] = 1 + UNIT_SIGMA_INT1 * generator.standard_normal()
             drawn[f"cu2_{unit}"] = 1 + UNIT_SIGMA_INT2 * generator.standard_normal()
-        best, _ = model.sndr_sweep(str(work), drawn, near, SIGNAL_BIN, CYCLES, NOISE_SEED)
-        print(f"sndr_mismatch_{sample}_db = {best:.2f}")
-        worst = best if worst is None else min(worst, best)
-        below += best < SNDR_LIMIT
-    print(f"sndr_mismatch_worst_db = {worst:.2f}")
-    print(f"sndr_mismatch_below_limit = {below}")
+        draws.append(drawn)
+    return draws
+
+
+def tone_name(volts):
+    return f"{'m' if volts < 0 else 'p'}{abs(volts) * 1e3:.2f}mv".replace(".", "p")
+
+
+def largest_tones(folder, params, dwa):
+    """The largest in-band tone at each DC input, in dBFS."""
+    tones = {}
+    for volts in TONE_INPUTS:
+        levels = model.record(str(folder), params, 0.0, 1, volts, TONE_CYCLES, NOISE_SEED, dwa)
+        tones[volts] = spectrum.largest_tone_dbfs(levels, TONE_CYCLES)
+    return tones
+
+
+def sndr_bench(folder):
+    """Peak SNDR over the amplitude sweep, then over DAC unit draws with and without DWA, then DC tones."""
+    params = corner_parameters(folder)
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+
+    # Equal units make the rotation invisible, so the nominal sweep holds for both modes.
+    _, sweep = model.sndr_sweep(str(work), params, AMPLITUDES_DBFS, SIGNAL_BIN, CYCLES, SWEEP_SEEDS)
+    best = sorted(sweep, key=lambda item: item[1])[-PEAK_POINTS:]
+    _, again = model.sndr_sweep(str(work), params, [level for level, _, _ in best], SIGNAL_BIN, CYCLES, PEAK_SEEDS)
+    measured_again = {level: (value, scatter) for level, value, scatter in again}
+    sweep = [(level, *measured_again.get(level, (value, scatter))) for level, value, scatter in sweep]
+    peak = max(value for _, value, _ in sweep)
+    for level, value, scatter in sweep:
+        print(f"sndr_{level_name(level)}_dbfs_db = {value:.2f}")
+        print(f"sndr_{level_name(level)}_dbfs_scatter_db = {scatter:.3f}")
+        print(f"sndr_{level_name(level)}_dbfs_records = {len(PEAK_SEEDS if level in measured_again else SWEEP_SEEDS)}")
+    peak_level, _, peak_scatter = max(sweep, key=lambda item: item[1])
+    print(f"peak_dbfs = {peak_level:g}")
+    print(f"sndr_db = {peak:.2f}")
+    print(f"sndr_scatter_db = {peak_scatter:.3f}")
+
+    # the peak of each draw over the sweep's points within 1 dB of the nominal peak
+    near = [level for level in AMPLITUDES_DBFS if abs(level - peak_level) <= 1.0]
+    draws = unit_draws(params)
+    results = {}
+    for dwa, mode in ((True, ""), (False, "_unshuffled")):
+        worst, below, worst_scatter = None, 0, None
+        for sample, drawn in enumerate(draws, 1):
+            best, points = model.sndr_sweep(str(work), drawn, near, SIGNAL_BIN, CYCLES, DRAW_SEEDS, dwa)
+            scatter = max(points, key=lambda item: item[1])[2]
+            results[(dwa, sample)] = best
+            print(f"sndr_mismatch_{sample}{mode}_db = {best:.2f}")
+            if worst is None or best < worst:
+                worst, worst_scatter = best, scatter
+            below += best < SNDR_LIMIT
+        print(f"sndr_mismatch{mode}_worst_db = {worst:.2f}")
+        print(f"sndr_mismatch{mode}_worst_scatter_db = {worst_scatter:.3f}")
+        print(f"sndr_mismatch{mode}_below_limit = {below}")
+
+    # tones on the draw that the unshuffled DAC hurts most, and with no mismatch
+    worst_draw = min(range(1, MISMATCH_SAMPLES + 1), key=lambda sample: results[(False, sample)])
+    print(f"tone_draw = {worst_draw}")
+    drawn = dict(draws[worst_draw - 1], noise_rms=0.0)
+    for label, params_used, dwa in (("", drawn, True), ("_unshuffled", drawn, False),
+                                    ("_no_mismatch", dict(params, noise_rms=0.0), True)):
+        tones = largest_tones(work, params_used, dwa)
+        for volts, value in tones.items():
+            print(f"tone{label}_{tone_name(volts)}_dbfs = {value:.2f}")
+        print(f"tone{label}_worst_dbfs = {max(tones.values()):.2f}")
 
 
 def transistor_record(folder):
     """The modulator on transistors at +0.25 V for DC_SETTLE + DC_MEAN cycles: levels in units."""
     stop = (DC_SETTLE + DC_MEAN) * PERIOD
     lines = bench_text(ROOT / "benches" / "mod_dc.sp")
+    # each edit with the number of lines it must find
     edits = {
-        ".param vin=0": f".param vin={DC_INPUT}",
-        ".tran 10n 112.5u 0 2n": f".tran 10n {stop:.6g} 0 2n",
-        "if tend < 112.4u": f"if tend < {stop - 0.1e-6:.6g}",
-        "meas tran supply avg i(vdd) from=12.5u to=112.5u": f"meas tran supply avg i(vdd) from=12.5u to={stop:.6g}",
+        ".param vin=0": (f".param vin={DC_INPUT}", 1),
+        ".tran 10n 112.5u": (f".tran 10n {stop:.6g}", 1),
+        "tran 10n 112.5u 0 2n": (f"tran 10n {stop:.6g} 0 2n", 1),
+        "if tend < 112.4u": (f"if tend < {stop - 0.1e-6:.6g}", 2),
+        "meas tran supply avg i(vdd) from=12.5u to=112.5u":
+            (f"meas tran supply avg i(vdd) from=12.5u to={stop:.6g}", 1),
     }
-    for old, new in edits.items():
+    for old, (new, count) in edits.items():
         places = [k for k, line in enumerate(lines) if line.strip() == old]
-        if len(places) != 1:
-            raise BenchError(f"mod_dc.sp holds '{old}' {len(places)} times, expected once")
-        lines[places[0]] = new
+        if len(places) != count:
+            raise BenchError(f"mod_dc.sp holds '{old}' {len(places)} times, expected {count}")
+        for place in places:
+            lines[place] = new
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = run_deck(folder, "model_dc_transistors",

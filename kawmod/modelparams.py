@@ -132,6 +132,15 @@ def trim_and_ota2(folder, header, netlist, environment, prefix="model"):
     return found | {"shift": shift, "vos1_mid": vos1_mid, "vos2": vos2_mv * 1e-3}
 
 
+def thresholds(folder, header, netlist, environment):
+    """The comparators' trip points in x2 at the corner, without mismatch."""
+    trips = run(folder, "model_cmp_trip", MODEL / "cmp_trip.sp", header, netlist, environment)
+    low, mid, high = need(trips, ("trip_low_v", "trip_mid_v", "trip_high_v"), "model_cmp_trip.log")
+    if not low < mid < high:
+        raise BenchError(f"trip points out of order: {low:.4g}, {mid:.4g}, {high:.4g} V")
+    return {"th_lo": low, "th_mid": mid, "th_hi": high}
+
+
 def slew(tail, load):
     """Differential slew rate of a folded cascode: the tail current into each side's load."""
     return 2 * tail / load
@@ -162,6 +171,8 @@ def measure(folder, header, netlist, environment, with_g=True):
 
     offsets = trim_and_ota2(folder, header, netlist, environment)
 
+    trips = thresholds(folder, header, netlist, environment)
+
     run(folder, "model_swing", MODEL / "swing.sp", header, netlist, environment)
     limits, _ = swing_limits(folder)
 
@@ -180,7 +191,7 @@ def measure(folder, header, netlist, environment, with_g=True):
         "sr1": slew(OTA1_TAIL, load1),
         "gain2": low2 / beta2, "fu2": crossing2 / beta2, "beta2": beta2, "sr2": slew(OTA2_TAIL, load2),
         "t_settle": SETTLE_WINDOW,
-        "th_lo": -REFERENCE / 6, "th_mid": 0.0, "th_hi": REFERENCE / 6,
+        **trips,
         "vos1_mid": offsets["vos1_mid"], "shift": offsets["shift"], "vos2": offsets["vos2"],
         "noise_rms": terms["total"],
         **limits,

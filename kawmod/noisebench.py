@@ -83,7 +83,7 @@ def run(folder, header, netlist, environment, name="noise"):
     check_solver(text, f"{name}_rppd.log")
     kelvin = resistor_kelvin(figures(text), sizes, temp)
 
-    _, top = rig_parts(folder, header, netlist, environment)
+    levels, top = rig_parts(folder, header, netlist, environment)
     text = run_deck(folder, name, [f"{name}: OTA1 in int1core, phi2 held, for the noise estimate", *top,
                                    *bench_text(BENCHES / "noise.sp")], environment)
 
@@ -95,7 +95,8 @@ def run(folder, header, netlist, environment, name="noise"):
     found = figures(text)
     if "out_cm_mv" not in found:
         raise BenchError(f"{name}.log: no out_cm_mv")
-    return terms | {"out_cm_mv": found["out_cm_mv"], "resistor_kelvin": kelvin, "rppd_count": count}
+    return terms | {"out_cm_mv": found["out_cm_mv"], "resistor_kelvin": kelvin, "rppd_count": count,
+                    "tran_drift_mv": levels["tran_drift_mv"]}
 
 
 def main():
@@ -108,6 +109,7 @@ def main():
     print(f"out_cm_mv = {terms['out_cm_mv']:.3f}")
     print(f"rppd_count = {terms['rppd_count']}")
     print(f"resistor_kelvin = {terms['resistor_kelvin']:.1f}")
+    print(f"tran_drift_mv = {terms['tran_drift_mv']:.3f}")
     noise.report(terms, "extracted core")
     return 0
 

@@ -110,3 +110,27 @@ def sndr(record, signal_bin=None, length=None, fs=FS, band=BAND):
         signal_bin=int(signal_bin),
         band_bins=band_bins,
     )
+
+
+def centre_share():
+    """Share of a bin-centred sine's power that falls in its own bin under the window."""
+    a = BLACKMAN_HARRIS
+    return a[0] ** 2 / (a[0] ** 2 + sum(2 * (value / 2) ** 2 for value in a[1:]))
+
+
+def largest_tone_dbfs(record, length=None, fs=FS, band=BAND):
+    """The largest in-band tone of a record with a DC input, in dB against a full-scale sine.
+
+    Bins above the DC lobe up to the band edge are searched, and the largest
+    one is read as the centre bin of a tone. A record of levels in units
+    (full scale 1) is assumed.
+    """
+    values = check_record(record, length)
+    power = power_spectrum(values)
+    band_bins = int(round(values.size * band / fs))
+    if band_bins <= LOBE + 1:
+        raise RecordError(f"record of {values.size} samples has no bins between the DC lobe and the band edge")
+    largest = float(np.max(power[LOBE + 1:band_bins + 1]))
+    if largest <= 0:
+        raise RecordError("no power in band")
+    return float(10 * np.log10(largest / centre_share() / 0.5))

@@ -5,12 +5,16 @@
 // therefore sees the decision on x2[n], whatever its own assignment style.
 // Each integrator saturates. Its differential output stops at +-vmax, the
 // swing that its OTA has at the corner, and the state is held there.
+// With dwa_en high the DAC units of both integrators are rotated as kawmod_dwa
+// does it: unit k is selected when (k - p) mod 3 < n, and the pointer p moves
+// on by n at the rise of clk, after the charge transfer has used it.
 
 `timescale 1ns / 1ps
 
 module kawmod_model (
     input  logic       clk,
     input  logic       rst1, rst2, calm,
+    input  logic       dwa_en,
     input  logic [5:0] trim,
     input  real        u,
     output logic [2:0] d,
@@ -35,6 +39,7 @@ module kawmod_model (
     // state
     real x1 = 0.0;
     real x2 = 0.0;
+    int  pointer = 0;
 
     // inputs as sampled at the end of phi1
     real  u_sampled = 0.0;
@@ -203,6 +208,17 @@ module kawmod_model (
         return x;
     endfunction
 
+    // units selected for a thermometer code, rotated from the pointer
+    function automatic logic [2:0] selected(logic [2:0] code, int first);
+        int count;
+        logic [2:0] units;
+
+        count = code[0] + code[1] + code[2];
+        for (int k = 0; k < 3; k++)
+            units[k] = ((k - first + 3) % 3) < count;
+        return units;
+    endfunction
+
     function automatic real dac_level(logic [2:0] code, real unit_1, real unit_2, real unit_3);
         return ((code[0] ? unit_1 : -unit_1)
               + (code[1] ? unit_2 : -unit_2)
@@ -242,27 +258,44 @@ module kawmod_model (
 
     // charge transfer in phi2
     always @(posedge clk) begin : transfer
-        real p1, p2, offset1, step1, step2, v1, v2;
+        real load1, load2, p1, p2, k1, k2, offset1, step1, step2, v1, v2, gain_in;
+        logic [2:0] units;
 
-        p1 = 1.0 - (1.0 + a1 + g) / gain1;
-        p2 = 1.0 - (1.0 + c2x + c2d) / gain2;
+        // Charge conservation at a virtual ground of finite gain: the summed
+        // capacitance over Ci, divided by the gain, scales the new state, and
+        // Ci's own share comes back with the old one.
+        load1 = 1.0 + (1.0 + a1 + g) / gain1;
+        load2 = 1.0 + (1.0 + c2x + c2d) / gain2;
+        p1 = (1.0 + 1.0 / gain1) / load1;
+        p2 = (1.0 + 1.0 / gain2) / load2;
+        k1 = 1.0 / load1;
+        k2 = 1.0 / load2;
+
         offset1 = vos1(trim_sampled, calm_sampled);
-        v1 = dac_level(d, cu1_1, cu1_2, cu1_3);
-        v2 = dac_level(d, cu2_1, cu2_2, cu2_3);
+        units = (dwa_en && !$isunknown(d)) ? selected(d, pointer) : d;
+        v1 = dac_level(units, cu1_1, cu1_2, cu1_3);
+        v2 = dac_level(units, cu2_1, cu2_2, cu2_3);
+
+        // the input is sampled on all three units of Cs1
+        gain_in = a1 * (cu1_1 + cu1_2 + cu1_3) / 3.0;
 
         // Cs1 still samples its parked node under CALM, so its kT/C stays in.
         if (calm_sampled) begin
             step1 = a1 * (noise_sampled - offset1);
             step2 = c2x * x1 - (c2x + c2d) * vos2;
         end else begin
-            step1 = a1 * (u_sampled + noise_sampled - vref * v1 - offset1) - g * x2;
+            step1 = gain_in * u_sampled + a1 * (noise_sampled - vref * v1 - offset1) - g * x2;
             step2 = c2x * x1 - c2d * vref * v2 - (c2x + c2d) * vos2;
         end
 
         x1 <= rst1_sampled ? 0.0
-            : saturated(p1 * x1 + settled_fraction(step1, fu1, beta1, sr1, t_settle) * step1, vmax1);
+            : saturated(p1 * x1 + k1 * settled_fraction(step1, fu1, beta1, sr1, t_settle) * step1, vmax1);
         x2 <= rst2_sampled ? 0.0
-            : saturated(p2 * x2 + settled_fraction(step2, fu2, beta2, sr2, t_settle) * step2, vmax2);
+            : saturated(p2 * x2 + k2 * settled_fraction(step2, fu2, beta2, sr2, t_settle) * step2, vmax2);
+
+        // no move before the first decision
+        if (dwa_en && !$isunknown(d))
+            pointer <= (pointer + d[0] + d[1] + d[2]) % 3;
     end
 
 endmodule

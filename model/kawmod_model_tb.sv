@@ -14,12 +14,12 @@ module kawmod_model_tb;
     logic [2:0] d;
     logic       cmp_mid;
 
-    integer cycles, bin, handle;
+    integer cycles, bin, dwa, handle;
     real    amp, dc;
     string  out_path;
 
     kawmod_model model (
-        .clk(clk), .rst1(rst1), .rst2(rst2), .calm(calm), .trim(trim),
+        .clk(clk), .rst1(rst1), .rst2(rst2), .calm(calm), .dwa_en(dwa != 0), .trim(trim),
         .u(u), .d(d), .cmp_mid(cmp_mid)
     );
 
@@ -44,6 +44,8 @@ module kawmod_model_tb;
             $fatal(1, "kawmod_model_tb: no +bin=K below half of +cycles");
         if (!$value$plusargs("dc=%f", dc))
             $fatal(1, "kawmod_model_tb: no +dc=V");
+        if (!$value$plusargs("dwa=%d", dwa))
+            $fatal(1, "kawmod_model_tb: no +dwa=0|1");
         if (!$value$plusargs("out=%s", out_path))
             $fatal(1, "kawmod_model_tb: no +out=PATH");
 

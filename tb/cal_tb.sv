@@ -24,7 +24,7 @@ module cal_tb;
     );
 
     kawmod_model model (
-        .clk(clk), .rst1(rst1), .rst2(rst2), .calm(cal_mode), .trim(trim),
+        .clk(clk), .rst1(rst1), .rst2(rst2), .calm(cal_mode), .dwa_en(1'b1), .trim(trim),
         .u(0.0), .d(d), .cmp_mid(cmp_mid)
     );
 

@@ -82,8 +82,8 @@ def test_report_refuses_a_missing_or_garbled_record(tmp_path):
         loopbench.report("ota2_ac", tmp_path, {}, {})
 
 
-LEVELS = {"tran_vg1_cm": 0.300, "tran_out1_cm": 0.600, "tran_cc1": 0.3, "tran_cc2": 0.2,
-          "tran_vg1_drift_mv": 0.1, "tran_out1_drift_mv": 0.2, "seed_cc2": 0.2}
+LEVELS = {"tran_vg1_cm": 0.300, "tran_out1_cm": 0.600, "tran_cc1": 0.3, "tran_cc2": 0.2, "seed_cc2": 0.2,
+          "tran_vg1_drift_mv": 0.1, "tran_out1_drift_mv": 0.2, "tran_cc1_drift_mv": 0.3}
 
 
 @pytest.mark.parametrize("worst", ["phi1", "phi2"])
@@ -92,14 +92,34 @@ def test_operating_point_error_is_the_largest(worst):
     ac[f"ac_out1_cm_{worst}"] = 0.612
     found = loopbench.operating_point(LEVELS, ac)
     assert found[f"out1_cm_{worst}_error_mv"] == pytest.approx(12)
-    assert found["vg1_cm_phi1_error_mv"] == pytest.approx(2)
     assert found["op_error_mv"] == pytest.approx(12)
+
+
+def test_operating_point_leaves_out_the_forced_virtual_grounds():
+    # the closure holds the virtual grounds, so a distance there is no figure of the row
+    ac = {"ac_vg1_cm_phi1": 0.330, "ac_out1_cm_phi1": 0.601, "ac_vg1_cm_phi2": 0.330, "ac_out1_cm_phi2": 0.598}
+    found = loopbench.operating_point(LEVELS, ac)
+    assert found["op_error_mv"] == pytest.approx(2)
+    assert not any(key.startswith("vg1_cm_phi") for key in found)
 
 
 def test_operating_point_needs_every_level():
     ac = {"ac_vg1_cm_phi1": 0.3, "ac_out1_cm_phi1": 0.6, "ac_vg1_cm_phi2": 0.3}
     with pytest.raises(loopbench.BenchError):
         loopbench.operating_point(LEVELS, ac)
+
+
+def test_drift_within_the_bound_is_the_largest():
+    assert loopbench.check_drift(LEVELS) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("name", ["vg1", "out1", "cc1"])
+def test_drift_beyond_the_bound_fails(name):
+    levels = LEVELS | {f"tran_{name}_drift_mv": loopbench.DRIFT_LIMIT_MV * 1.5}
+    with pytest.raises(loopbench.BenchError, match="still drifts"):
+        loopbench.check_drift(levels)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.check_drift(LEVELS | {f"tran_{name}_drift_mv": math.nan})
 
 
 def test_figures_and_errors_from_a_log():

@@ -15,7 +15,15 @@ CLIP_SOURCES = [os.path.join(model.ROOT, "model", "kawmod_model.sv"), os.path.jo
 NOISELESS = dict(model.IDEAL, noise_rms=0.0)
 
 
-def reference_levels(parameters, amp, bin, dc, cycles, states=None):
+def leak_and_step(parameters, integrator):
+    """Pole and step factor of an integrator with finite gain, from the charge at its virtual ground."""
+    p = parameters
+    gain, inputs = (p["gain1"], p["a1"] + p["g"]) if integrator == 1 else (p["gain2"], p["c2x"] + p["c2d"])
+    load = 1 + (1 + inputs) / gain
+    return (1 + 1 / gain) / load, 1 / load
+
+
+def reference_levels(parameters, amp, bin, dc, cycles, states=None, dwa=True):
     """The state equations in plain Python, with the model's order of operations; `states` gets x1 and x2."""
     p = parameters
     tau1 = 1 / (2 * math.pi * p["fu1"] * p["beta1"])
@@ -34,24 +42,37 @@ def reference_levels(parameters, amp, bin, dc, cycles, states=None):
     def saturated(x, limit):
         return max(-limit, min(limit, x))
 
-    p1 = 1 - (1 + p["a1"] + p["g"]) / p["gain1"]
-    p2 = 1 - (1 + p["c2x"] + p["c2d"]) / p["gain2"]
+    p1, k1 = leak_and_step(p, 1)
+    p2, k2 = leak_and_step(p, 2)
     vos1 = p["vos1_mid"]
+    gain_in = p["a1"] * (p["cu1_1"] + p["cu1_2"] + p["cu1_3"]) / 3
     x1 = x2 = 0.0
+    pointer = 0
     levels = []
     for n in range(cycles):
         bits = [x2 > p["th_lo"], x2 > p["th_mid"], x2 > p["th_hi"]]
-        v1 = sum(p[f"cu1_{k + 1}"] * (1 if bit else -1) for k, bit in enumerate(bits)) / 3
-        v2 = sum(p[f"cu2_{k + 1}"] * (1 if bit else -1) for k, bit in enumerate(bits)) / 3
+        count = sum(bits)
+        # The first unit after the last one used starts the next selection.
+        if dwa:
+            units = [False] * 3
+            for taken in range(count):
+                units[(pointer + taken) % 3] = True
+        else:
+            units = bits
+        v1 = sum(p[f"cu1_{k + 1}"] * (1 if on else -1) for k, on in enumerate(units)) / 3
+        v2 = sum(p[f"cu2_{k + 1}"] * (1 if on else -1) for k, on in enumerate(units)) / 3
         u = dc + amp * math.sin(2 * math.pi * bin * n / cycles)
-        step1 = p["a1"] * (u - p["vref"] * v1 - vos1) - p["g"] * x2
+        step1 = gain_in * u - p["a1"] * (p["vref"] * v1 + vos1) - p["g"] * x2
         step2 = p["c2x"] * x1 - p["c2d"] * p["vref"] * v2 - (p["c2x"] + p["c2d"]) * p["vos2"]
         if n == 0:
             x1 = x2 = 0.0
         else:
-            x1, x2 = (saturated(p1 * x1 + settled(step1, tau1, p["sr1"]) * step1, p["vmax1"]),
-                      saturated(p2 * x2 + settled(step2, tau2, p["sr2"]) * step2, p["vmax2"]))
-        levels.append(2 * sum(bits) - 3)
+            x1, x2 = (saturated(p1 * x1 + k1 * settled(step1, tau1, p["sr1"]) * step1, p["vmax1"]),
+                      saturated(p2 * x2 + k2 * settled(step2, tau2, p["sr2"]) * step2, p["vmax2"]))
+        # The pointer moves in the reset cycle too, since the integrators' reset is not its own.
+        if dwa:
+            pointer = (pointer + count) % 3
+        levels.append(2 * count - 3)
         if states is not None:
             states.append((x1, x2))
     return np.array(levels) / 3
@@ -62,9 +83,26 @@ def test_model_follows_state_equations(tmp_path):
     parameters = dict(NOISELESS, gain1=300.0, gain2=200.0, fu1=4e6, sr1=0.4e6, fu2=3e6, sr2=0.3e6,
                       cu1_1=1.01, cu1_3=0.98, cu2_2=1.02, vos1_mid=2e-3, vos2=-1e-3, th_hi=0.09)
     amp, bin, dc, cycles = 0.2, 7, 0.05, 512
-    levels = model.record(tmp_path, parameters, amp, bin, dc, cycles)
-    expected = reference_levels(parameters, amp, bin, dc, cycles)
-    assert np.array_equal(levels, expected)
+    runs = {}
+    for dwa in (True, False):
+        runs[dwa] = model.record(tmp_path, parameters, amp, bin, dc, cycles, dwa=dwa)
+        assert np.array_equal(runs[dwa], reference_levels(parameters, amp, bin, dc, cycles, dwa=dwa))
+    assert not np.array_equal(runs[True], runs[False])
+
+
+def test_rotation_is_invisible_with_equal_units(tmp_path):
+    amp, bin, dc, cycles = 0.2, 7, 0.05, 512
+    rotated = model.record(tmp_path, NOISELESS, amp, bin, dc, cycles, dwa=True)
+    assert np.array_equal(rotated, model.record(tmp_path, NOISELESS, amp, bin, dc, cycles, dwa=False))
+
+
+def test_finite_gain_leak_from_charge_conservation():
+    # no input capacitor leaves the state alone, whatever the gain
+    pole, step = leak_and_step(dict(model.IDEAL, a1=0.0, g=0.0, gain1=100.0), 1)
+    assert pole == pytest.approx(1.0, abs=1e-15)
+    assert step == pytest.approx(1 / 1.01)
+    pole, _ = leak_and_step(dict(model.IDEAL, a1=0.25, g=0.0, gain1=1e4), 1)
+    assert 1 - pole == pytest.approx(0.25e-4, rel=1e-3)
 
 
 def test_clipping_follows_state_equations(tmp_path):
@@ -121,14 +159,14 @@ def test_saturated_integrators_hold_and_recover(tmp_path):
     # Both leave the limit in the first cycle that turns them back, so no
     # charge beyond the limit is kept.
     p = parameters
-    p1 = 1 - (1 + p["a1"] + p["g"]) / p["gain1"]
-    p2 = 1 - (1 + p["c2x"] + p["c2d"]) / p["gain2"]
+    p1, k1 = leak_and_step(p, 1)
+    p2, k2 = leak_and_step(p, 2)
     assert x1[turn] == 0.1
-    assert x1[turn + 1] == pytest.approx(p1 * 0.1 - p["a1"] * (offset + p["shift"]), abs=1e-12)
+    assert x1[turn + 1] == pytest.approx(p1 * 0.1 - k1 * p["a1"] * (offset + p["shift"]), abs=1e-12)
     leave = min(n for n in range(turn, reset) if x2[n] == 0.3 and x2[n + 1] < 0.3)
     assert all(x2[n] == 0.3 for n in range(turn, leave + 1))
     assert x1[leave] < 0
-    assert x2[leave + 1] == pytest.approx(p2 * 0.3 + p["c2x"] * x1[leave], abs=1e-12)
+    assert x2[leave + 1] == pytest.approx(p2 * 0.3 + k2 * p["c2x"] * x1[leave], abs=1e-12)
 
     # one reset cycle clears both
     assert x1[reset] == -0.1 and x2[reset] == -0.3
@@ -140,6 +178,15 @@ def test_ideal_sndr_at_minus_6_dbfs(tmp_path):
     # zeros at DC, and up to about 3.5 dB more with the resonator's optimised zeros.
     peak, results = model.sndr_sweep(tmp_path, NOISELESS, [-6.0], bin=19, cycles=4096)
     assert 80.0 < peak < 92.0
+    assert math.isnan(results[0][2])
+
+
+def test_sndr_point_sums_seeds_and_gives_scatter(tmp_path):
+    value, scatter = model.sndr_point(tmp_path, model.IDEAL, -6.0, 19, 4096, seeds=(1, 2, 3))
+    singles = [spectrum.sndr(model.record(tmp_path, model.IDEAL, model.FULL_SCALE * 10 ** (-6 / 20), 19, 0.0, 4096,
+                                          seed), 19, 4096).sndr_db for seed in (1, 2, 3)]
+    assert min(singles) - 0.5 < value < max(singles) + 0.5
+    assert scatter == pytest.approx(np.std(singles, ddof=1) / math.sqrt(3))
 
 
 def test_thermal_noise_sets_sndr_and_repeats(tmp_path):
@@ -215,7 +262,7 @@ def test_c2d_following_quantizer_under_calm(tmp_path):
 
 def test_parameter_file_errors_stop_the_run(tmp_path):
     executable = model.compile_model(tmp_path)
-    plusargs = {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "out": tmp_path / "levels.txt"}
+    plusargs = {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "dwa": 1, "out": tmp_path / "levels.txt"}
     good = "".join(f"{name} {value!r}\n" for name, value in NOISELESS.items())
     cases = {
         "missing": "".join(line + "\n" for line in good.splitlines() if not line.startswith("vos2 ")),
@@ -253,3 +300,6 @@ def test_missing_plusarg_stops_the_run(tmp_path):
     model.write_parameters(NOISELESS, params_path)
     with pytest.raises(model.ModelError):
         model.simulate(tmp_path, executable, params_path, {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0})
+    with pytest.raises(model.ModelError):
+        model.simulate(tmp_path, executable, params_path,
+                       {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "out": tmp_path / "levels.txt"})

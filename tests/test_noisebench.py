@@ -80,7 +80,7 @@ def fake_bench(monkeypatch, tmp_path, noise_log):
         return noise_log
 
     monkeypatch.setattr(noisebench, "run_deck", fake_deck)
-    monkeypatch.setattr(noisebench, "rig_parts", lambda *arguments: ({}, []))
+    monkeypatch.setattr(noisebench, "rig_parts", lambda *arguments: ({"tran_drift_mv": 0.4}, []))
     return netlist
 
 
@@ -90,6 +90,7 @@ def test_run_gives_the_terms_and_the_checks(monkeypatch, tmp_path):
     assert terms["rppd_count"] == 3
     assert terms["resistor_kelvin"] == pytest.approx(378.4)
     assert terms["out_cm_mv"] == pytest.approx(-9.2)
+    assert terms["tran_drift_mv"] == pytest.approx(0.4)
     assert terms["total"] == pytest.approx(noise.measure(str(tmp_path), 105)["total"])
 
 

@@ -90,3 +90,20 @@ def test_garbled_records_raise():
 
     with pytest.raises(RecordError):
         spectrum.sndr(good, 2, length)
+
+
+def test_largest_tone_reads_a_tone_beside_a_dc_input():
+    length = 65536
+    n = np.arange(length)
+    for bin_offset, scallop_db in ((0.0, 0.01), (0.5, 0.9)):
+        record = 0.3 + 1e-3 * np.sin(2 * np.pi * (100 + bin_offset) * n / length)
+        assert spectrum.largest_tone_dbfs(record, length) == pytest.approx(-60.0, abs=scallop_db)
+
+
+def test_largest_tone_leaves_out_the_dc_lobe():
+    length = 65536
+    n = np.arange(length)
+    record = 0.3 + 1e-6 * np.sin(2 * np.pi * 200 * n / length)
+    assert spectrum.largest_tone_dbfs(record, length) == pytest.approx(-120.0, abs=0.1)
+    with pytest.raises(RecordError):
+        spectrum.largest_tone_dbfs(np.full(length, 0.3), length)

@@ -19,7 +19,7 @@ module model_clip_tb;
     real    offset;
 
     kawmod_model model (
-        .clk(clk), .rst1(rst1), .rst2(rst2), .calm(calm), .trim(trim),
+        .clk(clk), .rst1(rst1), .rst2(rst2), .calm(calm), .dwa_en(1'b1), .trim(trim),
         .u(u), .d(d), .cmp_mid(cmp_mid)
     );
 

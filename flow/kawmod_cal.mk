@@ -10,7 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/kawmod_cal.sdc
 
 # The cts stage drops SDC_FILE, so the post-tree script finds the SDC by this name
-export CAL_SDC_FILE = $(SDC_FILE)
+export KAWMOD_SDC_FILE = $(SDC_FILE)
 
 # both library corners, so that repair sees the fast hold and the slow setup
 export CORNERS = slow fast

@@ -57,6 +57,99 @@ A copy of the tt deck run for 2 µs from power-up gave 3,422 time points,
 points, 13,009 iterations and 142 s with it extracted, so the drawn core
 adds about a fifth.
 
+## Where the fast settings stop
+
+The runs of this section are copies of the deck that
+`signoff sim signoff/kawmodulator.toml mod_dc --corner ss_cold` writes
+(+0.25 V, schematic with the core extracted), run by hand with
+`ngspice -b run.sp` and ngspice's `rusage all`, one at a time on a core
+of their own. Every one has `.option rshunt=1e12` in place of 1e15 and
+reltol 1e-3 with no step limit, unless a row says otherwise. CPU is
+ngspice's analysis time.
+
+With those settings the ss_cold run stops at 36.3428 µs on "timestep too
+small; trouble with node refp", after 14,252 accepted and 4,790 rejected
+points (362 s). The stop is the same in every copy below that keeps the
+step sequence, so a run to 40 µs reproduces it in six minutes.
+
+REFP is not the element that fails. ngspice names the first node, in its
+own numbering, that misses the convergence test in the last iteration,
+and REFP is the first node of the deck that no source holds. With
+zero-current sources placed ahead of the deck to number all 383 circuit
+nodes first, the run stopped at the same time with the same counts and
+named clk (nodes in alphabetical order) or xdut.xquant.xmid.xp (reverse
+order). So every node, REFP included, was still moving by more than its
+tolerance (0.85 mV at REFP) in the last iteration at a step of 1e-19 s,
+where each node is held by its own capacitance. The failure is the whole
+circuit's, not one device's current on REFP, which is why 1 nF on REFP
+did not help (design failure log).
+
+The stop is at the rise of P2, 14 ns after the fall of CLK. The last
+accepted step was 3.2 ns long and took the clock generator's F1 from
+1.08 to 0.54 V and A2 from 0 to 0.38 V in one step. The next step did not
+converge, and neither did any of the 13 steps cut from it by eight down
+to 1e-19 s, each with 101 iterations (1,313 for that time point; the same
+with itl4 = 100). Three more copies show that the edge, not the node, is
+the weak point:
+
+- a breakpoint at 36.3430 µs, which makes the step stop short of the
+  edge, moves the stop to the same edge one cycle later (37.1235 µs);
+- trtol = 1000, which lets the steps grow over the edges, stops at
+  4.31 µs, 9 ns after a fall of CLK, after only 29 rejected points;
+- the clock generator alone with its phase loads (1 pF on P1, P2, P1B,
+  P2B and 0.5 pF on P1D and P2D) runs all 144 cycles at these settings,
+  with 279 accepted points a cycle (52 s).
+
+No step size recovers because, as ngspice's source reads, it loads
+OSDI devices (PSP103 and r3_cmc here) at the last Newton iterate, also
+in the first iteration of a retried step, while its built-in models predict their voltages from
+the accepted time points there. A retry therefore starts from the failed
+solution, and PSP103 has no voltage limiting to bring it back. A long
+step into a fast edge is the real fault, and every cut after it only
+repeats the failure. The 2 ns limit keeps steps short enough that this
+first failure does not happen, and reltol 1e-4 shortens the steps after
+each sub-edge.
+
+The ss_cold runs of 144 cycles, against the settings of today:
+
+| Run | Settings and deck | Result | CPU (s) | Accepted a cycle | Rejected | Iterations | Mean level | Supply (µA) |
+|---|---|---|---|---|---|---|---|---|
+| today | the signoff deck unchanged: reltol 1e-4, 2 ns, rshunt 1e15 | through | 2,644 | 1,005 | 39,919 | 611,581 | 0.50016 | 128.20 |
+| 1 | vntol 1e-5 | through | 1,177 | 303 | 14,682 | 275,040 | 0.50016 | 128.04 |
+| 2 | 50 fF on P1, P1B, P1D, P2, P2B, P2D and 20 fF on P1DB and LAT | stopped at 94.936 µs | 989 to there | 315 (121.5 cycles) | 12,928 | 238,954 | | |
+| 3 | breakpoints every 1 ns for 20 ns after each edge of CLK | through | 1,247 | 449 | 12,377 | 284,542 | 0.50016 | 128.16 |
+
+Run 2 tried the phase lines' route from the clock generator to both
+integrators, which the deck leaves out, as a realistic load. It passed
+the edge of 36.34 µs but stopped at the same edge of cycle 122 (13.9 ns
+after the fall of CLK), so wire load on the phases is not the mend. Run 3
+is the mechanism's test rather than a mend: ten pulse sources put a
+breakpoint at every nanosecond of the two 20 ns windows, so that no step
+runs into a sub-edge, and the run got through with the same result as
+run 1 and as CI (mean level 0.50016, 0.016 % FS). It is a shorter step
+at the edges, so it is not proposed. Run 1 loosens only vntol, which
+moves the step sequence at the edges, and it is one pass at one corner;
+the design failure log shows how often a single pass was followed by a
+stop elsewhere. Its copies at tt and ff_hot (same settings, +0.25 V) got
+through as well: at tt 1,231 s, 43,975 accepted points, mean level
+0.50000 and 199.29 µA, against 0.000 % FS and 199.4 µA in the CI run of
+a256c34; at ff_hot 1,217 s, 44,638 points, mean level 0.50048 (0.048 %
+FS against 0.064 % in CI, one step of the weighted mean apart) and
+311.1 µA. That is three passes, not yet the five DC runs with model_dc,
+cal_cosim and offset_cal, so the settings are left as they are until
+those have run.
+
+Runs to 40 µs at ss_cold that passed the stop of 36.34 µs: vntol 1e-5
+(409 s, 15,607 accepted points), the phase-line loads (403 s, 16,219)
+and the breakpoints (415 s, 23,162). At reltol 1e-3 a cycle costs about
+8 CPU seconds at ss_cold, against 18.4 with today's settings, so the
+ss_cold run would fall from 44 to about 20 minutes. No modelling
+correction in the deck mends the stop, since no element is missing: the
+fault would go with a simulator that restarts a failed step from the last
+accepted point for OSDI devices, or with limiting in the MOS model,
+neither of which the project controls. mod_dc keeps reltol 1e-4 and the
+2 ns limit for now.
+
 ## CI
 
 The bench minutes of the CI run of commit 4442b87 (80 minutes on eight
@@ -147,3 +240,28 @@ ten (design failure log). ota1_ac took 33.0 bench minutes for its three
 corners in a signoff sim run beside eleven other runs (11.6 the longest),
 against 10.4 in the CI run, and ota2_ac, cm_loops and the noise bench grow
 alike. The CI cost after that change was not measured.
+
+The switched run has since grown to 48 cycles, so that its levels move less
+than 1 mV over the last two at ss_cold (design failure log). ota1_ac then
+took 12.6 minutes at tt, against 6.0 with 24 cycles, and 13.9 at ss_cold
+(signoff sim of ota1_ac, each beside one other run), and the other loop
+benches grow alike. integ1_step now simulates 2.75 µs instead of 1.6 µs for
+its settled reference and took 2.5 minutes at tt against 1.6 (signoff sim of
+integ1_step beside one other run).
+
+## Fast settings first, strict settings on a stop
+
+mod_dc now runs each 144-cycle run with reltol 1e-3, vntol 1e-5 and no step
+limit, and only a run that these settings stop is run again with reltol 1e-4
+and the 2 ns limit (the deck prints strict_rerun). model_dc's 64-cycle
+transistor run takes the same deck. In `signoff sim signoff/kawmodulator.toml
+mod_dc --corner tt,ss_cold,ff_hot -j 5` at the commit that made the change,
+tt at 0 and +0.25 V, ss_cold at +0.25 V and ff_hot at 0 V got through with
+the fast settings in about 20 minutes each (eight runs at once), with the
+same figures as the CI run of a256c34 (dc_pos 0, 0.016 and 0.0641 % FS,
+dc_zero 0.0321 % FS at tt against 0.016, one step of the weighted mean), and
+ss_cold at 0 V stopped at 79.3 µs and was run again. The other runs of that
+command were stopped to free the cores for the CI run. model_dc at the three
+corners took 35.5 CPU minutes with no rerun (`signoff sim ... model_dc
+--corner tt,ss_cold,ff_hot -j 3`), against 63.4 bench minutes in the CI run
+of a256c34, with model_agreement 0.1111, 0.2222 and 0.1111 % FS.

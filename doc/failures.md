@@ -118,3 +118,54 @@ The same make mismatch lost 10 samples to "timestep too small" in the clock gene
 
 In the CI run of commit 4442b87 every model bench stopped at ss_cold: its noise deck, then built on the extracted core's loop rig, found x1's common mode 197 mV above VCMO at -40 °C and refused the corner. The rig's switched run was ten cycles long, and at ss_cold the switched CMFB loads pull VCMO up by about 80 mV, which the bias cell takes about 15 µs to bring back, so the run ended mid-recovery (out1 drifting 84 mV over two cycles). ota1_ac, ota2_ac and cm_loops had taken their ss_cold levels from the same point without a check. The switched run now lasts 24 cycles and reads the last two: x1's common mode ends 6.5 mV below VCMO at ss_cold, drifting 9 mV over two cycles, and 0.2 mV at tt and ff_hot (signoff sim of the four benches at the three corners, every row met). The model takes OTA1's noise and loop terms from OTA1's schematic deck again, which holds CMC where the CMFB settles.
 
+
+## Model leak five times too large, comparators ideal and one record a point
+
+The model took the integrator pole as 1 − (1 + a1 + g)/gain with the step unscaled, so with no input capacitor at all it would still leak 1/gain a cycle. Charge at a virtual ground of finite gain gives a pole of (1 + 1/gain)/(1 + (1 + a1 + g)/gain), about 1 − (a1 + g)/gain, and a step factor of 1/(1 + (1 + a1 + g)/gain), and likewise for int2 with c2x + c2d. The old form overstated int1's leak about five times and int2's 1.7 times. The comparators' thresholds were exactly 0 and ±vref/6, and they now come from the trip points of the three preamps on the ladder at the corner (model/cmp_trip.sp, −83.26, 0 and +83.26 mV at tt). int1's input is sampled on all three Cs1 units, so its gain is a1 times their mean. Each peak SNDR came from one 2^14 record and one noise seed, and one record scatters by 0.6 to 1 dB from seed to seed near the peak, so each point of the sweep now sums ten records and the three best points forty, with the standard error printed.
+
+| Corner | sndr_peak before (one record) | sndr_peak after | Standard error after |
+|---|---|---|---|
+| tt | 80.91 dB at −3 dBFS | 81.28 dB at −2 dBFS | 0.12 dB |
+| ss_cold | 81.93 dB | 81.99 dB at −2 dBFS | 0.11 dB |
+| ff_hot | 80.55 dB | 80.45 dB | 0.10 dB |
+
+Before: model_sndr in the CI run of commit a256c34. After: `signoff sim signoff/kawmodulator.toml model_sndr --corner X` at commit fa8dc11, model with parameters measured on the schematic and the extracted core. The changes move the peak by less than the old single record's scatter.
+
+## kawmod_dwa through the flow
+
+The first flow run of kawmod_dwa stopped in the power grid (PDN-0185), because the kit's TopMetal straps need a core about 54 µm wide, far more than 32 cells take. The configuration now gives the die and core area. OpenSTA then crashed (signal 11) when the slack of a path was read after `report_checks`, which frees the paths it searched, so the script reads the d-to-sel slack straight after `find_timing_paths`. `set_max_delay` from an input to an output counts both port delays on top of its own value, so the 5 ns budget is given by the input and output delays instead.
+
+## Settling judged against its own end point
+
+integ1_step took x1 just before P2 fell as the settled value, so an error still present at the end of phi2 could never count, and a slow tail (a doublet of a few hundred nanoseconds, say) would have read as settled. integ1_step_size, with its ±5 %, cannot see 0.1 % either. In this bench the rig's clock now stops after two periods, so the phi2 of the step lasts to the end of the run, about four normal phi2s, and x1 there is the settled reference. Up to the CLK rise that would end the normal phi2 the run is the normal one, so `kawmod.settle` times the settling against the reference on the same record and prints the error that is left at the end of the normal phi2 (end_error_pct). It refuses a reference that still moves by more than a tenth of the 0.1 % band over its last normal phi2. The figures barely moved, so OTA1 has no slow tail:
+
+| Corner | Settling before (ns) | Settling now (ns) | Error at the end of phi2 (% of the step) | Reference drift (% of the step) |
+|---|---|---|---|---|
+| tt | 110.8 | 111.2 | −0.0006 | 0.00004 |
+| ss_cold | 165.3 | 167.7 | 0.0016 | 0.00005 |
+| ff_hot | 81.1 | 81.7 | −0.0017 | 0.00017 |
+
+The step is 250.47, 250.38 and 250.88 mV against 250.46, 250.33 and 250.85 mV before (`signoff sim signoff/kawmodulator.toml integ1_step --corner tt`, likewise ss_cold and ff_hot, before on commit 542b8f5 and after the change, schematic with the core extracted). The bench now simulates 2.75 µs instead of 1.6 µs.
+
+## Clock generator bench through the transient fallback
+
+At ss_cold, clk_gen's operating point failed through gmin and source stepping and converged only in ngspice's transient fallback, which signoff notes because it can leave a latch undefined. The generator holds no state of its own while CLK stands still: CLK low keeps phase 1's NOR gate low and phase 2's high, CLK high the reverse, so on the chip it simply follows CLK as the supply comes up. The bench now starts that way, with VDD rising from zero in 50 ns while CLK is low, so the operating point is the one with every node at zero, and its measures count edges from 80 ns on. Every timing figure is the same as before to the printed digit at all three corners (window 376.04, 372.24 and 377.46 ns, non-overlap 8.846, 10.902 and 7.952 ns at tt, ss_cold and ff_hot), and no corner's log shows a stepping or the fallback (`signoff sim signoff/kawmodulator.toml clk_gen --corner tt`, likewise ss_cold and ff_hot, schematic).
+
+integ1_step and resonator_g keep the note at ss_cold. There the clock generator does not trap the solver: with `.nodeset` levels for the clock generator at CLK low, alone or with the bias cell's levels from the loop seed run, integ1_step's operating point at ss_cold failed outright (the transient fallback then stopped on a too-small time step, ngspice run by hand on the bench's deck). A supply ramp would start VCMO from zero, which takes 21 µs at ss_cold (bias_vcm_settle), ahead of every step.
+
+## Loop rig levels read while still drifting
+
+The loop benches took their levels from the last two cycles of the rig's switched run, with nothing to bound how far those levels still moved. At ss_cold the 24-cycle run ended with x1's common mode moving 9.0 mV over two cycles, int1's CMFB voltage 8.7 mV and its virtual grounds 3.5 mV. The phi2 average of every other cycle of a 48-cycle run showed why. At ss_cold the operating point comes from ngspice's transient fallback, which leaves x1's common mode about 0.35 V high for the first cycles, and int1's virtual grounds, which have no DC path, then close only about a quarter of their remaining distance every two cycles (0.235 V at cycle 17, 0.264 V at cycle 47). A level therefore still lies about three times its last two-cycle drift from where it ends. `kawmod.loopbench` now fails the bench when any of the three levels moves more than 1 mV over the last two cycles, which keeps what is left under a third of ota1_ac_op's 10 mV, and every loop bench prints the largest drift as tran_drift_mv. The switched run now lasts 48 cycles.
+
+ota1_ac_op also compared the virtual grounds' common mode in the AC decks with the switched run's, but the AC closure holds them at exactly that level, so that half of the row read 0 mV and could never fail. The row now compares only the output common mode, which the CMFB sets.
+
+| Corner | Drift before (mV) | Drift now (mV) | ota1_ac_op before (mV) | ota1_ac_op now (mV) |
+|---|---|---|---|---|
+| tt | 0.477 | 0.003 | 1.883 | 1.917 |
+| ss_cold | 9.0 | 0.368 | 0.818 | 1.62 |
+
+The figures before come from `signoff sim signoff/kawmodulator.toml ota1_ac --corner tt` on commit 542b8f5, the ss_cold drift from the cycles 21 and 23 of the 48-cycle run (whose first 24 cycles are the old run) and ota1_ac_op at ss_cold from the CI run of commit a256c34. The figures now come from the same command at tt and ss_cold after the change (schematic, core extracted). At tt, cm_loops gave 90.99 and 86.86 degrees (90.98 and 86.86 in that CI run), ota2_ac 83.17 degrees (83.17) and noise 19.39 µV at 105 °C (19.39), with drifts of 0.003 mV and, for noise at 105 °C, 0.011 mV. At ff_hot, ota1_ac gave a drift of 0.023 mV and ota1_ac_op 2.271 mV (2.233 in that CI run), and noise at ss_cold and 105 °C gave 19.29 µV (19.29) with 0.010 mV. ota1_ac took 12.6 minutes at tt against 6.0 before, and 13.9 at ss_cold, each beside one other run.
+
+## Modulator slice with the rotation cells stopped on refp
+
+With kawmod_dwa's routed cells and their three inverters between the quantizer and both DACs (a trial of spice/kawmod.sp with pins DWA_EN and RST_N, not on main), a 12-cycle mod_dc slice at tt and +0.25 V stopped at 3.917 µs on "timestep too small, trouble with node refp" (step 2.5e-21 s), at the fall of the clock generator's F2, with no select or switch enable moving. The same slice with DWA_EN low ran through, and so did the slice with RST_N released one cycle later, with the same codes as the slice without the cells (levels 1, 1, −1, 1, 1, 3, −1, 3, 3, 1, −1, 3 in thirds) and a supply of 197.0 against 196.7 µA. refp is the node on which the whole 144-cycle run at ss_cold stops without the step limit, so the stop is taken for the same solver failure at the reference, not for a fault of the cells. The cells also cost 45 to 47 % more CPU time in the slice (309 to 364 CPU-s against 206 to 250, 1,060 to 1,080 accepted points a cycle against 1,026), mostly in matrix load, since they add about 700 equations to 2,520. They stay out of the modulator runs until the refp failure is mended and their cost is paid for (12-cycle slices run by hand from signoff's mod_dc deck, reltol 1e-4, 2 ns step limit, one thread).
