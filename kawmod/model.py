@@ -1,4 +1,4 @@
-"""Running the real-number model under Icarus and reading its records."""
+"""Running the real-number model under Verilator or Icarus and reading its records."""
 
 import os
 import subprocess
@@ -10,7 +10,13 @@ from kawmod.records import RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("kawmod_model.sv", "kawmod_model_tb.sv")]
-EXECUTABLE = "kawmod_model.vvp"
+TOP = "kawmod_model_tb"
+
+# Verilator builds the model into a folder in about ten seconds and then runs
+# a record of 2**14 cycles in about 0.05 s, where vvp takes about 1 s (one
+# record each, timed by hand on this machine under load). Icarus stays for
+# short runs and for benches that must see unknown (X) values.
+SIMULATORS = ("verilator", "icarus")
 
 # DR5's design error (C2d following the quantizer under CALM), as a patch
 # applied to a copy of the model
@@ -58,7 +64,8 @@ def write_parameters(parameters, path):
 def _run(command, folder, what):
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    flagged = [line for line in text.splitlines() if line.lstrip().startswith(("FATAL", "ERROR"))]
+    flagged = [line for line in text.splitlines()
+               if line.lstrip().startswith(("FATAL", "ERROR")) or "%Fatal" in line or "%Error" in line]
     if result.returncode != 0 or flagged:
         raise ModelError(f"{what} failed (exit {result.returncode}):\n{text.strip()}")
     return text
@@ -80,28 +87,44 @@ def patched_model(folder, patch_path):
     return copy
 
 
-def compile_model(folder, sources=SOURCES, top=None):
+def executable_path(folder, top=TOP, simulator="verilator"):
+    if simulator == "icarus":
+        return os.path.join(folder, f"{top}.vvp")
+    return os.path.join(folder, f"obj_{top}", top)
+
+
+def compile_model(folder, sources=SOURCES, top=TOP, simulator="verilator"):
     """Compile the sources into `folder` unless its executable is newer than all of them."""
+    if simulator not in SIMULATORS:
+        raise ModelError(f"unknown simulator {simulator}, expected one of {SIMULATORS}")
     os.makedirs(folder, exist_ok=True)
-    executable = os.path.join(folder, EXECUTABLE if top is None else f"{top}.vvp")
+    executable = executable_path(os.path.abspath(folder), top, simulator)
     if os.path.exists(executable):
         built = os.path.getmtime(executable)
         if all(os.path.getmtime(source) < built for source in sources):
             return executable
-    command = ["iverilog", "-g2012", "-o", executable]
-    if top is not None:
-        command += ["-s", top]
-    _run(command + list(sources), folder, "iverilog")
+
+    if simulator == "icarus":
+        command = ["iverilog", "-g2012", "-s", top, "-o", executable]
+    else:
+        # one build job, and the compiler's default target, never -march=native
+        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", top,
+                   "-Mdir", os.path.dirname(executable), "-o", top]
+    _run(command + [os.path.abspath(source) for source in sources], folder, simulator)
     if not os.path.exists(executable):
-        raise ModelError(f"iverilog left no {executable}")
+        raise ModelError(f"{simulator} left no {executable}")
     return executable
 
 
 def simulate(folder, executable, params_path, plusargs):
     """Run one compiled bench in `folder` and return its output text."""
-    command = ["vvp", "-n", executable, f"+params={params_path}"]
+    if executable.endswith(".vvp"):
+        command, what = ["vvp", "-n", executable], "vvp"
+    else:
+        command, what = [executable, "+verilator+quiet"], os.path.basename(executable)
+    command += [f"+params={params_path}"]
     command += [f"+{name}={value}" for name, value in plusargs.items()]
-    return _run(command, folder, "vvp")
+    return _run(command, folder, what)
 
 
 def read_levels(path, cycles):
@@ -124,13 +147,13 @@ def read_levels(path, cycles):
     return np.array(codes) / 3
 
 
-def record(folder, parameters, amp, bin, dc=0.0, cycles=4096, seed=1, dwa=True):
+def record(folder, parameters, amp, bin, dc=0.0, cycles=4096, seed=1, dwa=True, simulator="verilator"):
     """Levels of one conversion run of `cycles` samples with a sine of `amp` V peak at FFT bin `bin`.
 
     `dwa` rotates the DAC units (the product's normal mode); False lets each
     comparator drive its own unit.
     """
-    executable = compile_model(folder)
+    executable = compile_model(folder, simulator=simulator)
     params_path = os.path.join(folder, "params.txt")
     write_parameters(parameters, params_path)
     out_path = os.path.join(folder, "levels.txt")

@@ -186,9 +186,10 @@ def dc_bench(folder):
     work = folder / "model"
     work.mkdir(exist_ok=True)
 
-    # The transistor run has no noise, so neither has the model here.
+    # The transistor run has no noise, so neither has the model here. One
+    # record of 64 cycles compiles faster under Icarus than under Verilator.
     quiet = dict(params, noise_rms=0.0)
-    levels = model.record(str(work), quiet, 0.0, 1, DC_INPUT, DC_SETTLE + DC_MEAN, NOISE_SEED)
+    levels = model.record(str(work), quiet, 0.0, 1, DC_INPUT, DC_SETTLE + DC_MEAN, NOISE_SEED, simulator="icarus")
     model_mean = model.triangular_mean(levels[DC_SETTLE:])
     transistor_mean = model.triangular_mean(np.array(transistors[DC_SETTLE:]))
     print(f"model_mean_v = {model_mean:.5f}")

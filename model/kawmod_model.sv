@@ -49,13 +49,18 @@ module kawmod_model (
     logic calm_sampled = 1'b0;
     logic [5:0] trim_sampled = MID_CODE;
 
-    integer seed;
-    string  params_path;
+    integer    seed;
+    bit [63:0] noise_state;
+    string     params_path;
 
     // parameter file
     string file_names[$];
     real   file_values[$];
     bit    file_used[$];
+
+    // The words of one line are kept here, since Icarus crashes on a queue of
+    // strings declared inside an automatic task.
+    string words[$];
 
     function automatic real take(string name);
         foreach (file_names[k]) begin
@@ -68,9 +73,26 @@ module kawmod_model (
         return 0.0;
     endfunction
 
+    // space, tab, line feed and carriage return by their codes, because
+    // Icarus reads the string "\r" as the letter r
+    function automatic bit blank(byte character);
+        return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
+    endfunction
+
+    function automatic bit number(string word);
+        for (int k = 0; k < word.len(); k++) begin
+            if (!((word[k] >= "0" && word[k] <= "9") || word[k] == "." || word[k] == "-" || word[k] == "+"
+                  || word[k] == "e" || word[k] == "E"))
+                return 1'b0;
+        end
+        return word.len() > 0;
+    endfunction
+
+    // Lines are split into words here rather than by one $sscanf, because
+    // Icarus and Verilator count the conversions of a short line differently.
     task automatic read_file(string path);
-        integer handle, count, hash;
-        string  line, name, rest;
+        integer handle, hash, start;
+        string  line;
         real    value;
 
         handle = $fopen(path, "r");
@@ -89,18 +111,27 @@ module kawmod_model (
             if (hash >= 0)
                 line = line.substr(0, hash - 1);
 
-            name = "";
-            rest = "";
-            count = $sscanf(line, "%s %f %s", name, value, rest);
-            if (count <= 0 || name == "")
+            words.delete();
+            start = -1;
+            for (int k = 0; k <= line.len(); k++) begin
+                if (k < line.len() && !blank(line[k])) begin
+                    if (start < 0)
+                        start = k;
+                end else if (start >= 0) begin
+                    words.push_back(line.substr(start, k - 1));
+                    start = -1;
+                end
+            end
+            if (words.size() == 0)
                 continue;
-            if (count != 2)
+
+            if (words.size() != 2 || !number(words[1]) || $sscanf(words[1], "%f", value) != 1)
                 $fatal(1, "kawmod_model: %s: cannot read '%s'", path, line);
             foreach (file_names[k]) begin
-                if (file_names[k] == name)
-                    $fatal(1, "kawmod_model: %s: %s is given twice", path, name);
+                if (file_names[k] == words[0])
+                    $fatal(1, "kawmod_model: %s: %s is given twice", path, words[0]);
             end
-            file_names.push_back(name);
+            file_names.push_back(words[0]);
             file_values.push_back(value);
             file_used.push_back(1'b0);
         end
@@ -179,6 +210,7 @@ module kawmod_model (
                 $fatal(1, "kawmod_model: noise_rms is %g but no +seed=N is given", noise_rms);
             seed = 1;
         end
+        noise_state = mixed(64'(seed));
     end
 
     // settled share of a step
@@ -213,7 +245,7 @@ module kawmod_model (
         int count;
         logic [2:0] units;
 
-        count = code[0] + code[1] + code[2];
+        count = $countones(code);
         for (int k = 0; k < 3; k++)
             units[k] = ((k - first + 3) % 3) < count;
         return units;
@@ -236,9 +268,30 @@ module kawmod_model (
         return offset;
     endfunction
 
+    // The noise comes from our own generator (xorshift64* seeded through
+    // splitmix64, then Box-Muller), so that Icarus and Verilator give the
+    // same record sample for sample.
+    function automatic bit [63:0] mixed(bit [63:0] value);
+        value += 64'h9e3779b97f4a7c15;
+        value = (value ^ (value >> 30)) * 64'hbf58476d1ce4e5b9;
+        value = (value ^ (value >> 27)) * 64'h94d049bb133111eb;
+        value ^= value >> 31;
+        return (value == 64'd0) ? 64'd1 : value;
+    endfunction
+
+    // uniform in (0, 1], 53 bits
+    function automatic real uniform();
+        noise_state ^= noise_state >> 12;
+        noise_state ^= noise_state << 25;
+        noise_state ^= noise_state >> 27;
+        return (real'((noise_state * 64'h2545f4914f6cdd1d) >> 11) + 1.0) / 9007199254740992.0;
+    endfunction
+
     function automatic real gaussian();
-        // $dist_normal returns an integer, so draw in millionths.
-        return $dist_normal(seed, 0, 1000000) / 1.0e6;
+        real radius;
+
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        return radius * $cos(2.0 * PI * uniform());
     endfunction
 
     // comparators and input sampling at the end of phi1
@@ -295,7 +348,7 @@ module kawmod_model (
 
         // no move before the first decision
         if (dwa_en && !$isunknown(d))
-            pointer <= (pointer + d[0] + d[1] + d[2]) % 3;
+            pointer <= (pointer + $countones(d)) % 3;
     end
 
 endmodule

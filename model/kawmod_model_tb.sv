@@ -28,7 +28,7 @@ module kawmod_model_tb;
     function automatic integer level(logic [2:0] code);
         if ($isunknown(code))
             $fatal(1, "kawmod_model_tb: comparator code %b", code);
-        return 2 * (code[0] + code[1] + code[2]) - 3;
+        return 2 * $countones(code) - 3;
     endfunction
 
     function automatic real input_at(integer n);

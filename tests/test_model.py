@@ -11,8 +11,24 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 CAL_TRIAL_SOURCES = [os.path.join(model.ROOT, "model", "kawmod_model.sv"),
                      os.path.join(HERE, "cases", "model_cal_trial_tb.sv")]
 CLIP_SOURCES = [os.path.join(model.ROOT, "model", "kawmod_model.sv"), os.path.join(HERE, "cases", "model_clip_tb.sv")]
+NOISE_SOURCES = [os.path.join(model.ROOT, "model", "kawmod_model.sv"), os.path.join(HERE, "cases", "model_noise_tb.sv")]
 
 NOISELESS = dict(model.IDEAL, noise_rms=0.0)
+
+
+@pytest.fixture(scope="module")
+def verilated(tmp_path_factory):
+    """One folder for the module's Verilator runs, so that the model is built once."""
+    folder = tmp_path_factory.mktemp("verilated")
+    model.compile_model(folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    model.compile_model(folder, simulator="icarus")
+    return folder
 
 
 def leak_and_step(parameters, integrator):
@@ -78,22 +94,22 @@ def reference_levels(parameters, amp, bin, dc, cycles, states=None, dwa=True):
     return np.array(levels) / 3
 
 
-def test_model_follows_state_equations(tmp_path):
+def test_model_follows_state_equations(verilated):
     # slow OTAs, low gain and a mismatched DAC, so leak, slewing and units all act
     parameters = dict(NOISELESS, gain1=300.0, gain2=200.0, fu1=4e6, sr1=0.4e6, fu2=3e6, sr2=0.3e6,
                       cu1_1=1.01, cu1_3=0.98, cu2_2=1.02, vos1_mid=2e-3, vos2=-1e-3, th_hi=0.09)
     amp, bin, dc, cycles = 0.2, 7, 0.05, 512
     runs = {}
     for dwa in (True, False):
-        runs[dwa] = model.record(tmp_path, parameters, amp, bin, dc, cycles, dwa=dwa)
+        runs[dwa] = model.record(verilated, parameters, amp, bin, dc, cycles, dwa=dwa)
         assert np.array_equal(runs[dwa], reference_levels(parameters, amp, bin, dc, cycles, dwa=dwa))
     assert not np.array_equal(runs[True], runs[False])
 
 
-def test_rotation_is_invisible_with_equal_units(tmp_path):
+def test_rotation_is_invisible_with_equal_units(verilated):
     amp, bin, dc, cycles = 0.2, 7, 0.05, 512
-    rotated = model.record(tmp_path, NOISELESS, amp, bin, dc, cycles, dwa=True)
-    assert np.array_equal(rotated, model.record(tmp_path, NOISELESS, amp, bin, dc, cycles, dwa=False))
+    rotated = model.record(verilated, NOISELESS, amp, bin, dc, cycles, dwa=True)
+    assert np.array_equal(rotated, model.record(verilated, NOISELESS, amp, bin, dc, cycles, dwa=False))
 
 
 def test_finite_gain_leak_from_charge_conservation():
@@ -105,11 +121,11 @@ def test_finite_gain_leak_from_charge_conservation():
     assert 1 - pole == pytest.approx(0.25e-4, rel=1e-3)
 
 
-def test_clipping_follows_state_equations(tmp_path):
+def test_clipping_follows_state_equations(verilated):
     # an input beyond full scale with low limits, so that both states clip
     parameters = dict(NOISELESS, gain1=300.0, gain2=200.0, vmax1=0.12, vmax2=0.15, vos1_mid=2e-3)
     amp, bin, dc, cycles = 0.4, 5, 0.15, 512
-    levels = model.record(tmp_path, parameters, amp, bin, dc, cycles)
+    levels = model.record(verilated, parameters, amp, bin, dc, cycles)
     states = []
     assert np.array_equal(levels, reference_levels(parameters, amp, bin, dc, cycles, states))
 
@@ -119,11 +135,11 @@ def test_clipping_follows_state_equations(tmp_path):
         assert max(abs(x[index]) for x in states) == limit
 
     unclipped = dict(parameters, vmax1=100.0, vmax2=100.0)
-    assert not np.array_equal(levels, model.record(tmp_path, unclipped, amp, bin, dc, cycles))
+    assert not np.array_equal(levels, model.record(verilated, unclipped, amp, bin, dc, cycles))
 
 
 def clip_run(folder, parameters, push, back, offset):
-    executable = model.compile_model(folder, CLIP_SOURCES, top="model_clip_tb")
+    executable = model.compile_model(folder, CLIP_SOURCES, top="model_clip_tb", simulator="icarus")
     params_path = os.path.join(folder, "params.txt")
     model.write_parameters(parameters, params_path)
     text = model.simulate(folder, executable, params_path, {"push": push, "return": back, "offset": offset})
@@ -173,35 +189,35 @@ def test_saturated_integrators_hold_and_recover(tmp_path):
     assert states[reset + 1] == (0.0, 0.0)
 
 
-def test_ideal_sndr_at_minus_6_dbfs(tmp_path):
+def test_ideal_sndr_at_minus_6_dbfs(verilated):
     # A 4-level second-order loop at OSR 64 gives 82.7 dB at -6 dBFS with plain
     # zeros at DC, and up to about 3.5 dB more with the resonator's optimised zeros.
-    peak, results = model.sndr_sweep(tmp_path, NOISELESS, [-6.0], bin=19, cycles=4096)
+    peak, results = model.sndr_sweep(verilated, NOISELESS, [-6.0], bin=19, cycles=4096)
     assert 80.0 < peak < 92.0
     assert math.isnan(results[0][2])
 
 
-def test_sndr_point_sums_seeds_and_gives_scatter(tmp_path):
-    value, scatter = model.sndr_point(tmp_path, model.IDEAL, -6.0, 19, 4096, seeds=(1, 2, 3))
-    singles = [spectrum.sndr(model.record(tmp_path, model.IDEAL, model.FULL_SCALE * 10 ** (-6 / 20), 19, 0.0, 4096,
+def test_sndr_point_sums_seeds_and_gives_scatter(verilated):
+    value, scatter = model.sndr_point(verilated, model.IDEAL, -6.0, 19, 4096, seeds=(1, 2, 3))
+    singles = [spectrum.sndr(model.record(verilated, model.IDEAL, model.FULL_SCALE * 10 ** (-6 / 20), 19, 0.0, 4096,
                                           seed), 19, 4096).sndr_db for seed in (1, 2, 3)]
     assert min(singles) - 0.5 < value < max(singles) + 0.5
     assert scatter == pytest.approx(np.std(singles, ddof=1) / math.sqrt(3))
 
 
-def test_thermal_noise_sets_sndr_and_repeats(tmp_path):
+def test_thermal_noise_sets_sndr_and_repeats(verilated):
     # 20 uV in band against a -6 dBFS sine alone would give 78.9 dB
     amp = model.FULL_SCALE * 10 ** (-6 / 20)
-    first = model.record(tmp_path, model.IDEAL, amp, 19, cycles=4096, seed=5)
-    again = model.record(tmp_path, model.IDEAL, amp, 19, cycles=4096, seed=5)
-    other = model.record(tmp_path, model.IDEAL, amp, 19, cycles=4096, seed=6)
+    first = model.record(verilated, model.IDEAL, amp, 19, cycles=4096, seed=5)
+    again = model.record(verilated, model.IDEAL, amp, 19, cycles=4096, seed=5)
+    other = model.record(verilated, model.IDEAL, amp, 19, cycles=4096, seed=6)
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
     assert 74.0 < spectrum.sndr(first, 19, 4096).sndr_db < 80.5
 
 
-def test_dc_weighted_mean(tmp_path):
-    levels = model.record(tmp_path, NOISELESS, 0.0, 1, dc=0.25, cycles=4096)
+def test_dc_weighted_mean(verilated):
+    levels = model.record(verilated, NOISELESS, 0.0, 1, dc=0.25, cycles=4096)
     assert model.triangular_mean(levels) == pytest.approx(0.25, abs=1e-3 * model.FULL_SCALE)
 
 
@@ -222,7 +238,8 @@ def cal_trials(folder, parameters, count=31):
     for name, model_source in (("healthy", CAL_TRIAL_SOURCES[0]),
                                ("faulty", model.patched_model(folder / "faulty", model.C2D_FOLLOWS_PATCH))):
         work = folder / name
-        executable = model.compile_model(work, [model_source, CAL_TRIAL_SOURCES[1]], top="model_cal_trial_tb")
+        executable = model.compile_model(work, [model_source, CAL_TRIAL_SOURCES[1]], top="model_cal_trial_tb",
+                                         simulator="icarus")
         params_path = os.path.join(work, "params.txt")
         model.write_parameters(parameters, params_path)
         text = model.simulate(work, executable, params_path, {"offsets": count, "first": -3e-3, "last": 3e-3})
@@ -260,28 +277,34 @@ def test_c2d_following_quantizer_under_calm(tmp_path):
     assert max(abs(row[3]) for row in trials) < 0.3
 
 
-def test_parameter_file_errors_stop_the_run(tmp_path):
-    executable = model.compile_model(tmp_path)
-    plusargs = {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "dwa": 1, "out": tmp_path / "levels.txt"}
+@pytest.mark.parametrize("simulator", model.SIMULATORS)
+def test_parameter_file_errors_stop_the_run(simulator, verilated, icarus):
+    folder = verilated if simulator == "verilator" else icarus
+    executable = model.compile_model(folder, simulator=simulator)
+    plusargs = {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "dwa": 1, "out": folder / "levels.txt"}
     good = "".join(f"{name} {value!r}\n" for name, value in NOISELESS.items())
     cases = {
         "missing": "".join(line + "\n" for line in good.splitlines() if not line.startswith("vos2 ")),
         "unknown": good + "vos3 1e-3\n",
         "twice": good + "vos2 1e-3\n",
         "garbled": good.replace("vos2 0.0", "vos2 zero"),
+        "glued": good.replace("vos2 0.0", "vos2 0.0V"),
         "trailing": good.replace("vos2 0.0", "vos2 0.0 V"),
+        "name alone": good + "vos3\n",
         "noise without seed": good.replace("noise_rms 0.0", "noise_rms 2e-05"),
     }
     for name, text in cases.items():
-        path = tmp_path / f"{name.replace(' ', '_')}.txt"
+        path = folder / f"{name.replace(' ', '_')}.txt"
         path.write_text(text)
         with pytest.raises(model.ModelError):
-            model.simulate(tmp_path, executable, path, plusargs)
+            model.simulate(folder, executable, path, plusargs)
 
-    commented = tmp_path / "commented.txt"
-    commented.write_text("# ideal loop\n\n" + good.replace("vos2 0.0", "vos2 0.0   # OTA2"))
-    model.simulate(tmp_path, executable, commented, plusargs)
-    model.read_levels(tmp_path / "levels.txt", 256)
+    # comments, blank lines, tabs and DOS line ends are read
+    commented = folder / "commented.txt"
+    text = "# ideal loop\n\n" + good.replace("vos2 0.0", "vos2\t0.0   # OTA2").replace("vref 0.5\n", "vref 0.5\r\n")
+    commented.write_text(text)
+    model.simulate(folder, executable, commented, plusargs)
+    model.read_levels(folder / "levels.txt", 256)
 
 
 def test_garbled_level_records_raise(tmp_path):
@@ -294,12 +317,50 @@ def test_garbled_level_records_raise(tmp_path):
     assert list(model.read_levels(path, 4)) == pytest.approx([1 / 3, -1 / 3, 1, -1])
 
 
-def test_missing_plusarg_stops_the_run(tmp_path):
-    executable = model.compile_model(tmp_path)
-    params_path = tmp_path / "params.txt"
+@pytest.mark.parametrize("simulator", model.SIMULATORS)
+def test_missing_plusarg_stops_the_run(simulator, verilated, icarus):
+    folder = verilated if simulator == "verilator" else icarus
+    executable = model.compile_model(folder, simulator=simulator)
+    params_path = folder / "params.txt"
     model.write_parameters(NOISELESS, params_path)
     with pytest.raises(model.ModelError):
-        model.simulate(tmp_path, executable, params_path, {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0})
+        model.simulate(folder, executable, params_path, {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0})
     with pytest.raises(model.ModelError):
-        model.simulate(tmp_path, executable, params_path,
-                       {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "out": tmp_path / "levels.txt"})
+        model.simulate(folder, executable, params_path,
+                       {"cycles": 256, "amp": 0.1, "bin": 3, "dc": 0.0, "out": folder / "levels.txt"})
+
+
+def test_icarus_and_verilator_give_the_same_record(verilated, icarus):
+    # noise, mismatched units in both modes, slewing and clipping
+    mismatched = dict(model.IDEAL, gain1=300.0, fu1=4e6, sr1=0.4e6, cu1_1=1.0004, cu1_3=0.9993, cu2_2=1.002,
+                      vos1_mid=0.3e-3, vos2=-0.2e-3)
+    clipping = dict(NOISELESS, vmax1=0.12, vmax2=0.15)
+    runs = [(model.IDEAL, model.FULL_SCALE * 10 ** (-3 / 20), 37, 0.0, 4, True),
+            (mismatched, 0.1 * math.pi, 11, 0.01, 9, True),
+            (mismatched, 0.1 * math.pi, 11, 0.01, 9, False),
+            (clipping, 0.4, 5, 0.15, 1, True)]
+    for parameters, amp, bin, dc, seed, dwa in runs:
+        levels = {folder: model.record(folder, parameters, amp, bin, dc, 4096, seed, dwa,
+                                       simulator="verilator" if folder == verilated else "icarus")
+                  for folder in (verilated, icarus)}
+        assert np.array_equal(levels[verilated], levels[icarus])
+
+
+def noise_draws(folder, seed, count):
+    executable = model.compile_model(folder, NOISE_SOURCES, top="model_noise_tb", simulator="icarus")
+    params_path = os.path.join(folder, "params.txt")
+    model.write_parameters(model.IDEAL, params_path)
+    text = model.simulate(folder, executable, params_path, {"seed": seed, "draws": count})
+    return np.array([float(line.split()[1]) for line in text.splitlines() if line.startswith("draw ")])
+
+
+def test_noise_draws_are_normal_and_follow_the_seed(tmp_path):
+    draws = noise_draws(tmp_path, 1, 20000)
+    assert draws.size == 20000
+    assert abs(np.mean(draws)) < 0.03
+    assert np.std(draws) == pytest.approx(1.0, abs=0.02)
+    assert np.mean(draws ** 4) / np.var(draws) ** 2 == pytest.approx(3.0, abs=0.15)
+    assert np.mean(np.abs(draws) > 2.5) == pytest.approx(0.0124, abs=0.003)
+
+    assert np.array_equal(noise_draws(tmp_path, 1, 100), draws[:100])
+    assert not np.any(noise_draws(tmp_path, 2, 100) == draws[:100])

@@ -219,7 +219,8 @@ make test     # unit tests of the measurement code (installs pytest)
 `signoff/`, which is what CI does (`.ci/run`, which calls both commands
 above first and prints each bench's minutes and the pending list). The
 project needs these tools, which it does not contain: ngspice, xschem,
-Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK
+Magic, Netgen, Icarus Verilog, Verilator with a C++ compiler (g++),
+KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK
 under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command of this
 machine. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
