@@ -1,5 +1,6 @@
 """The routed kawmod_dwa netlist as a subcircuit of standard cells."""
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -30,17 +31,16 @@ def test_ports_are_read_bit_by_bit_in_header_order():
 
 
 def test_subcircuit_follows_the_cells_port_order():
-    lines = dwacells.subcircuit(routed(), stub(), "/kit/cells.spice")
-    assert lines[1] == ".include /kit/cells.spice"
-    assert lines[2] == ".subckt kawmod_dwa clk d[1] d[0] sel[1] sel[0] VDD VSS"
+    lines = dwacells.subcircuit(routed(), stub())
+    assert lines[1] == ".subckt kawmod_dwa clk d[1] d[0] sel[1] sel[0] VDD VSS"
     assert lines[-1] == ".ends"
-    body = lines[3:-1]
+    body = lines[2:-1]
     assert body[1] == "x_2_ sel[1] sel[0] state[0] VDD VSS stub_nand2"
     assert body[2] == "xstate[0]__DFF_P_ state[0] open_state[0]__DFF_P__Q_N clk sel[1] VDD VSS stub_dff"
 
 
 def test_assign_to_a_port_renames_the_net():
-    body = dwacells.subcircuit(routed(), stub(), "cells.spice")[3:-1]
+    body = dwacells.subcircuit(routed(), stub())[2:-1]
     assert body[0] == "x_1_ sel[0] d[0] VDD VSS stub_inv"
     assert not any("_0_" in line.split()[1:] for line in body)
 
@@ -48,13 +48,13 @@ def test_assign_to_a_port_renames_the_net():
 def test_open_input_is_refused():
     text = (CASES / "dwacells_routed.v").read_text().replace(".B(\\state[0] )", ".B()")
     with pytest.raises(dwacells.NetlistError, match="input B"):
-        dwacells.subcircuit(routed(text), stub(), "cells.spice")
+        dwacells.subcircuit(routed(text), stub())
 
 
 def test_unknown_cell_and_constant_are_refused():
     text = (CASES / "dwacells_routed.v").read_text()
     with pytest.raises(dwacells.NetlistError, match="not in the cell library"):
-        dwacells.subcircuit(routed(text.replace("stub_inv _1_", "stub_buf _1_")), stub(), "cells.spice")
+        dwacells.subcircuit(routed(text.replace("stub_inv _1_", "stub_buf _1_")), stub())
     with pytest.raises(dwacells.NetlistError, match="tie cell"):
         routed(text.replace("assign sel[0] = _0_", "assign sel[0] = 1'b0"))
 
@@ -62,7 +62,7 @@ def test_unknown_cell_and_constant_are_refused():
 def test_two_ports_joined_are_refused():
     text = (CASES / "dwacells_routed.v").read_text().replace("assign sel[0] = _0_", "assign sel[0] = clk")
     with pytest.raises(dwacells.NetlistError, match="two ports"):
-        dwacells.subcircuit(routed(text), stub(), "cells.spice")
+        dwacells.subcircuit(routed(text), stub())
 
 
 def test_kit_library_gives_the_flip_flop_and_its_devices():
@@ -72,7 +72,15 @@ def test_kit_library_gives_the_flip_flop_and_its_devices():
     assert cells.devices["sg13g2_nand2_1"] == 4
 
 
-SPICE = Path(__file__).resolve().parent.parent / "spice"
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+
+def test_signoff_gives_every_run_the_kit_cells():
+    configuration = tomllib.loads((ROOT / "signoff" / "kawmodulator.toml").read_text())
+    wanted = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    assert wanted in configuration["spice"]["include"]
+    assert Path(wanted.replace("$PDK_ROOT", str(dwacells.cell_library().parents[4]))) == dwacells.cell_library()
 
 
 def test_committed_subcircuit_names_only_kit_cells():
@@ -83,7 +91,8 @@ def test_committed_subcircuit_names_only_kit_cells():
     assert list(own.ports) == ["kawmod_dwa"]
     assert own.ports["kawmod_dwa"][-2:] == ["VDD", "VSS"]
     found, includes = dwacells.read_instances(text)
-    assert includes == [str(dwacells.cell_library())]
+    assert includes == []
+    assert "/" not in text.split("\n", 1)[1]
     assert len(found) > 20
     for parent, name, nodes, cell in found:
         assert parent == "kawmod_dwa"
