@@ -29,8 +29,8 @@ STOP_TIME = 128.325e-6
 # when the bridges' 1 ns edges are long over.
 TRIM_READ_DELAY = 100e-9
 
-# clock generator outputs that are top-level nets in the deck
-CLOCK_PORTS = ("p1", "p1d", "p2", "p2d")
+# the clock generator's ports are top-level nets of the same names in the deck
+CLOCK_NETS = {port: port for port in loopbench.CLOCK_GENERATOR_PORTS}
 
 # A slope within four standard errors of zero cannot be judged.
 FLAT_LIMIT = 4.0
@@ -68,9 +68,7 @@ def hints(folder, header, netlist, environment):
     if missing := [name for name in bias if name not in seeds]:
         raise BenchError(f"loop_seed.log: no value of {', '.join(missing)}")
     supply = float(environment["SIGNOFF_VDD"])
-    clock = " ".join(f"v({'' if node in CLOCK_PORTS else 'xclk.'}{node})={level * supply:g}"
-                     for node, level in loopbench.CLOCK_LEVELS.items())
-    return [f".nodeset {clock}", loopbench.bias_nodeset(seeds, "xbias")]
+    return [loopbench.clock_nodeset(supply, "xclk", CLOCK_NETS), loopbench.bias_nodeset(seeds, "xbias")]
 
 
 def read_record(path):
@@ -188,6 +186,7 @@ def main():
         log, strict = loopbench.strict_if_stopped(
             folder, "cal_cosim",
             lambda settings: loopbench.run_deck(folder, "cal_cosim", with_settings(parts, *settings), environment))
+        loopbench.check_hints(log, "cal_cosim.log")
         print(f"strict = {int(strict)}")
         end = loopbench.figures(log).get("cal_cosim_end")
         if end is None or end < STOP_TIME * (1 - 1e-6):

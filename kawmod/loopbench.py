@@ -30,6 +30,18 @@ PHASES = {"dm1": ("phi1", "phi2", "phi2_vghigh", "phi2_vglow")}
 # The clock generator's operating point fails at ss_cold without hints, and
 # .nodeset takes numbers only, so the levels at CLK low are written per corner.
 CLOCK_LEVELS = {"clkb": 1, "a1": 0, "p1": 0, "p1d": 0, "f1": 0, "a2": 1, "p2": 1, "p2d": 1, "f2": 1}
+# Of those, the generator's ports, which have the names of the nets they
+# join outside it; ngspice drops a hint on xclk.p1 as a node that does not
+# exist (build/xschem/clkgen.spice has the inner names).
+CLOCK_GENERATOR_PORTS = ("p1", "p1d", "p2", "p2d")
+# Where the rig's clock generator and its port nets lie in loop_tran.sp:
+# integ1_rig passes P1, P2 and P2D out as ports, and keeps p1d inside.
+RIG_CLOCK = "xrig.xclk"
+RIG_CLOCK_NETS = {"p1": "p1", "p1d": "xrig.p1d", "p2": "p2", "p2d": "p2d"}
+
+# ngspice ignores a hint or an initial condition on a node that does not
+# exist, with only this warning
+DROPPED_HINT = re.compile(r"^Warning\s*:\s*(Nodeset|IC) on non-existent node - (\S+?),? ignored", re.M | re.I)
 
 # The rig's operating point at ss_cold fails in the bias cell without hints
 # (gmin and source stepping both give up), and the hint on its start-up node
@@ -236,10 +248,12 @@ def switched_levels(folder, header, netlist, environment):
         raise BenchError(f"loop_seed.log: no value of {', '.join(missing)}")
     start = [f".param {name}_seed={seeds[name]:.6g}" for name in wanted]
     supply = float(environment["SIGNOFF_VDD"])
-    start.append(".nodeset " + " ".join(f"v(xrig.xclk.{node})={level * supply:g}" for node, level in CLOCK_LEVELS.items()))
+    start.append(clock_nodeset(supply, RIG_CLOCK, RIG_CLOCK_NETS))
     start.append(bias_nodeset(seeds, "xrig.xbias"))
-    levels = figures(run_deck(folder, "loop_tran", ["loop_tran: switched int1 and int2", *top, *start,
-                                                    *bench_text(BENCHES / "loop_tran.sp")], environment))
+    text = run_deck(folder, "loop_tran", ["loop_tran: switched int1 and int2", *top, *start,
+                                          *bench_text(BENCHES / "loop_tran.sp")], environment)
+    check_hints(text, "loop_tran.log")
+    levels = figures(text)
     wanted = ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", *(f"tran_{name}_drift_mv" for name in DRIFTS))
     if missing := [name for name in wanted if name not in levels]:
         raise BenchError(f"loop_tran.log: no value of {', '.join(missing)}")
@@ -263,6 +277,21 @@ def check_drift(levels):
         raise BenchError(f"loop_tran: {DRIFTS[name]} still drifts {drift:.3f} mV over the last two cycles of the "
                          f"switched run, more than {DRIFT_LIMIT_MV:g} mV, so the run has not reached an operating point")
     return drift
+
+
+def clock_nodeset(supply, instance, ports):
+    """Hints for the clock generator `instance` at CLK low; `ports` names the deck's nets on its ports."""
+    if set(ports) != set(CLOCK_GENERATOR_PORTS):
+        raise BenchError(f"the clock hints need the nets of ports {', '.join(CLOCK_GENERATOR_PORTS)}")
+    return ".nodeset " + " ".join(f"v({ports[node] if node in ports else f'{instance}.{node}'})={level * supply:g}"
+                                  for node, level in CLOCK_LEVELS.items())
+
+
+def check_hints(text, where):
+    """Refuse a log in which ngspice dropped a .nodeset or .ic on a node that does not exist."""
+    if dropped := DROPPED_HINT.findall(text):
+        raise BenchError(f"{where}: ngspice ignored the {dropped[0][0].lower()} on "
+                         f"{', '.join(node for _, node in dropped)}, no such node")
 
 
 def bias_nodeset(seeds, instance):

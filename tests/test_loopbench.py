@@ -1,10 +1,14 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kawmod import loopbench
+from kawmod import cosim, loopbench
 from test_loop import FREQ, macromodel
+
+ROOT = Path(__file__).resolve().parent.parent
 
 INTEGRATOR = """* test integrator
 .subckt integ9 VDD VSS IN OUTP OUTN
@@ -168,3 +172,75 @@ def test_probed_copy_of_a_flat_cell_needs_the_gates_and_the_schematic():
         loopbench.probed_copy(FLAT, "integ9", "ota2")
     with pytest.raises(loopbench.BenchError):
         loopbench.probed_copy(FLAT.replace("fp cmc VSS", "fp vbc VSS"), "integ9", "ota2", INTEGRATOR)
+
+
+def _instance(text, name):
+    """Nodes of the instance line `name` in `text`, joined over continuation lines."""
+    for line in loopbench._joined(text).split("\n"):
+        words = line.split()
+        if words and words[0].lower() == name:
+            return [word.lower() for word in words[1:-1] if "=" not in word]
+    raise AssertionError(f"no instance {name}")
+
+
+def _subckt_ports(text, cell):
+    match = re.search(rf"(?im)^\**\.subckt\s+{cell}\s+(.*)$", loopbench._joined(text))
+    assert match, f"no subcircuit {cell}"
+    return [word.lower() for word in match[1].split() if "=" not in word]
+
+
+def _clkgen():
+    """The clock generator's ports and the nets of its devices, from the xschem netlist."""
+    text = (ROOT / "build" / "xschem" / "clkgen.spice").read_text()
+    nets = {word.lower() for line in text.split("\n") if line[:1] in "xX" for word in line.split()[1:]}
+    return _subckt_ports(text, "clkgen"), nets
+
+
+def _hinted(line):
+    assert line.startswith(".nodeset ")
+    return dict(re.findall(r"v\(([^)]+)\)=(\S+)", line))
+
+
+def test_clock_hints_name_nets_of_the_rig():
+    # every hint must land on a net that exists, or ngspice drops it with a warning
+    ports, nets = _clkgen()
+    rig = (loopbench.BENCHES / "integ1_rig.sp").read_text()
+    on_rig = dict(zip(ports, _instance(rig, "xclk")))
+    rig_ports = _subckt_ports(rig, "integ1_rig")
+    top = dict(zip(rig_ports, _instance((loopbench.BENCHES / "loop_tran.sp").read_text(), "xrig")))
+    expected = {}
+    for node, level in loopbench.CLOCK_LEVELS.items():
+        if node in ports:
+            net = on_rig[node]
+            name = top[net] if net in rig_ports else f"xrig.{net}"
+        else:
+            assert node in nets, f"clkgen has no net {node}"
+            name = f"xrig.xclk.{node}"
+        expected[name] = f"{level * 1.08:g}"
+    hints = _hinted(loopbench.clock_nodeset(1.08, loopbench.RIG_CLOCK, loopbench.RIG_CLOCK_NETS))
+    assert hints == expected
+    assert {"p1", "p2", "p2d", "xrig.p1d", "xrig.xclk.clkb"} <= set(hints)
+    assert set(loopbench.CLOCK_GENERATOR_PORTS) == {node for node in loopbench.CLOCK_LEVELS if node in ports}
+
+
+def test_clock_hints_of_the_cosimulation_deck():
+    ports, _ = _clkgen()
+    deck = (ROOT / "benches" / "cal_cosim.sp").read_text()
+    on_deck = dict(zip(ports, _instance(deck, "xclk")))
+    hints = _hinted(loopbench.clock_nodeset(1.2, "xclk", cosim.CLOCK_NETS))
+    assert hints == {(on_deck[node] if node in ports else f"xclk.{node}"): f"{level * 1.2:g}"
+                     for node, level in loopbench.CLOCK_LEVELS.items()}
+
+
+def test_clock_hints_need_every_port():
+    with pytest.raises(loopbench.BenchError):
+        loopbench.clock_nodeset(1.2, "xclk", {"p1": "p1", "p2": "p2", "p2d": "p2d"})
+
+
+def test_dropped_hints_fail():
+    log = ("Warning : Nodeset on non-existent node - xrig.xclk.p1, ignored\n"
+           "   Please check line .nodeset v(xrig.xclk.p1)=0\n"
+           "Warning : Nodeset on non-existent node - xrig.xclk.p2d, ignored\n")
+    with pytest.raises(loopbench.BenchError, match=r"xrig\.xclk\.p1, xrig\.xclk\.p2d"):
+        loopbench.check_hints(log, "loop_tran.log")
+    loopbench.check_hints("Note: Starting dynamic gmin stepping\n", "loop_tran.log")

@@ -169,3 +169,7 @@ The figures before come from `signoff sim signoff/kawmodulator.toml ota1_ac --co
 ## Modulator slice with the rotation cells stopped on refp
 
 With kawmod_dwa's routed cells and their three inverters between the quantizer and both DACs (a trial of spice/kawmod.sp with pins DWA_EN and RST_N, not on main), a 12-cycle mod_dc slice at tt and +0.25 V stopped at 3.917 µs on "timestep too small, trouble with node refp" (step 2.5e-21 s), at the fall of the clock generator's F2, with no select or switch enable moving. The same slice with DWA_EN low ran through, and so did the slice with RST_N released one cycle later, with the same codes as the slice without the cells (levels 1, 1, −1, 1, 1, 3, −1, 3, 3, 1, −1, 3 in thirds) and a supply of 197.0 against 196.7 µA. refp is the node on which the whole 144-cycle run at ss_cold stops without the step limit, so the stop is taken for the same solver failure at the reference, not for a fault of the cells. The cells also cost 45 to 47 % more CPU time in the slice (309 to 364 CPU-s against 206 to 250, 1,060 to 1,080 accepted points a cycle against 1,026), mostly in matrix load, since they add about 700 equations to 2,520. They stay out of the modulator runs until the refp failure is mended and their cost is paid for (12-cycle slices run by hand from signoff's mod_dc deck, reltol 1e-4, 2 ns step limit, one thread).
+
+## Clock hints on nets that do not exist
+
+The loop rig's switched run gave ngspice `.nodeset` levels for the clock generator as `xrig.xclk.p1`, `xrig.xclk.p1d`, `xrig.xclk.p2` and `xrig.xclk.p2d`, but those are the generator's ports, so its nets are the rig's `p1`, `p1d`, `p2` and `p2d` (the rig passes P1, P2 and P2D out and keeps p1d inside). ngspice dropped the four hints with a warning and the run went on with the other five. `kawmod.loopbench` now builds the hints from the generator's port list and the nets on its ports, for the rig and for cal_cosim's deck alike, and fails a run whose log shows a hint dropped for a missing node. At ss_cold the operating point still comes only through the transient fallback, and cm_loops gave 91.55 and 86.47 degrees with a drift of 0.385 mV over the last two cycles (`signoff sim signoff/kawmodulator.toml cm_loops --corner ss_cold` after the change, schematic with the core extracted).
