@@ -22,7 +22,9 @@ class NetlistError(ValueError):
 
 def cell_library():
     """The kit's standard-cell SPICE, where it lies."""
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise NetlistError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
 @dataclass
@@ -215,9 +217,8 @@ def main(argv=None):
     if len(argv) != 2:
         print("usage: python3 -m kawmod.dwacells ROUTED_VERILOG OUTPUT_SPICE", file=sys.stderr)
         return 2
-    library = cell_library()
     try:
-        cells = read_cells(library.read_text())
+        cells = read_cells(cell_library().read_text())
         module = read_verilog(Path(argv[0]).read_text())
         lines = subcircuit(module, cells)
     except (NetlistError, OSError) as error:

@@ -269,8 +269,10 @@ transistor run.
 
 The routed netlist lands in results/ihp-sg13g2/kawmod_dwa/base/6_final.v of
 the flow's output folder. `make dwacells` runs the flow into build/flow/
-and writes spice/kawmod_dwa.sp, a subcircuit of the kit's standard cells
-that includes the kit's cell netlists from where they lie. The file is
+and writes spice/kawmod_dwa.sp, a subcircuit of the kit's standard cells.
+It names no path of the kit: the `[spice]` include of
+signoff/kawmodulator.toml gives every run the kit's cell netlists from
+`$PDK_ROOT`. The file is
 committed, so the transistor runs need no flow run, and its first line
 says that it is generated. From the run above it holds 196 MOS devices:
 64 in the two flip-flops, 12 in the clock tree's three buffers, 16 in the
