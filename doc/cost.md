@@ -265,3 +265,24 @@ command were stopped to free the cores for the CI run. model_dc at the three
 corners took 35.5 CPU minutes with no rerun (`signoff sim ... model_dc
 --corner tt,ss_cold,ff_hot -j 3`), against 63.4 bench minutes in the CI run
 of a256c34, with model_agreement 0.1111, 0.2222 and 0.1111 % FS.
+
+## The model under Verilator
+
+The model's records now run as a Verilator build of the model and its
+testbench, one build a run folder, where they ran under vvp. On this
+machine the build takes about ten seconds and a record of 2^14 cycles
+about 0.05 s, against about 1 s under vvp (one record each, timed by hand
+under load). The model draws its noise from its own seeded generator
+(xorshift64* through splitmix64, then Box-Muller), because `$dist_normal`
+differs between the two simulators, so a unit test holds Icarus and
+Verilator to the same record sample for sample. Icarus still runs the
+benches that must see unknown values.
+
+`signoff sim signoff/kawmodulator.toml model_sndr --corner tt` took 2.5 CPU
+minutes at commit c029ee9 (150 s user time, model with parameters from the
+schematic and the extracted core), nearly all of it in the parameter
+benches, against 31.6 bench minutes for three corners in the CI run of
+commit fea0262. The new noise draws move the figures by about their
+scatter: sndr_peak 81.51 dB against 81.28, sndr_dac_mismatch 81.36 dB
+against 81.18 and dc_tone −90.52 dBFS against −96.62 at tt. dc_tone is
+the largest tone over the DC sweep, so it follows the noise sequence.
