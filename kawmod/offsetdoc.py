@@ -13,19 +13,37 @@ INTRO = [
     "Each sample runs integ1 with its drawn core extracted and every other cell from its",
     "schematic. OTA1's offset in calibration mode at code 32 (vos_cal_mv) comes from one reset",
     "and three integrating cycles. Operating points of OTA1 with the trim DAC give the bit",
-    "weights (step_mv is bit 0) and the half-step shift under CALM (shift_mv), and one of OTA2",
-    "gives its offset (vos2_mv). These decks draw their own mismatch with the sample's seed, so",
-    "they are a die of the same statistics rather than the transistors of the integ1 run.",
-    "vos_mv is OTA1's offset in normal mode at code 32. The model's calibration (kawmod_cal",
-    "with the model) searches with these figures and with the corner's worst middle-comparator",
-    "threshold from the mismatch results at both signs (code_plus, code_minus). integ1 then",
-    "runs in normal mode with each code found, in turn, under the DAC pattern of a zero input,",
-    "and the drift of x1 over two cycles gives the offset left, DAC unit mismatch included.",
-    "offset_mv is the largest over the codes (at worst_code), quantisation_mv what the trim",
-    "leaves by the model there, and dac_and_trim_mv the rest. residual_strict is 1 where the",
-    "residual run stopped on a too-small time step with reltol 1e-3 and a 20 ns step limit",
-    "and was run again with reltol 1e-4 and a 2 ns limit. A sample whose run stopped has no",
-    "figures.",
+    "weights as the steps that each bit makes about code 32 (step_mv is bit 0), the half-step",
+    "shift under CALM (shift_mv), and one of OTA2 gives its offset (vos2_mv). These decks draw",
+    "their own mismatch with the sample's seed, so they are a die of the same statistics rather",
+    "than the transistors of the integ1 run. vos_mv is OTA1's offset in normal mode at code 32.",
+    "The model's calibration (kawmod_cal with the model) searches with these figures and with",
+    "the corner's worst middle-comparator threshold from the mismatch results at both signs",
+    "(code_plus, code_minus). integ1 then runs in normal mode with each code found, in turn,",
+    "under the DAC pattern that the unit rotation gives a zero input (unit 1 high in one cycle,",
+    "units 2 and 3 in the next), and the drift of x1 over two cycles gives the offset left; each",
+    "unit is high once and low once in the two cycles, so unit mismatch cancels as it does in",
+    "the normal mode. offset_mv is the largest over the codes (at worst_code), quantisation_mv",
+    "what the trim leaves by the model there, and dac_and_trim_mv the rest. residual_strict is",
+    "1 where the residual run stopped on a too-small time step with reltol 1e-3 and a 20 ns",
+    "step limit and was run again with reltol 1e-4 and a 2 ns limit. A sample whose run stopped",
+    "has no figures.",
+]
+
+# The rest before its cause was found, from the pages that make offset and
+# make offset_cm wrote at commit a2f57f0 (schematic with the drawn core
+# extracted): the residual run held the units fixed (unit 1 high, unit 3 low)
+# and the weights were single bits from code 0.
+BEFORE = [
+    "Before: with the units held fixed in the residual run (unit 1 high, unit 3 low, unit 2",
+    "toggling) and the bit weights taken as single bits from code 0, dac_and_trim_mv had a",
+    "mean of -0.207 mV and a sigma of 0.148 mV over 60 samples, 59 of them negative (make",
+    "offset at commit a2f57f0), and -0.240 mV, 0.122 mV and 40 of 40 at the ends of the input",
+    "common mode (make offset_cm, same commit). Two causes were found (failure log): the drawn",
+    "core's units 1 and 3 differ enough that the fixed pattern reads 0.15 mV low (0.13 mV high",
+    "with the two swapped, 0.02 mV low under the rotation's pattern; tt without mismatch), and",
+    "single-bit weights summed to a step of 0.36 mV from code 31 to 32 where the same operating",
+    "points give 0.52 mV, so every code below 32 was predicted 0.18 mV too high.",
 ]
 
 
@@ -46,8 +64,9 @@ def main(arguments):
     title, lead = TITLES[target]
     text = render(title, f"make {target} (kawmod/offsetdoc.py)", command, lead + INTRO, FIGURES,
                   Path(log).read_text(), folder)
-    print(text.replace("\n## offset_cal\n", "\n" + worst_lines(Path(folder) / "spec") + "\n## offset_cal\n", 1),
-          end="")
+    spec = Path(folder) / "spec"
+    extra = worst_lines(spec) + "\n" + rest_lines(spec)
+    print(text.replace("\n## offset_cal\n", "\n" + extra + "\n## offset_cal\n", 1), end="")
 
 
 def worst_lines(spec):
@@ -63,6 +82,28 @@ def worst_lines(spec):
         note = f"; no figure from sample{'s' if len(missing) > 1 else ''} {', '.join(map(str, missing))}" if missing else ""
         lines.append(f"- {corner}: {measured[number]:.3f} mV at sample {number}, over {len(measured)} samples{note}")
     return "\n".join(lines) + "\n"
+
+
+def rest_lines(spec):
+    """Mean, spread and sign count of dac_and_trim_mv, each corner and over all, with the figures before."""
+    lines = ["## What is left besides the trim's quantisation", ""]
+    every = []
+    for corner, found in sorted(samples.collect(spec, "offset_cal").items()):
+        values = [values["dac_and_trim_mv"] for values in found.values() if "dac_and_trim_mv" in values]
+        every += values
+        lines.append(f"- {corner}: {summary(values)}")
+    lines += [f"- all corners: {summary(every)}", "", *BEFORE]
+    return "\n".join(lines) + "\n"
+
+
+def summary(values):
+    if len(values) < 2:
+        return f"{len(values)} sample{'s' if len(values) != 1 else ''} with a figure, too few for a spread"
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    negative = sum(value < 0 for value in values)
+    return (f"dac_and_trim_mv mean {mean:.3f} mV, sigma {sigma:.3f} mV, "
+            f"{negative} of {len(values)} negative")
 
 
 if __name__ == "__main__":

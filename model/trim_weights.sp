@@ -1,4 +1,11 @@
-* trim_weights: OTA1 offset for each trim bit alone, for the model
+* trim_weights: OTA1 offset for each trim bit about the mid code, for the model
+*
+* The calibration ends within a few codes of 32, so each weight is the step
+* that its bit makes there: bits 0 to 4 set one at a time on top of code 32,
+* and bit 5 from code 31 to 32. Single bits from code 0 summed to a step
+* from 31 to 32 of 0.36 mV where this deck gives 0.52 mV (tt, no mismatch,
+* operating points of this circuit run by hand; failure log), since
+* the offset is not quite linear in the trim current.
 
 vsupply vdd 0 {vdd}
 
@@ -41,7 +48,8 @@ rt5 t5_s t5 100
 rcalm calm_s calm 100
 
 .control
-* code 0
+* mid code, then each lower bit on top of it
+alter et5 gain = 1
 op
 let vos = v(vgp) - v(vgn)
 let out_cm = (v(outp) + v(outn)) / 2 - v(vcmo)
@@ -49,49 +57,61 @@ if abs(out_cm) > 50m
   echo "trim_weights: output common mode off VCMO, no figures"
   quit 1
 end
-set vos_0 = "$&vos"
-
-* each bit alone, then mid code with and without CALM
+set vos_32 = "$&vos"
 alter et0 gain = 1
 op
 let vos = v(vgp) - v(vgn)
-set vos_1 = "$&vos"
+set vos_33 = "$&vos"
 alter et0 gain = 0
 alter et1 gain = 1
 op
 let vos = v(vgp) - v(vgn)
-set vos_2 = "$&vos"
+set vos_34 = "$&vos"
 alter et1 gain = 0
 alter et2 gain = 1
 op
 let vos = v(vgp) - v(vgn)
-set vos_4 = "$&vos"
+set vos_36 = "$&vos"
 alter et2 gain = 0
 alter et3 gain = 1
 op
 let vos = v(vgp) - v(vgn)
-set vos_8 = "$&vos"
+set vos_40 = "$&vos"
 alter et3 gain = 0
 alter et4 gain = 1
 op
 let vos = v(vgp) - v(vgn)
-set vos_16 = "$&vos"
+set vos_48 = "$&vos"
 alter et4 gain = 0
-alter et5 gain = 1
+* code 31: bit 5 off, bits 0 to 4 on
+alter et5 gain = 0
+alter et0 gain = 1
+alter et1 gain = 1
+alter et2 gain = 1
+alter et3 gain = 1
+alter et4 gain = 1
 op
 let vos = v(vgp) - v(vgn)
-set vos_32 = "$&vos"
+set vos_31 = "$&vos"
+* mid code under CALM
+alter et0 gain = 0
+alter et1 gain = 0
+alter et2 gain = 0
+alter et3 gain = 0
+alter et4 gain = 0
+alter et5 gain = 1
 alter ecalm gain = 1
 op
 let vos = v(vgp) - v(vgn)
 set vos_calm = "$&vos"
 
-let w0 = $vos_1 - $vos_0
-let w1 = $vos_2 - $vos_0
-let w2 = $vos_4 - $vos_0
-let w3 = $vos_8 - $vos_0
-let w4 = $vos_16 - $vos_0
-let w5 = $vos_32 - $vos_0
+let w0 = $vos_33 - $vos_32
+let w1 = $vos_34 - $vos_32
+let w2 = $vos_36 - $vos_32
+let w3 = $vos_40 - $vos_32
+let w4 = $vos_48 - $vos_32
+* bit 5 is what makes the step from 31 to 32 with the others
+let w5 = w0 + w1 + w2 + w3 + w4 + $vos_32 - $vos_31
 let shift = $vos_calm - $vos_32
 let mid = $vos_32
 echo "trim_w0 = $&w0"

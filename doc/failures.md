@@ -169,3 +169,13 @@ The figures before come from `signoff sim signoff/kawmodulator.toml ota1_ac --co
 ## Modulator slice with the rotation cells stopped on refp
 
 With kawmod_dwa's routed cells and their three inverters between the quantizer and both DACs (a trial of spice/kawmod.sp with pins DWA_EN and RST_N, not on main), a 12-cycle mod_dc slice at tt and +0.25 V stopped at 3.917 µs on "timestep too small, trouble with node refp" (step 2.5e-21 s), at the fall of the clock generator's F2, with no select or switch enable moving. The same slice with DWA_EN low ran through, and so did the slice with RST_N released one cycle later, with the same codes as the slice without the cells (levels 1, 1, −1, 1, 1, 3, −1, 3, 3, 1, −1, 3 in thirds) and a supply of 197.0 against 196.7 µA. refp is the node on which the whole 144-cycle run at ss_cold stops without the step limit, so the stop is taken for the same solver failure at the reference, not for a fault of the cells. The cells also cost 45 to 47 % more CPU time in the slice (309 to 364 CPU-s against 206 to 250, 1,060 to 1,080 accepted points a cycle against 1,026), mostly in matrix load, since they add about 700 equations to 2,520. They stay out of the modulator runs until the refp failure is mended and their cost is paid for (12-cycle slices run by hand from signoff's mod_dc deck, reltol 1e-4, 2 ns step limit, one thread).
+
+## Offset left after calibration below the model's prediction
+
+The offset left after calibration, less what the model predicted for the trim's quantisation at the code found, was negative on 59 of 60 samples (mean −0.207 mV, sigma 0.148 mV, make offset at commit a2f57f0, schematic with the core extracted), and it grew towards the lower codes: about −0.52 mV at code 30, −0.35 at 31, −0.16 at 32 and −0.10 at 33. Runs by hand of the residual deck at tt without mismatch (from `signoff sim signoff/kawmodulator.toml offset_cal --corner tt --samples 0`) split it into three parts.
+
+- The units held fixed. The residual run kept unit 1 high and unit 3 low, with unit 2 toggling. The drawn core's units are not quite alike (the extracted top-to-bottom plate parasitic of unit 3's N side is 0.84 fF larger than unit 1's), so the fixed pattern read −0.162 mV at code 32, the pattern with units 1 and 3 swapped read +0.130 mV, and the pattern that the rotation gives a zero input (unit 1 high in one cycle, units 2 and 3 in the next) read −0.017 mV. Every unit is high once and low once in two cycles of that pattern, so static unit mismatch cancels, as it does in the normal mode. The residual run now uses it.
+- The weights of the search. The operating-point deck took each trim bit alone from code 0, and those weights summed to a step of 0.36 mV from code 31 to 32, where the same circuit makes 0.52 mV. Every code below 32 was therefore predicted 0.18 mV too high, and the model's search, which uses the same weights, chose its codes on that basis. The deck now measures each weight as the step that its bit makes about code 32 (bits 0 to 4 set on top of 32, bit 5 from 31 to 32).
+- A gain. Over codes 26 to 38 the switched run steps 0.567 mV a code, against 0.521 mV from the operating points near code 32. The switched run reads the offset at the input of the integrator, and the operating points read it at OTA1's input, so part of this is charge that the offset moves through capacitance at the virtual grounds besides Cs1; no run has separated it yet. It is symmetric about code 32, so it adds little to the mean.
+
+After both changes, `make offset` (the command on the offset page, schematic with the core extracted) gives a mean of −0.015 mV and a sigma of 0.054 mV over the 60 samples, 37 of them negative, and the worst offset left is 0.491 mV at tt against 0.762 mV before. At ff_hot the mean is still −0.059 mV, which fits the gain term, since most codes found there are 31 and 32.
