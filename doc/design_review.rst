@@ -314,8 +314,16 @@ Review of the shuffled DAC units and the model
    * - S7
      - The residual after calibration is below the model's quantisation
        on 59 of 60 samples (mean −0.21 mV).
-     - Not found yet.
-     - not built yet: offset_residual_cause in the pending list
+     - Two causes (design failure log): the residual run held the DAC
+       units fixed, and the drawn core's units 1 and 3 differ by enough to
+       read 0.15 mV low; and single-bit trim weights from code 0 made the
+       step from code 31 to 32 0.36 mV instead of 0.52 mV. The residual
+       run now takes the rotation's pattern of a zero input, under which
+       unit mismatch cancels as in the normal mode, and the weights are
+       the steps about code 32. A gain of about 9 % between the switched
+       run and the operating points is left, symmetric about code 32.
+     - fixed; mean −0.015 mV, sigma 0.054 mV, 37 of 60 negative (make
+       offset, offset page)
    * - S8
      - OTA1's part of the mismatch page predates the turned half-step
        cells.
