@@ -173,3 +173,13 @@ With kawmod_dwa's routed cells and their three inverters between the quantizer a
 ## Clock hints on nets that do not exist
 
 The loop rig's switched run gave ngspice `.nodeset` levels for the clock generator as `xrig.xclk.p1`, `xrig.xclk.p1d`, `xrig.xclk.p2` and `xrig.xclk.p2d`, but those are the generator's ports, so its nets are the rig's `p1`, `p1d`, `p2` and `p2d` (the rig passes P1, P2 and P2D out and keeps p1d inside). ngspice dropped the four hints with a warning and the run went on with the other five. `kawmod.loopbench` now builds the hints from the generator's port list and the nets on its ports, for the rig and for cal_cosim's deck alike, and fails a run whose log shows a hint dropped for a missing node. At ss_cold the operating point still comes only through the transient fallback, and cm_loops gave 91.55 and 86.47 degrees with a drift of 0.385 mV over the last two cycles (`signoff sim signoff/kawmodulator.toml cm_loops --corner ss_cold` after the change, schematic with the core extracted).
+
+## Offset left after calibration below the model's prediction
+
+The offset left after calibration, less what the model predicted for the trim's quantisation at the code found, was negative on 59 of 60 samples (mean −0.207 mV, sigma 0.148 mV, make offset at commit a2f57f0, schematic with the core extracted), and it grew towards the lower codes: about −0.52 mV at code 30, −0.35 at 31, −0.16 at 32 and −0.10 at 33. Runs by hand of the residual deck at tt without mismatch (from `signoff sim signoff/kawmodulator.toml offset_cal --corner tt --samples 0`) split it into three parts.
+
+- The units held fixed. The residual run kept unit 1 high and unit 3 low, with unit 2 toggling. The drawn core's units are not quite alike (the extracted top-to-bottom plate parasitic of unit 3's N side is 0.84 fF larger than unit 1's), so the fixed pattern read −0.162 mV at code 32, the pattern with units 1 and 3 swapped read +0.130 mV, and the pattern that the rotation gives a zero input (unit 1 high in one cycle, units 2 and 3 in the next) read −0.017 mV. Every unit is high once and low once in two cycles of that pattern, so static unit mismatch cancels, as it does in the normal mode. The residual run now uses it.
+- The weights of the search. The operating-point deck took each trim bit alone from code 0, and those weights summed to a step of 0.36 mV from code 31 to 32, where the same circuit makes 0.52 mV. Every code below 32 was therefore predicted 0.18 mV too high, and the model's search, which uses the same weights, chose its codes on that basis. The deck now measures each weight as the step that its bit makes about code 32 (bits 0 to 4 set on top of 32, bit 5 from 31 to 32).
+- A gain. Over codes 26 to 38 the switched run steps 0.567 mV a code, against 0.521 mV from the operating points near code 32. The switched run reads the offset at the input of the integrator, and the operating points read it at OTA1's input, so part of this is charge that the offset moves through capacitance at the virtual grounds besides Cs1; no run has separated it yet. It is symmetric about code 32, so it adds little to the mean.
+
+After both changes, `make offset` (the command on the offset page, schematic with the core extracted) gives a mean of −0.015 mV and a sigma of 0.054 mV over the 60 samples, 37 of them negative, and the worst offset left is 0.491 mV at tt against 0.762 mV before. At ff_hot the mean is still −0.059 mV, which fits the gain term, since most codes found there are 31 and 32.
