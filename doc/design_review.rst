@@ -60,8 +60,9 @@ Serious findings
      - trim bench (trim_calm_shift, -0.499 steps at tt); cal_tb, where
        every case ends on the nearest code; offset_cal over every sample
        at every corner, in CI.
-     - fixed; offset_cal 0.762 mV at worst over 60 samples (make offset,
-       the same bench as CI)
+     - fixed; offset_cal 0.491 mV at worst over 60 samples (make offset,
+       the same bench as CI, with the residual run under the rotation's
+       DAC pattern)
    * - DR5
      - With only Cs1 parked, C2d keeps following the quantizer and the sign
        of x2 stops tracking the offset.
@@ -83,8 +84,8 @@ Serious findings
        model's search, the residual of integ1 in normal mode with each
        searched code; 20 samples at three corners in CI. `make offset_cm`
        runs ff_hot with the input common mode at 0.5 V and 0.7 V.
-     - built; met on all 60 samples, 0.762 mV at worst (make offset), and
-       on all 40 at the ends of the input common mode, 0.563 mV at worst
+     - built; met on all 60 samples, 0.491 mV at worst (make offset), and
+       on all 40 at the ends of the input common mode, 0.374 mV at worst
        (make offset_cm)
    * - DR7
      - DAC unit mismatch lowers peak SNDR below 78 dB on about one die in
