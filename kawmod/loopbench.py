@@ -254,7 +254,8 @@ def switched_levels(folder, header, netlist, environment):
                                           *bench_text(BENCHES / "loop_tran.sp")], environment)
     check_hints(text, "loop_tran.log")
     levels = figures(text)
-    wanted = ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", *(f"tran_{name}_drift_mv" for name in DRIFTS))
+    wanted = ("tran_cycles", "tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2",
+              *(f"tran_{name}_drift_mv" for name in DRIFTS))
     if missing := [name for name in wanted if name not in levels]:
         raise BenchError(f"loop_tran.log: no value of {', '.join(missing)}")
     levels["tran_drift_mv"] = check_drift(levels)
@@ -370,8 +371,9 @@ def report(name, folder, levels, ac):
             results[f"{probe}_pm_deg"] = loop.worst(margins)
     if name == "ota1_ac":
         results |= operating_point(levels, ac)
-    if "tran_drift_mv" in levels:
-        results["tran_drift_mv"] = levels["tran_drift_mv"]
+    for key in ("tran_drift_mv", "tran_cycles"):
+        if key in levels:
+            results[key] = levels[key]
     return results
 
 

@@ -96,7 +96,7 @@ def run(folder, header, netlist, environment, name="noise"):
     if "out_cm_mv" not in found:
         raise BenchError(f"{name}.log: no out_cm_mv")
     return terms | {"out_cm_mv": found["out_cm_mv"], "resistor_kelvin": kelvin, "rppd_count": count,
-                    "tran_drift_mv": levels["tran_drift_mv"]}
+                    "tran_drift_mv": levels["tran_drift_mv"], "tran_cycles": levels["tran_cycles"]}
 
 
 def main():
@@ -110,6 +110,7 @@ def main():
     print(f"rppd_count = {terms['rppd_count']}")
     print(f"resistor_kelvin = {terms['resistor_kelvin']:.1f}")
     print(f"tran_drift_mv = {terms['tran_drift_mv']:.3f}")
+    print(f"tran_cycles = {terms['tran_cycles']:g}")
     noise.report(terms, "extracted core")
     return 0
 

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -244,3 +245,52 @@ def test_dropped_hints_fail():
     with pytest.raises(loopbench.BenchError, match=r"xrig\.xclk\.p1, xrig\.xclk\.p2d"):
         loopbench.check_hints(log, "loop_tran.log")
     loopbench.check_hints("Note: Starting dynamic gmin stepping\n", "loop_tran.log")
+
+
+def _control_block():
+    text = (loopbench.BENCHES / "loop_tran.sp").read_text()
+    return text[text.index(".control"):]
+
+
+def test_early_stop_bound_is_the_refused_drift():
+    # the deck stops where kawmod.loopbench would accept the run, never earlier
+    calm = re.search(r"let calm = (.*)", _control_block())[1]
+    bounds = re.findall(r"_drift_mv <= (\S+?)\)", calm)
+    assert sorted(re.findall(r"(\w+)_drift_mv <=", calm)) == sorted(loopbench.DRIFTS)
+    assert [float(bound) for bound in bounds] == [loopbench.DRIFT_LIMIT_MV] * len(loopbench.DRIFTS)
+
+
+# The control block of loop_tran.sp on sources in place of the rig: x1's
+# common mode settles as exp(-t / tau), the other levels stand still.
+NAMES = {"xrig.xint1.xcore.vgp": "vg", "xrig.xint1.xcore.vgn": "vg", "xrig.xint1.xcore.cmc": "cm",
+         "xrig.x2load_p": "cm", "xrig.x2load_n": "cm", "xrig.xint2.cmc": "cm"}
+
+
+def _stopped_at(tmp_path, tau):
+    block = _control_block()
+    for name, source in NAMES.items():
+        block = block.replace(name, source)
+    deck = tmp_path / "stop.sp"
+    deck.write_text("control block of loop_tran on sources\n"
+                    "vdd vdd 0 1.2\nvp2 p2 0 pulse(1.2 0 10n 1n 1n 380n 781.25n)\n"
+                    f"vx1p x1p 0 exp(0.6 1.0 0 1n 0 {tau})\nvx1n x1n 0 0.6\nvvg vg 0 0.3\nvcm cm 0 0.3\n"
+                    ".tran 0.5n 36.8u 0 2n\n" + block + ".end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = loopbench.figures(done.stdout)
+    return found["tran_cycles"], found["tran_out1_drift_mv"]
+
+
+def test_run_stops_at_two_calm_checkpoints(tmp_path):
+    # settled to well under 1 mV in two cycles by the 16th: read at the 20th
+    cycles, drift = _stopped_at(tmp_path, "2u")
+    assert cycles == 20 and drift <= loopbench.DRIFT_LIMIT_MV
+
+
+def test_run_that_never_settles_goes_to_48_cycles(tmp_path):
+    # x1's common mode still 0.14 V from its end at 37 us with tau 100 us: still moving, so the whole run, and the bench refuses it
+    cycles, drift = _stopped_at(tmp_path, "100u")
+    assert cycles == 48 and drift > loopbench.DRIFT_LIMIT_MV
+    levels = LEVELS | {"tran_out1_drift_mv": drift}
+    with pytest.raises(loopbench.BenchError, match="still drifts"):
+        loopbench.check_drift(levels)

@@ -80,7 +80,7 @@ def fake_bench(monkeypatch, tmp_path, noise_log):
         return noise_log
 
     monkeypatch.setattr(noisebench, "run_deck", fake_deck)
-    monkeypatch.setattr(noisebench, "rig_parts", lambda *arguments: ({"tran_drift_mv": 0.4}, []))
+    monkeypatch.setattr(noisebench, "rig_parts", lambda *arguments: ({"tran_drift_mv": 0.4, "tran_cycles": 24}, []))
     return netlist
 
 
