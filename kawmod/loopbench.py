@@ -52,7 +52,8 @@ BIAS_NODES = ("nbias", "pbias", "ncas", "ncas_mid", "start", "degen")
 # The switched run's levels close about a quarter of their remaining
 # distance every two cycles at ss_cold, so a level still lies about three
 # times its last two-cycle drift from where it ends. 1 mV keeps that within
-# about 3 mV, under a third of ota1_ac_op's 10 mV.
+# about 3 mV, under a third of ota1_ac_op's 10 mV. loop_tran.sp stops its
+# run early on the same bound.
 DRIFT_LIMIT_MV = 1.0
 DRIFTS = {"vg1": "int1's virtual-ground common mode", "out1": "x1's common mode", "cc1": "int1's CMFB voltage"}
 

@@ -286,3 +286,24 @@ commit fea0262. The new noise draws move the figures by about their
 scatter: sndr_peak 81.51 dB against 81.28, sndr_dac_mismatch 81.36 dB
 against 81.18 and dc_tone −90.52 dBFS against −96.62 at tt. dc_tone is
 the largest tone over the DC sweep, so it follows the noise sequence.
+
+## The switched run stops once settled
+
+The loop rig's switched run is now read every four cycles from the 16th,
+and it stops at the first checkpoint where no level has moved more than the
+drift bound (1 mV over two cycles) there and at the checkpoint before. A run
+that never gets there goes on to the 48th cycle, as before, and the bench
+prints tran_cycles. In cm_loops runs that printed every checkpoint to the
+48th (`signoff sim signoff/kawmodulator.toml cm_loops` at each corner,
+schematic with the core extracted), the run would stop at the 24th cycle at
+tt and the 28th at ff_hot, where int1's virtual-ground common mode lay
+1.4 mV and about 0.6 mV from its level at the 48th and x1's common mode and
+int1's CMFB voltage within 0.1 mV. ss_cold still runs all 48 cycles,
+because its operating point comes from the transient fallback (design
+failure log). The loop benches run this deck at every corner, so the
+switched run's cycles over three corners fall from 144 to 100.
+
+ota1_ac at tt then took 7.5 CPU minutes against 12.6 with 48 cycles, with
+the same loop figures to the printed digit and ota1_ac_op 1.883 mV against
+1.917 mV in the CI run of fea0262 (signoff sim of ota1_ac at tt beside
+five other runs).
