@@ -52,7 +52,8 @@ BIAS_NODES = ("nbias", "pbias", "ncas", "ncas_mid", "start", "degen")
 # The switched run's levels close about a quarter of their remaining
 # distance every two cycles at ss_cold, so a level still lies about three
 # times its last two-cycle drift from where it ends. 1 mV keeps that within
-# about 3 mV, under a third of ota1_ac_op's 10 mV.
+# about 3 mV, under a third of ota1_ac_op's 10 mV. loop_tran.sp stops its
+# run early on the same bound.
 DRIFT_LIMIT_MV = 1.0
 DRIFTS = {"vg1": "int1's virtual-ground common mode", "out1": "x1's common mode", "cc1": "int1's CMFB voltage"}
 
@@ -254,7 +255,8 @@ def switched_levels(folder, header, netlist, environment):
                                           *bench_text(BENCHES / "loop_tran.sp")], environment)
     check_hints(text, "loop_tran.log")
     levels = figures(text)
-    wanted = ("tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2", *(f"tran_{name}_drift_mv" for name in DRIFTS))
+    wanted = ("tran_cycles", "tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2",
+              *(f"tran_{name}_drift_mv" for name in DRIFTS))
     if missing := [name for name in wanted if name not in levels]:
         raise BenchError(f"loop_tran.log: no value of {', '.join(missing)}")
     levels["tran_drift_mv"] = check_drift(levels)
@@ -370,8 +372,9 @@ def report(name, folder, levels, ac):
             results[f"{probe}_pm_deg"] = loop.worst(margins)
     if name == "ota1_ac":
         results |= operating_point(levels, ac)
-    if "tran_drift_mv" in levels:
-        results["tran_drift_mv"] = levels["tran_drift_mv"]
+    for key in ("tran_drift_mv", "tran_cycles"):
+        if key in levels:
+            results[key] = levels[key]
     return results
 
 
