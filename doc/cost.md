@@ -297,7 +297,7 @@ prints tran_cycles. In cm_loops runs that printed every checkpoint to the
 48th (`signoff sim signoff/kawmodulator.toml cm_loops` at each corner,
 schematic with the core extracted), the run would stop at the 24th cycle at
 tt and the 28th at ff_hot, where int1's virtual-ground common mode lay
-1.4 mV and about 0.6 mV from its level at the 48th and x1's common mode and
+1.4 mV and 0.7 mV from its level at the 48th and x1's common mode and
 int1's CMFB voltage within 0.1 mV. ss_cold still runs all 48 cycles,
 because its operating point comes from the transient fallback (design
 failure log). The loop benches run this deck at every corner, so the
