@@ -183,3 +183,14 @@ The offset left after calibration, less what the model predicted for the trim's 
 - A gain. Over codes 26 to 38 the switched run steps 0.567 mV a code, against 0.521 mV from the operating points near code 32. The switched run reads the offset at the input of the integrator, and the operating points read it at OTA1's input, so part of this is charge that the offset moves through capacitance at the virtual grounds besides Cs1; no run has separated it yet. It is symmetric about code 32, so it adds little to the mean.
 
 After both changes, `make offset` (the command on the offset page, schematic with the core extracted) gives a mean of −0.015 mV and a sigma of 0.054 mV over the 60 samples, 37 of them negative, and the worst offset left is 0.491 mV at tt against 0.762 mV before. At ff_hot the mean is still −0.059 mV, which fits the gain term, since most codes found there are 31 and 32.
+
+## Loop rig's operating point at ss_cold (open)
+
+At ss_cold the loop rig's switched run still reaches its operating point only through ngspice's transient fallback. Dynamic gmin stepping stalls, true gmin stepping stops on a singular matrix at the internal node of the bias cell's rhigh resistor xrd2, and source stepping stalls at half the supply. The fallback drops every `.ic`, so x1 starts at 0.70 and 0.66 V, int1's virtual grounds at 0.67 V and its CMFB voltage at 0.18 V, and the run needs all 48 cycles to settle, where tt and ff_hot settle in 24 and 28. The singular resistor node is a symptom: it appears once gmin stepping has already driven the divider far from its levels. Decks that stop after the operating point (the ss_cold deck of `signoff sim signoff/kawmodulator.toml cm_loops`, with `.tran 0.5n 1n` in place of the run, so that the `.ic` clamps apply) showed the following.
+
+- The operating point converges with int1 taken out, with int2 taken out, and with the clamps on x1 dropped, but not with int1's output clamps and int2 in the same deck.
+- With the clamps on x1 dropped, x1 settles at 0.97 V, because OTA1 with its trim at the rig's code puts x1 at VCMO only when its CMFB voltage lies 3.6 mV above the seed run's VBC1 (0.3288 V against 0.3252 V). Clamping the CMFB voltage at that balance did not help, with or without the clamps on x1.
+- `.nodeset` levels on the trim DAC's bias loop, and a common-mode loop acting only at the start in place of the clamps, did not help either.
+- Dropping the clamps on x1 in the whole run made the operating point converge at every corner, without the fallback, but the levels then moved 11 to 18 mV over two cycles at the 16th cycle at all three corners, against 0.6 to 2.3 mV at tt and ff_hot with the clamps, because x1 starts near the supply. The clamps therefore stay.
+
+No link between the two integrators at DC has been found besides the bias cell's currents, VCMO and VCMI, which int2's reset switches hold at its clamped virtual grounds. The run at ss_cold keeps its 48 cycles until the cause is found.
