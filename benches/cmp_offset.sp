@@ -51,8 +51,10 @@ cd2b d2b 0 30f
 * The clock generator's operating point fails at ss_cold without hints; the
 * levels are those of CLK high (phi1), which the DC value of vclk holds
 * (.nodeset takes numbers only, and 1.1 V is a hint near every supply).
-.nodeset v(xclk.clkb)=0 v(xclk.a1)=1.1 v(xclk.p1)=1.1 v(xclk.p1d)=1.1 v(xclk.f1)=1.1
-+ v(xclk.a2)=0 v(xclk.p2)=0 v(xclk.p2d)=0 v(xclk.f2)=0
+* The generator's outputs are its ports, so their hints go on the nets they
+* drive here; ngspice drops a hint on xclk.p1 as a node that does not exist.
+.nodeset v(xclk.clkb)=0 v(xclk.a1)=1.1 v(p1)=1.1 v(p1d)=1.1 v(xclk.f1)=1.1
++ v(xclk.a2)=0 v(p2)=0 v(p2d)=0 v(xclk.f2)=0
 * The project's reltol of 1e-4 stays: with 1e-3 one run in six stopped on a
 * too-small time step in the clock generator at a rise of CLK.
 .tran 1n 45.1u 0 20n

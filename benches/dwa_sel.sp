@@ -12,8 +12,10 @@ xclk vdd 0 clk p1 p1d p2 p2d lat p1b p1db p2b clkgen
 * The clock generator's operating point fails at ss_cold without hints; the
 * levels are those of CLK low, where the clock source starts
 * (.nodeset takes numbers only, and 1.1 V is a hint near every supply).
-.nodeset v(xclk.clkb)=1.1 v(xclk.a1)=0 v(xclk.p1)=0 v(xclk.p1d)=0 v(xclk.f1)=0
-+ v(xclk.a2)=1.1 v(xclk.p2)=1.1 v(xclk.p2d)=1.1 v(xclk.f2)=1.1
+* The generator's outputs are its ports, so their hints go on the nets they
+* drive here; ngspice drops a hint on xclk.p1 as a node that does not exist.
+.nodeset v(xclk.clkb)=1.1 v(xclk.a1)=0 v(p1)=0 v(p1d)=0 v(xclk.f1)=0
++ v(xclk.a2)=1.1 v(p2)=1.1 v(p2d)=1.1 v(xclk.f2)=1.1
 cp1 p1 0 0.5p
 cp1d p1d 0 0.5p
 cp2 p2 0 0.5p

@@ -294,3 +294,26 @@ def test_run_that_never_settles_goes_to_48_cycles(tmp_path):
     levels = LEVELS | {"tran_out1_drift_mv": drift}
     with pytest.raises(loopbench.BenchError, match="still drifts"):
         loopbench.check_drift(levels)
+
+
+def _hints(text):
+    """Node names of every .nodeset and .ic in a deck."""
+    return [name.lower() for line in loopbench._joined(text).split("\n")
+            if re.match(r"\.(nodeset|ic)\b", line, re.I) for name in re.findall(r"v\(([^)]+)\)", line)]
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")
+                                        if re.search(r"(?im)^\.(nodeset|ic)\b.*xclk\.", path.read_text())))
+def test_bench_clock_hints_name_inner_nets(deck):
+    # a hint on one of the generator's ports names no node, so ngspice drops it with only a warning
+    ports, nets = _clkgen()
+    text = (ROOT / "benches" / deck).read_text()
+    on_deck = _instance(text, "xclk")
+    elements = {word.lower() for line in loopbench._joined(text).split("\n")
+                if line[:1].isalpha() for word in line.split()[1:]}
+    for name in _hints(text):
+        if name.startswith("xclk."):
+            node = name.split(".", 1)[1]
+            assert node not in ports and node in nets, f"{deck}: {name} is no inner net of clkgen"
+        elif "." not in name:
+            assert name in elements or name in on_deck, f"{deck}: no net {name}"

@@ -183,3 +183,7 @@ The offset left after calibration, less what the model predicted for the trim's 
 - A gain. Over codes 26 to 38 the switched run steps 0.567 mV a code, against 0.521 mV from the operating points near code 32. The switched run reads the offset at the input of the integrator, and the operating points read it at OTA1's input, so part of this is charge that the offset moves through capacitance at the virtual grounds besides Cs1; no run has separated it yet. It is symmetric about code 32, so it adds little to the mean.
 
 After both changes, `make offset` (the command on the offset page, schematic with the core extracted) gives a mean of −0.015 mV and a sigma of 0.054 mV over the 60 samples, 37 of them negative, and the worst offset left is 0.491 mV at tt against 0.762 mV before. At ff_hot the mean is still −0.059 mV, which fits the gain term, since most codes found there are 31 and 32.
+
+## Clock hints on the generator's ports in four benches
+
+cmp_decide, cmp_offset, dacunit_sel and dwa_sel gave their clock generator's `.nodeset` levels as `xclk.p1`, `xclk.p1d`, `xclk.p2` and `xclk.p2d`, the same slip as the loop rig's: those are the generator's ports, which have no inner nodes of that name, so ngspice dropped the four hints with only a warning and kept the other five. The hints now go on the nets that the ports drive in each deck, and a unit test refuses any bench hint on `xclk.` that is not one of the generator's inner nets. At tt and ss_cold the three of them that the sign-off runs reached their operating points by dynamic gmin stepping, with no hint dropped, and every row moved by at most the last printed digit (cmp_decision 2.594 and 3.356 ns against 2.592 and 3.351 ns in the CI run of fea0262; `signoff sim signoff/kawmodulator.toml cmp_decide dacunit_sel dwa_sel --corner ss_cold,tt`, schematic). cmp_offset runs only in the mismatch set and was not rerun.
