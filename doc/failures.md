@@ -194,3 +194,7 @@ At ss_cold the loop rig's switched run still reaches its operating point only th
 - Dropping the clamps on x1 in the whole run made the operating point converge at every corner, without the fallback, but the levels then moved 11 to 18 mV over two cycles at the 16th cycle at all three corners, against 0.6 to 2.3 mV at tt and ff_hot with the clamps, because x1 starts near the supply. The clamps therefore stay.
 
 No link between the two integrators at DC has been found besides the bias cell's currents, VCMO and VCMI, which int2's reset switches hold at its clamped virtual grounds. The run at ss_cold keeps its 48 cycles until the cause is found.
+
+## Clock hints on the generator's ports in four benches
+
+cmp_decide, cmp_offset, dacunit_sel and dwa_sel gave their clock generator's `.nodeset` levels as `xclk.p1`, `xclk.p1d`, `xclk.p2` and `xclk.p2d`, the same slip as the loop rig's: those are the generator's ports, which have no inner nodes of that name, so ngspice dropped the four hints with only a warning and kept the other five. The hints now go on the nets that the ports drive in each deck, and a unit test refuses any bench hint on `xclk.` that is not one of the generator's inner nets. At tt and ss_cold the three of them that the sign-off runs reached their operating points by dynamic gmin stepping, with no hint dropped, and every row moved by at most the last printed digit (cmp_decision 2.594 and 3.356 ns against 2.592 and 3.351 ns in the CI run of fea0262; `signoff sim signoff/kawmodulator.toml cmp_decide dacunit_sel dwa_sel --corner ss_cold,tt`, schematic). cmp_offset runs only in the mismatch set and was not rerun.
