@@ -330,7 +330,9 @@ Review of the shuffled DAC units and the model
        cells.
      - make mismatch-bench MISMATCH_BENCH=ota1_offset, about 150 CPU
        minutes.
-     - not built yet: mismatch_ota1_rerun in the pending list
+     - fixed; every one of the 60 samples now reads the same calibration-mode
+       offset as the offset page for the same seed, and ota1_offset_spare is
+       29.11 steps at worst (ff_hot sample 2)
    * - S9
      - The README's and the datasheet's tables came from a run without
        model figures.
