@@ -18,6 +18,12 @@ xrig vdd vin x2 vdd d1 0 rst 0 0 0 0 0 0 vdd x1p x1n p1 p2 p2d integ1_rig
 
 .include integ1_rig_start.sp
 
+* Hint on int1's VBC, which lies between 0.26 and 0.33 V at the three corners.
+* At ss_cold the operating point comes from ngspice's transient fallback, and
+* without the hint it once left this node near -0.9 V, so x1 was still
+* drifting when it was read.
+.nodeset v(xrig.xint1.xcore.vbc)=0.3
+
 .save v(x1p) v(x1n)
 * Off switches leave the sampling plates without a DC path in the operating point.
 .option rshunt=1e15

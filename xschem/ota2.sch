@@ -16,12 +16,12 @@ C {lab_pin.sym} -920 -520 0 0 {name=l5 lab=IB}
 C {lab_pin.sym} -880 -550 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} -880 -490 0 1 {name=l7 lab=VBC}
 C {lab_pin.sym} -880 -520 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -400 0 0 {name=MNBC l=10u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -400 0 0 {name=MNBC l=20u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -920 -400 0 0 {name=l9 lab=VBC}
 C {lab_pin.sym} -880 -430 0 1 {name=l10 lab=VBC}
 C {lab_pin.sym} -880 -370 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -880 -400 0 1 {name=l12 lab=VSS}
-T {VBC: sink replica at 4 uA, the balance point of CMC} -840 -410 0 0 0.2 0.2 {}
+T {VBC: sink replica at 4 uA, the balance point of CMC. Its length follows MN1A and MN2A, since a 10u replica left the output common mode 25 to 40 mV low} -840 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -270 0 0 {name=MPBN l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -920 -270 0 0 {name=l13 lab=IB}
 C {lab_pin.sym} -880 -300 0 1 {name=l14 lab=VDD}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 680 -380 0 0 {name=l65 lab=VCN}
 C {lab_pin.sym} 720 -410 0 1 {name=l66 lab=OUTP}
 C {lab_pin.sym} 720 -350 0 1 {name=l67 lab=FN}
 C {lab_pin.sym} 720 -380 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -230 0 0 {name=MN1A l=10u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -230 0 0 {name=MN1A l=20u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -230 0 0 {name=l69 lab=VBC}
 C {lab_pin.sym} 320 -260 0 1 {name=l70 lab=FP}
 C {lab_pin.sym} 320 -200 0 1 {name=l71 lab=VSS}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 430 -230 0 0 {name=l73 lab=CMC}
 C {lab_pin.sym} 470 -260 0 1 {name=l74 lab=FP}
 C {lab_pin.sym} 470 -200 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 470 -230 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -230 0 0 {name=MN2A l=10u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -230 0 0 {name=MN2A l=20u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 630 -230 0 0 {name=l77 lab=VBC}
 C {lab_pin.sym} 670 -260 0 1 {name=l78 lab=FN}
 C {lab_pin.sym} 670 -200 0 1 {name=l79 lab=VSS}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 780 -230 0 0 {name=l81 lab=CMC}
 C {lab_pin.sym} 820 -260 0 1 {name=l82 lab=FN}
 C {lab_pin.sym} 820 -200 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 -230 0 1 {name=l84 lab=VSS}
-T {12 uA a side; 180 um2 and strong inversion keep the sinks at about 0.3 mV input-referred} 860 -240 0 0 0.2 0.2 {}
+T {12 uA a side. MN1A and MN2A are 24u/20u because the sinks carried most of the offset. MN1B and MN2B stay at 6u/10u to keep the load on CMC} 860 -240 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1200 -780 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1200 -760 0 0 {name=p3 lab=INP}

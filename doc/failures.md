@@ -194,3 +194,32 @@ At ss_cold the loop rig's switched run still reaches its operating point only th
 - Dropping the clamps on x1 in the whole run made the operating point converge at every corner, without the fallback, but the levels then moved 11 to 18 mV over two cycles at the 16th cycle at all three corners, against 0.6 to 2.3 mV at tt and ff_hot with the clamps, because x1 starts near the supply. The clamps therefore stay.
 
 No link between the two integrators at DC has been found besides the bias cell's currents, VCMO and VCMI, which int2's reset switches hold at its clamped virtual grounds. The run at ss_cold keeps its 48 cycles until the cause is found.
+
+## OTA2 offset over its row
+
+OTA2's input-referred offset spread with a sigma of 0.515, 0.540 and 0.461 mV at tt, ss_cold and ff_hot over 20 samples, against the 0.5 mV of ota2_offset (make mismatch, schematic). We ran the bench's operating point by hand at ss_cold for 100 seeds, each time with the kit's mismatch left on in one group of OTA2's devices and switched off (`mm_ok=0`) in every other device of the deck (ngspice on the deck that signoff sim wrote, schematic).
+
+| Devices with mismatch | Sigma (mV) |
+|---|---|
+| all | 0.524 |
+| sinks MN1A, MN1B, MN2A, MN2B | 0.418 |
+| MN1A and MN2A alone (gates on VBC) | 0.287 |
+| MN1B and MN2B alone (gates on CMC) | 0.193 |
+| pair MP1, MP2 | 0.244 |
+| top sources MP5, MP6 | 0.156 |
+| cascodes MP7, MP8, MN3, MN4 | 0.049 |
+| every other device (bias branches, bias cell) | 0 |
+
+The sinks carried two thirds of the variance. At ss_cold each side's sinks have the same gm as a pair device (104 against 105 µS in the operating point of sample 1), since they carry twice its current at half its gm/Id, and the kit's NMOS threshold mismatch is 3.9 mV·µm against 2.2 mV·µm for the PMOS.
+
+MN1A and MN2A are now 24u/20u in place of 12u/10u, four times the area at the same W/L, and the replica MNBC that sets VBC went from 6u/10u to 12u/20u with them. With the replica left at 10u, the 20u sinks drew more than three times its current at VBC, and the bench's output common mode sat 23 to 38 mV below VCMO on average. MN1B and MN2B keep 6u/10u because their gates are the CMFB node CMC, where more gate capacitance would shrink the share of an output step that Cc passes on. The pair and the top sources are unchanged.
+
+| Corner | Sigma before (mV) | Sigma now (mV) | Output common mode before (mV) | Output common mode now (mV) |
+|---|---|---|---|---|
+| tt | 0.515 | 0.424 | -3.1 | 4.6 |
+| ss_cold | 0.540 | 0.434 | -0.3 | 10.1 |
+| ff_hot | 0.461 | 0.391 | -6.4 | -2.6 |
+
+The output common mode is the bench's mean over the 20 samples. Both columns come from `signoff sim signoff/mismatch/mismatch.toml ota2_offset --corner tt,ss_cold,ff_hot -j 3` on the schematic before and after the change, and the run after it is the one on the mismatch page.
+
+The larger sinks moved resonator_g's operating point at ss_cold, which ngspice reaches only through its transient fallback. The fallback left int1's VBC at -0.92 V, x1 was still drifting when it was read, and g read 59440 ppm. The bench now gives ngspice a `.nodeset` of 0.3 V on that node, and g reads 840.9, 833.9 and 847.7 ppm at tt, ss_cold and ff_hot (840.9, 833.7 and 847.6 in the CI run of commit fea0262). integ1_step at ss_cold, which reaches its operating point the same way, needed no hint and gave 167.7 ns, 250.4 mV and 373.0 mV of tail headroom (167.7, 250.4 and 372.9 in that CI run, `signoff sim signoff/kawmodulator.toml integ1_step --corner ss_cold`, schematic with the core extracted). In ota2_ac the phase margin is 82.99, 83.04 and 81.55 degrees (83.17, 83.21 and 82.82 in that CI run), the DC gain 57.2, 58.3 and 51.7 dB and the unity-gain frequency 24.4, 19.6 and 28.7 MHz (`signoff sim signoff/kawmodulator.toml ota2_ac resonator_g --corner tt,ss_cold,ff_hot -j 3`, then resonator_g alone after the hint, schematic with the core extracted).

@@ -9,12 +9,13 @@ codes 32, 0 and 63 (one reset and three integrating cycles each), the three
 comparators' trip points from a clocked ramp, and OTA2's offset from an
 operating point.
 The cmp_offset rows and section come from a later run of that bench alone, `signoff sim signoff/mismatch/mismatch.toml cmp_offset --corner tt,ss_cold,ff_hot -j 2 --out build/mismatch_cmp_offset`, and the rest of the page from the run above.
+The ota2_offset rows and section come from a later run of that bench alone, `signoff sim signoff/mismatch/mismatch.toml ota2_offset --corner tt,ss_cold,ff_hot -j 3 --out build/mismatch_ota2_offset`, and the rest of the page from the run above.
 
 ## Rows
 
 - row ota1_offset_spare, met on the schematic: 29.9266 steps (at least 2) at ss_cold sample 4; 60 values from 29.927 to 31.485
-- row ota2_offset, missed on the schematic: 0.5400711 mV (at most 0.5) at ss_cold, sigma of 20 samples; 3 values from 0.46075 to 0.54007, 2 outside
 - row cmp_offset, not measured: 2 of 60 runs gave no value: at ss_cold sample 14, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43187e-05, timestep = 2.5e-20: trouble with node "xclk.a2", run simulation(s) aborted and 1 more; see build/mismatch_cmp_offset/spec/cmp_offset/ss_cold_sample_14/run.log
+- row ota2_offset, met on the schematic: 0.4343614 mV (at most 0.5) at ss_cold, sigma of 20 samples; 3 values from 0.39084 to 0.43436
 
 ## ota1_offset
 
@@ -176,74 +177,74 @@ The cmp_offset rows and section come from a later run of that bench alone, `sign
 
 | Sample | vos_mv |
 |---|---|
-| 1 | -0.2433 |
-| 2 | 0.4231 |
-| 3 | 0.3061 |
-| 4 | -0.2076 |
-| 5 | 0.03373 |
-| 6 | 0.3165 |
-| 7 | -0.7393 |
-| 8 | -0.1151 |
-| 9 | 0.004606 |
-| 10 | -0.5461 |
-| 11 | -0.01185 |
-| 12 | -0.2525 |
-| 13 | 0.6878 |
-| 14 | 0.09351 |
-| 15 | -0.6149 |
-| 16 | -0.3996 |
-| 17 | -0.06415 |
-| 18 | 0.5635 |
-| 19 | -0.9603 |
-| 20 | -0.8368 |
+| 1 | -0.1723 |
+| 2 | 0.2483 |
+| 3 | 0.3895 |
+| 4 | -0.2193 |
+| 5 | -0.1823 |
+| 6 | 0.185 |
+| 7 | -0.4921 |
+| 8 | -0.1977 |
+| 9 | -0.1864 |
+| 10 | -0.4277 |
+| 11 | 0.1126 |
+| 12 | -0.1358 |
+| 13 | 0.615 |
+| 14 | 0.06775 |
+| 15 | -0.4304 |
+| 16 | -0.2734 |
+| 17 | -0.378 |
+| 18 | 0.3426 |
+| 19 | -0.8354 |
+| 20 | -0.9095 |
 
 ### ss_cold
 
 | Sample | vos_mv |
 |---|---|
-| 1 | -0.2315 |
-| 2 | 0.6147 |
-| 3 | 0.3596 |
-| 4 | -0.1546 |
-| 5 | 0.0287 |
-| 6 | 0.3135 |
-| 7 | -0.8103 |
-| 8 | -0.1638 |
-| 9 | 0.1242 |
-| 10 | -0.632 |
-| 11 | 0.128 |
-| 12 | -0.5381 |
-| 13 | 0.8347 |
-| 14 | 0.1343 |
-| 15 | -0.7907 |
-| 16 | -0.4926 |
-| 17 | 0.146 |
-| 18 | 0.6932 |
-| 19 | -0.9188 |
-| 20 | -0.8805 |
+| 1 | -0.1535 |
+| 2 | 0.3825 |
+| 3 | 0.4619 |
+| 4 | -0.1762 |
+| 5 | -0.2356 |
+| 6 | 0.1618 |
+| 7 | -0.5263 |
+| 8 | -0.233 |
+| 9 | -0.1449 |
+| 10 | -0.4982 |
+| 11 | 0.1974 |
+| 12 | -0.3066 |
+| 13 | 0.7443 |
+| 14 | 0.07851 |
+| 15 | -0.5392 |
+| 16 | -0.3276 |
+| 17 | -0.2871 |
+| 18 | 0.4471 |
+| 19 | -0.7913 |
+| 20 | -0.9184 |
 
 ### tt
 
 | Sample | vos_mv |
 |---|---|
-| 1 | -0.2444 |
-| 2 | 0.5414 |
-| 3 | 0.3571 |
-| 4 | -0.1511 |
-| 5 | 0.04083 |
-| 6 | 0.3198 |
-| 7 | -0.7907 |
-| 8 | -0.1453 |
-| 9 | 0.1051 |
-| 10 | -0.6491 |
-| 11 | 0.08275 |
-| 12 | -0.4177 |
-| 13 | 0.7737 |
-| 14 | 0.09694 |
-| 15 | -0.729 |
-| 16 | -0.4553 |
-| 17 | 0.09711 |
-| 18 | 0.6624 |
-| 19 | -0.9572 |
-| 20 | -0.8564 |
+| 1 | -0.1738 |
+| 2 | 0.3376 |
+| 3 | 0.4539 |
+| 4 | -0.1556 |
+| 5 | -0.2136 |
+| 6 | 0.1761 |
+| 7 | -0.5082 |
+| 8 | -0.2182 |
+| 9 | -0.1115 |
+| 10 | -0.5341 |
+| 11 | 0.1836 |
+| 12 | -0.2375 |
+| 13 | 0.694 |
+| 14 | 0.05709 |
+| 15 | -0.5123 |
+| 16 | -0.2962 |
+| 17 | -0.2835 |
+| 18 | 0.438 |
+| 19 | -0.824 |
+| 20 | -0.9141 |
 
