@@ -50,12 +50,12 @@ def document(log_text, out):
     return render("Mismatch", "make mismatch (kawmod/mismatchdoc.py)", COMMAND, intro, FIGURES, log_text, out)
 
 
-def bench_command(bench):
+def bench_command(bench, jobs=2):
     return (f"signoff sim signoff/mismatch/mismatch.toml {bench} "
-            f"--corner tt,ss_cold,ff_hot -j 2 --out build/mismatch_{bench}")
+            f"--corner tt,ss_cold,ff_hot -j {jobs} --out build/mismatch_{bench}")
 
 
-def update(page, bench, log_text, out):
+def update(page, bench, log_text, out, jobs=2):
     """The page with one bench's rows and section taken from a run of that bench alone.
 
     Every other row and section keeps the figures of the run that made the page.
@@ -79,7 +79,7 @@ def update(page, bench, log_text, out):
     own = {line.split(",")[0] for line in rows}
     kept = [line for line in old_rows.strip().splitlines() if line[2:].split(",")[0] not in own]
     note = (f"The {bench} rows and section come from a later run of that bench alone, "
-            f"`{bench_command(bench)}`, and the rest of the page from the run above.")
+            f"`{bench_command(bench, jobs)}`, and the rest of the page from the run above.")
     header = "\n".join(line for line in header.splitlines()
                         if not line.startswith(f"The {bench} rows and section"))
     return (header.rstrip() + "\n" + note + "\n\n## Rows\n\n"
@@ -87,13 +87,16 @@ def update(page, bench, log_text, out):
 
 
 def main(arguments):
+    jobs = 2
+    if arguments[:1] == ["--jobs"] and len(arguments) > 1:
+        jobs, arguments = int(arguments[1]), arguments[2:]
     if len(arguments) == 5 and arguments[0] == "--bench":
         bench, log, out, page = arguments[1:]
-        print(update(Path(page).read_text(), bench, Path(log).read_text(), out), end="")
+        print(update(Path(page).read_text(), bench, Path(log).read_text(), out, jobs), end="")
         return
     if len(arguments) != 2:
         raise SystemExit("usage: python3 -m kawmod.mismatchdoc RUN_LOG OUT_FOLDER\n"
-                         "       python3 -m kawmod.mismatchdoc --bench BENCH RUN_LOG OUT_FOLDER PAGE")
+                         "       python3 -m kawmod.mismatchdoc [--jobs N] --bench BENCH RUN_LOG OUT_FOLDER PAGE")
     print(document(Path(arguments[0]).read_text(), arguments[1]), end="")
 
 
