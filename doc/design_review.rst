@@ -309,8 +309,11 @@ Review of the shuffled DAC units and the model
      - The loop benches read the switched run without a bound on its
        drift, and half of ota1_ac_op could not fail.
      - The loop benches refuse a switched run that drifts over 1 mV in its
-       last two cycles and print the drift; the run is 48 cycles long.
-       ota1_ac_op compares only the output common mode.
+       last two cycles and print the drift. The run is read every four
+       cycles and stops once the bound holds at two checkpoints in a row,
+       at 48 cycles at the latest (24 at tt, 28 at ff_hot and 48 at
+       ss_cold, cost page). ota1_ac_op compares only the output common
+       mode.
      - fixed, in ota1_ac, ota2_ac, cm_loops and noise
    * - S7
      - The residual after calibration is below the model's quantisation
@@ -368,3 +371,11 @@ Review of the shuffled DAC units and the model
        in DWA mode, and dc_tone over a sweep of DC inputs.
      - model and logic built; the cells in the transistor modulator and
        the DWA_EN pin not yet (dwa_cells in the pending list)
+   * - S14
+     - Clock generator hints named its ports (xclk.p1 and the like), which
+       are no nodes, so ngspice dropped them with only a warning, in the
+       loop rig, cal_cosim and four plain benches.
+     - The hints go on the nets that the ports drive; the loop benches
+       fail a log that shows a dropped hint, and a unit test refuses a
+       bench hint on a port (design failure log).
+     - fixed
