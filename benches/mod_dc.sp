@@ -37,25 +37,15 @@ xdut vdd 0 inp inn refp refn clk rst rst calm t5 t4 t3 t2 t1 t0 d2 d1 d0 kawmod
 .option rshunt=1e12
 * A long step into a rise of P2 can stop a run with no step limit on a
 * too-small time step (cost page, where the fast settings stop), because the
-* kit's OSDI models retry a step from the failed iterate. Each run therefore
-* starts with reltol 1e-3, vntol 1e-5 and no limit, and a run that these
-* settings stop is run again with the project's reltol 1e-4 and a 2 ns limit.
+* kit's OSDI models retry a step from the failed iterate. kawmod.moddc runs
+* this deck with reltol 1e-3, vntol 1e-5 and no limit, and runs a copy with
+* the project's reltol 1e-4 and a 2 ns limit where these settings stop.
 .option reltol=1e-3 vntol=1e-5
 .tran 10n 112.5u
 .control
 run
 
 let tend = time[length(time) - 1]
-let strict_rerun = 0
-if tend < 112.4u
-  echo "mod_dc: the fast run stopped at $&tend s, run again with reltol 1e-4 and a 2 ns limit"
-  option reltol=1e-4 vntol=1e-6
-  tran 10n 112.5u 0 2n
-  let tend = time[length(time) - 1]
-  let strict_rerun = 1
-end
-echo "strict_rerun = $&strict_rerun"
-
 * a run that stopped early leaves no record, so the post fails
 if tend < 112.4u
   echo "mod_dc: the run stopped at $&tend s"

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kawmod import calbench, dcmean, model, modelparams, spectrum
-from kawmod.loopbench import BenchError, bench_text, run_deck
+from kawmod import calbench, dcmean, model, moddc, modelparams, spectrum
+from kawmod.loopbench import BenchError
 from kawmod.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,29 +151,16 @@ def sndr_bench(folder):
 def transistor_record(folder):
     """The modulator on transistors at +0.25 V for DC_SETTLE + DC_MEAN cycles: levels in units."""
     stop = (DC_SETTLE + DC_MEAN) * PERIOD
-    lines = bench_text(ROOT / "benches" / "mod_dc.sp")
-    # each edit with the number of lines it must find
     edits = {
         ".param vin=0": (f".param vin={DC_INPUT}", 1),
-        ".tran 10n 112.5u": (f".tran 10n {stop:.6g}", 1),
-        "tran 10n 112.5u 0 2n": (f"tran 10n {stop:.6g} 0 2n", 1),
-        "if tend < 112.4u": (f"if tend < {stop - 0.1e-6:.6g}", 2),
+        moddc.FAST_TRAN: (f".tran 10n {stop:.6g}", 1),
+        "if tend < 112.4u": (f"if tend < {stop - 0.1e-6:.6g}", 1),
         "meas tran supply avg i(vdd) from=12.5u to=112.5u":
             (f"meas tran supply avg i(vdd) from=12.5u to={stop:.6g}", 1),
     }
-    for old, (new, count) in edits.items():
-        places = [k for k, line in enumerate(lines) if line.strip() == old]
-        if len(places) != count:
-            raise BenchError(f"mod_dc.sp holds '{old}' {len(places)} times, expected {count}")
-        for place in places:
-            lines[place] = new
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    text = run_deck(folder, "model_dc_transistors",
-                    ["model_dc: the modulator on transistors", f'.include "{header}"', f'.include "{netlist}"', *lines],
-                    dict(os.environ))
-    if "mod_dc: the run stopped" in text:
-        raise BenchError("the transistor run stopped early")
+    _, strict = moddc.run(folder, "model_dc_transistors", "the modulator on transistors", os.environ["SIGNOFF_HEADER"],
+                          os.environ["SIGNOFF_NETLIST"], dict(os.environ), edits)
+    print(f"transistor_strict_rerun = {int(strict)}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     rows = dcmean.read_codes(str(folder / "mod_dc_codes.txt"), vdd)
     return dcmean.sample_levels(rows, vdd, cycles=DC_SETTLE + DC_MEAN)

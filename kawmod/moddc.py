@@ -1,0 +1,82 @@
+"""Command bench of the modulator's DC runs on transistors."""
+
+import os
+import sys
+from pathlib import Path
+
+from kawmod import dcmean
+from kawmod.loopbench import (BENCHES, STRICT_SETTINGS, BenchError, bench_text, figures, run_deck,
+                              strict_if_stopped)
+from kawmod.records import RecordError
+
+# The deck's fast settings, and the project's strict ones (with a 2 ns step
+# limit on the tran line) for a run that they stop
+FAST_OPTION = ".option reltol=1e-3 vntol=1e-5"
+FAST_TRAN = ".tran 10n 112.5u"
+STRICT_OPTION = ".option reltol=1e-4 vntol=1e-6"
+
+
+def edited(lines, edits):
+    """The deck's lines with each line `old` of `edits` replaced, where it must stand `count` times."""
+    lines = list(lines)
+    for old, (new, count) in edits.items():
+        places = [k for k, line in enumerate(lines) if line.strip() == old]
+        if len(places) != count:
+            raise BenchError(f"mod_dc.sp holds '{old}' {len(places)} times, expected {count}")
+        for place in places:
+            lines[place] = new
+    return lines
+
+
+def run(folder, name, title, header, netlist, environment, edits):
+    """mod_dc.sp with `edits`, fast settings first; returns the log and whether the strict copy ran.
+
+    A fast run that stops on a too-small time step keeps its log as NAME_fast.log.
+    """
+    lines = bench_text(BENCHES / "mod_dc.sp")
+    top = [f"{name}: {title}", f'.include "{header}"', f'.include "{netlist}"']
+
+    def simulate(settings):
+        changes = dict(edits)
+        if settings == STRICT_SETTINGS:
+            tran = edits.get(FAST_TRAN, (FAST_TRAN, 1))[0]
+            changes[FAST_OPTION] = (STRICT_OPTION, 1)
+            changes[FAST_TRAN] = (f"{tran} 0 2n", 1)
+        text = run_deck(folder, name, [*top, *edited(lines, changes)], environment)
+        if "mod_dc: the run stopped" in text:
+            raise BenchError(f"{name}.log: the run stopped early")
+        return text
+
+    return strict_if_stopped(folder, name, simulate)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vin = float(os.environ["SIGNOFF_VIN"])
+        text, strict = run(folder, "mod_dc", "the modulator's DC conversion", os.environ["SIGNOFF_HEADER"],
+                           os.environ["SIGNOFF_NETLIST"], dict(os.environ),
+                           {".param vin=0": (f".param vin={vin:g}", 1)})
+        found = figures(text)
+        if "idd_ua" not in found:
+            raise BenchError("mod_dc.log: no idd_ua")
+        levels = dcmean.sample_levels(dcmean.read_codes(str(folder / "mod_dc_codes.txt"), vdd), vdd)
+        error, mean = dcmean.error_pct(levels, vin)
+        modes = dcmean.read_common_modes(str(folder / "mod_dc_cm.txt"))
+        at_16 = dcmean.phase_end_common_modes(modes, cycles=dcmean.SETTLE_CYCLES + 1)
+        worst = dcmean.phase_end_common_modes(modes)
+    except (BenchError, RecordError, ValueError, KeyError, OSError) as error:
+        print(f"Error: {error}")
+        return 1
+    print(f"strict_rerun = {int(strict)}")
+    print(f"idd_ua = {found['idd_ua']:.4f}")
+    print(f"mean_level = {mean:.5f}")
+    print(f"error_pct = {error:.4f}")
+    print(f"cm_at_16_mv = {at_16 * 1e3:.2f}")
+    print(f"cm_error_mv = {worst * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -227,3 +227,7 @@ MN1A and MN2A are now 24u/20u in place of 12u/10u, four times the area at the sa
 The output common mode is the bench's mean over the 20 samples. Both columns come from `signoff sim signoff/mismatch/mismatch.toml ota2_offset --corner tt,ss_cold,ff_hot -j 3` on the schematic before and after the change, and the run after it is the one on the mismatch page. The same split by hand over 100 seeds at ss_cold now gives 0.452 mV with every device drawn and 0.297 mV from the sinks alone, so the 20 samples of the row read about 4 % below the wider estimate.
 
 The larger sinks moved resonator_g's operating point at ss_cold, which ngspice reaches only through its transient fallback. The fallback left int1's VBC at -0.92 V, x1 was still drifting when it was read, and g read 59440 ppm. The bench now gives ngspice a `.nodeset` of 0.3 V on that node, and g reads 840.9, 833.9 and 847.7 ppm at tt, ss_cold and ff_hot (840.9, 833.7 and 847.6 in the CI run of commit fea0262). integ1_step at ss_cold, which reaches its operating point the same way, needed no hint and gave 167.7 ns, 250.4 mV and 373.0 mV of tail headroom (167.7, 250.4 and 372.9 in that CI run, `signoff sim signoff/kawmodulator.toml integ1_step --corner ss_cold`, schematic with the core extracted). In ota2_ac the phase margin is 82.99, 83.04 and 81.55 degrees (83.17, 83.21 and 82.82 in that CI run), the DC gain 57.2, 58.3 and 51.7 dB and the unity-gain frequency 24.4, 19.6 and 28.7 MHz (`signoff sim signoff/kawmodulator.toml ota2_ac resonator_g --corner tt,ss_cold,ff_hot -j 3`, then resonator_g alone after the hint, schematic with the core extracted). The same ota2_ac run on the old schematic gave 57.1 and 51.5 dB and 24.4 and 29.7 MHz at tt and ff_hot. The phase 1 unity-gain frequency at ff_hot fell from 59.2 to 47.9 MHz and the phase margin there by 1.3 degrees, most likely through the larger sinks' capacitance at the folding nodes.
+
+## Strict rerun inside the DC deck voided by its own log
+
+mod_dc ran each 144-cycle run with the fast solver settings and, where they stopped, ran it again with the strict ones in the same ngspice session. In the CI run of commit 1778fea the fast settings stopped two of the five runs (ff_hot at +0.25 V at 1.17 µs and tt at −0.25 V at 9.78 µs, both on "timestep too small" at refp) and model_dc's transistor run at ff_hot. Each strict run reached its end, but the stopped run's message stood in the same log, and signoff voids a deck run whose log holds an ngspice error (model_dc's own log check did the same), so dc_pos, dc_neg, cm_start and model_agreement read no figure there and the sign-off failed. In the CI run of fea0262 no fast run had stopped, so the path had never run under signoff. mod_dc is now a command, `kawmod.moddc`, which runs the deck with the fast settings and, where they stop, keeps that log as mod_dc_fast.log and runs a copy with reltol 1e-4, vntol 1e-6 and a 2 ns limit, as offset_cal and cal_cosim already do. It prints strict_rerun, and model_dc's transistor run goes through the same function.
