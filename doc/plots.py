@@ -140,9 +140,9 @@ def log_figures(point, name):
 
 
 def run_figures(point):
-    """Figures of a deck's run, with its post's (post.log) where it has one."""
+    """Figures of a run: a deck's log and its post's (post.log), or a command's (command.log)."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = point.folder / name
         if path.exists():
             figures.update(read_figures(path.read_text(errors="replace")))
