@@ -355,7 +355,8 @@ Review of the shuffled DAC units and the model
        models cannot retry from; refp is only the first node checked
        (cost page). mod_dc runs first with reltol 1e-3, vntol 1e-5 and no
        step limit, and a run that stops is run again with the strict
-       settings.
+       settings, as a copy whose log is kept apart from the stopped run's
+       (kawmod.moddc).
      - open: mod_dc_cost and ci_cost in the pending list
    * - S12
      - clk_gen's operating point converged only through the transient

@@ -152,6 +152,22 @@ neither of which the project controls. mod_dc keeps reltol 1e-4 and the
 
 ## CI
 
+The CI run of commit 1778fea took 102.5 minutes on eight cores and 728 CPU
+minutes, against 540 in the run of fea0262. Its bench minutes are in the
+README's results section. The fast settings stopped two of mod_dc's five
+runs and model_dc's transistor run at ff_hot, and their strict copies took
+mod_dc to 233.8 bench minutes (104.6 before) and model_dc to 67.8 (32.9),
+and that accounts for most of the rise. model_sndr fell from 31.6 to 11.2
+bench minutes under Verilator. The loop benches stopped their switched runs
+at the 24th cycle at tt and the 28th at ff_hot, but ota1_ac, cm_loops and
+ota2_ac still took 40.8 to 44.7 bench minutes, about what they took with 48
+cycles everywhere, and 20.4 to 23.0 of that in their ss_cold runs. These are
+wall minutes of runs that shared eight cores with up to eight others, and in
+this run offset_cal also grew from 88.3 to 124.1 with no change of its own
+cost, so the loop benches' saving does not show in them. The CPU figure
+of a bench alone is the cost page's measure (ota1_ac at tt 7.5 against 12.6
+CPU minutes, section The switched run stops once settled).
+
 The bench minutes of the CI run of commit 4442b87 (80 minutes on eight
 cores, 552 CPU minutes) are in the README's results section, printed by
 `.ci/run` from the run folders (`python3 -m kawmod.cputime`). They are wall
