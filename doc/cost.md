@@ -162,9 +162,10 @@ bench minutes under Verilator. The loop benches stopped their switched runs
 at the 24th cycle at tt and the 28th at ff_hot, but ota1_ac, cm_loops and
 ota2_ac still took 40.8 to 44.7 bench minutes, about what they took with 48
 cycles everywhere, and 20.4 to 23.0 of that in their ss_cold runs. These are
-wall minutes of runs that shared eight cores with up to eight others, and in
-this run offset_cal also grew from 88.3 to 124.1 with no change of its own
-cost, so the loop benches' saving does not show in them. The CPU figure
+wall minutes of runs that shared eight cores with up to eight others, so the
+loop benches' saving does not show in them. offset_cal grew from 88.3 to
+124.1 bench minutes, how much of it from its new weight decks and how much
+from the sharing has not been measured. The CPU figure
 of a bench alone is the cost page's measure (ota1_ac at tt 7.5 against 12.6
 CPU minutes, section The switched run stops once settled).
 
