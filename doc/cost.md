@@ -270,7 +270,7 @@ integ1_step beside one other run).
 
 mod_dc now runs each 144-cycle run with reltol 1e-3, vntol 1e-5 and no step
 limit, and only a run that these settings stop is run again with reltol 1e-4
-and the 2 ns limit (the deck prints strict_rerun). model_dc's 64-cycle
+and the 2 ns limit (kawmod.moddc, which keeps the stopped run's log apart and prints strict_rerun). model_dc's 64-cycle
 transistor run takes the same deck. In `signoff sim signoff/kawmodulator.toml
 mod_dc --corner tt,ss_cold,ff_hot -j 5` at the commit that made the change,
 tt at 0 and +0.25 V, ss_cold at +0.25 V and ff_hot at 0 V got through with
