@@ -232,4 +232,4 @@ The larger sinks moved resonator_g's operating point at ss_cold, which ngspice r
 
 mod_dc ran each 144-cycle run with the fast solver settings and, where they stopped, ran it again with the strict ones in the same ngspice session. In the CI run of commit 1778fea the fast settings stopped two of the five runs (ff_hot at +0.25 V at 1.17 µs and tt at −0.25 V at 9.78 µs, both on "timestep too small" at refp) and model_dc's transistor run at ff_hot. Each strict run reached its end, but the stopped run's message stood in the same log, and signoff voids a deck run whose log holds an ngspice error (model_dc's own log check did the same), so dc_pos, dc_neg, cm_start and model_agreement read no figure there and the sign-off failed. In the CI run of fea0262 no fast run had stopped, so the path had never run under signoff. mod_dc is now a command, `kawmod.moddc`, which runs the deck with the fast settings and, where they stop, keeps that log as mod_dc_fast.log and runs a copy with reltol 1e-4, vntol 1e-6 and a 2 ns limit, as offset_cal and cal_cosim already do. It prints strict_rerun, and model_dc's transistor run goes through the same function.
 
-After the change, `signoff sim signoff/kawmodulator.toml mod_dc --corner tt --at vin=0` took the fast path (strict_rerun 0) and gave the CI run's figures to the last digit (198.9478 µA, 0.016 % FS, cm_start 24.84 mV, 22.4 CPU minutes), and `signoff sim signoff/kawmodulator.toml model_dc --corner ff_hot` stopped with the fast settings, ran the strict copy (transistor_strict_rerun 1) and gave model_agreement 0.1111 % FS, met (26.9 minutes; schematic with the core extracted). No whole CI run has been made with the command yet.
+After the change, `signoff sim signoff/kawmodulator.toml mod_dc --corner tt --at vin=0` took the fast path (strict_rerun 0) and gave the CI run's figures to the last digit (198.9478 µA, 0.016 % FS, cm_start 24.84 mV, 22.4 CPU minutes), and `signoff sim signoff/kawmodulator.toml model_dc --corner ff_hot` stopped with the fast settings, ran the strict copy (transistor_strict_rerun 1) and gave model_agreement 0.1111 % FS, met (26.9 minutes; schematic with the core extracted). `signoff sim signoff/kawmodulator.toml mod_dc --corner ff_hot --at vin=0.25` stopped with the fast settings again and ran the strict copy (strict_rerun 1), and signoff judged its figures: dc_pos 0.0641 % FS, cm_start 51.69 mV and 310.9 µA, the same as the CI run's strict records read by hand. No whole CI run has been made with the command yet.
