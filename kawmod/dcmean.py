@@ -93,20 +93,22 @@ def phase_end_common_modes(rows, first=SETTLE_CYCLES, cycles=SETTLE_CYCLES + MEA
     return worst
 
 
+def report(folder, vdd, vin):
+    """The figure lines of one DC run from the records that mod_dc.sp wrote in `folder`."""
+    rows = read_codes(os.path.join(folder, "mod_dc_codes.txt"), vdd)
+    error, mean = error_pct(sample_levels(rows, vdd), vin)
+    modes = read_common_modes(os.path.join(folder, "mod_dc_cm.txt"))
+    return [f"mean_level = {mean:.5f}",
+            f"error_pct = {error:.4f}",
+            f"cm_at_16_mv = {phase_end_common_modes(modes, cycles=SETTLE_CYCLES + 1) * 1e3:.2f}",
+            f"cm_error_mv = {phase_end_common_modes(modes) * 1e3:.2f}"]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vin = float(os.environ["SIGNOFF_VIN"])
-    rows = read_codes(os.path.join(folder, "mod_dc_codes.txt"), vdd)
-    levels = sample_levels(rows, vdd)
-    error, mean = error_pct(levels, vin)
-    print(f"mean_level = {mean:.5f}")
-    print(f"error_pct = {error:.4f}")
-    modes = read_common_modes(os.path.join(folder, "mod_dc_cm.txt"))
-    print(f"cm_at_16_mv = {phase_end_common_modes(modes, cycles=SETTLE_CYCLES + 1) * 1e3:.2f}")
-    print(f"cm_error_mv = {phase_end_common_modes(modes) * 1e3:.2f}")
+    print("\n".join(report(folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VIN"]))))
 
 
 if __name__ == "__main__":

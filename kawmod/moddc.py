@@ -61,20 +61,13 @@ def main():
         found = figures(text)
         if "idd_ua" not in found:
             raise BenchError("mod_dc.log: no idd_ua")
-        levels = dcmean.sample_levels(dcmean.read_codes(str(folder / "mod_dc_codes.txt"), vdd), vdd)
-        error, mean = dcmean.error_pct(levels, vin)
-        modes = dcmean.read_common_modes(str(folder / "mod_dc_cm.txt"))
-        at_16 = dcmean.phase_end_common_modes(modes, cycles=dcmean.SETTLE_CYCLES + 1)
-        worst = dcmean.phase_end_common_modes(modes)
+        lines = dcmean.report(str(folder), vdd, vin)
     except (BenchError, RecordError, ValueError, KeyError, OSError) as error:
         print(f"Error: {error}")
         return 1
     print(f"strict_rerun = {int(strict)}")
     print(f"idd_ua = {found['idd_ua']:.4f}")
-    print(f"mean_level = {mean:.5f}")
-    print(f"error_pct = {error:.4f}")
-    print(f"cm_at_16_mv = {at_16 * 1e3:.2f}")
-    print(f"cm_error_mv = {worst * 1e3:.2f}")
+    print("\n".join(lines))
     return 0
 
 
