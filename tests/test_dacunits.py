@@ -1,0 +1,180 @@
+import pytest
+
+from kawmod import dacunits
+from kawmod.records import RecordError
+from test_offsetcal import level_at, pwl_points
+
+VDD = 1.2
+PERIOD = dacunits.PERIOD
+GAIN = 0.97
+OFFSET = 0.4e-3
+
+
+def dac_level(bits, weights):
+    """Differential DAC voltage at the input in one cycle; a high unit subtracts its reference step."""
+    return sum((2 * bit - 1) * weight for bit, weight in zip(bits, weights)) * dacunits.UNIT_STEP
+
+
+def readings(deltas, gain=GAIN):
+    """Offset reading of each segment for unit deviations `deltas`, from the charge each cycle moves."""
+    weights = [1 + delta for delta in deltas]
+    found = {}
+    for name in dacunits.SEGMENTS:
+        dac = sum(dac_level(bits, weights) for bits in dacunits.PATTERNS[name]) / 2
+        applied = dacunits.SCALE_INPUT if name == "scale" else 0.0
+        found[name] = OFFSET - gain * (applied - dac)
+    return found
+
+
+@pytest.mark.parametrize("deltas", [[0.4e-3, -1.1e-3, 0.7e-3], [0.7e-3, 0.4e-3, -1.1e-3], [-1.1e-3, 0.7e-3, 0.4e-3]])
+def test_solve_returns_the_deviations_and_gain(deltas):
+    found, gain = dacunits.solve(readings(deltas))
+    assert found == pytest.approx(deltas, abs=1e-9)
+    assert gain == pytest.approx(GAIN)
+
+
+def test_swapped_units_read_opposite():
+    found, _ = dacunits.solve(readings([-0.4e-3, 1.1e-3, -0.7e-3]))
+    assert found == pytest.approx([-0.4e-3, 1.1e-3, -0.7e-3], abs=1e-9)
+
+
+def test_reversed_gain_fails():
+    found = readings([0.4e-3, -1.1e-3, 0.7e-3])
+    found["scale"] = 2 * found["ref"] - found["scale"]
+    with pytest.raises(RecordError):
+        dacunits.solve(found)
+
+
+def test_patterns_hold_one_unit_high_and_one_low():
+    held = {"a": (0, 2), "b": (2, 0), "c": (1, 2), "d": (2, 1)}
+    for name, (high, low) in held.items():
+        first, second = dacunits.PATTERNS[name]
+        assert first[high] == second[high] == 1 and first[low] == second[low] == 0
+        assert sum(first) == 1 and sum(second) == 2
+    for name in ("ref", "scale"):
+        first, second = dacunits.PATTERNS[name]
+        assert [a + b for a, b in zip(first, second)] == [1, 1, 1]
+        assert sum(first) == 1
+
+
+def stimulus_sources():
+    lines = dacunits.stimulus(VDD)
+    source = {line.split()[0]: pwl_points(line) for line in lines if "pwl(" in line}
+    return source, lines
+
+
+def releases(reset):
+    return [time for (time, level), (_, before) in zip(reset[1:], reset) if level == 0 and before > 0]
+
+
+def test_bits_change_in_phi1_and_hold_each_segment_pattern():
+    source, _ = stimulus_sources()
+    bits = [source[f"vd{bit}"] for bit in range(3)]
+    for points in bits:
+        for time, _ in points[1:]:
+            assert 150e-9 < time % PERIOD < 250e-9
+
+    starts = releases(source["vrst"])
+    assert len(starts) == len(dacunits.SEGMENTS)
+    for name, start in zip(dacunits.SEGMENTS, starts):
+        for cycle in range(dacunits.READS - 1):
+            phi2 = start + cycle * PERIOD + 0.75 * PERIOD
+            applied = tuple(int(level_at(points, phi2) > VDD / 2) for points in bits)
+            assert applied == dacunits.PATTERNS[name][cycle % 2]
+
+
+def test_input_only_in_the_scale_segment():
+    source, lines = stimulus_sources()
+    starts = releases(source["vrst"])
+    for name, start in zip(dacunits.SEGMENTS, starts):
+        expected = dacunits.SCALE_INPUT if name == "scale" else 0.0
+        for cycle in range(dacunits.READS):
+            assert level_at(source["vvin"], start + cycle * PERIOD) == pytest.approx(expected)
+    assert ".option reltol=0.0001" in lines and lines[-1].endswith(" 2n")
+
+
+def write_record(folder, offsets, stop_at=None):
+    """wrdata columns of x1, P1, RST, code and CALM for the run that the stimulus gives.
+
+    Each phi2 moves x1 by the DAC step of its cycle, which alternates
+    between the levels, plus -offset / 4.
+    """
+    source, lines = stimulus_sources()
+    reset = source["vrst"]
+    starts = releases(reset)
+    stop = float(lines[-1].split()[2].rstrip("n")) * 1e-9 if stop_at is None else stop_at
+    step = 5e-9
+    rows = []
+    for t in [k * step for k in range(int(stop / step) + 1)] + [stop]:
+        phase = t % PERIOD
+        rst = level_at(reset, t)
+        x1 = 0.0
+        if not rst:
+            start = max(first for first in starts if first <= t)
+            name = dacunits.SEGMENTS[starts.index(start)]
+            done = int((t - start) // PERIOD) + (phase > 0.75 * PERIOD)
+            zigzag = 0.0417 if done % 2 else 0.0
+            x1 = zigzag - done * offsets[name] / 4
+        rows.append((t, x1, VDD if phase < PERIOD / 2 else 0.0, rst, 32.0, 0.0))
+    text = "".join(" ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) + "\n" for row in rows)
+    (folder / dacunits.RECORD).write_text(text)
+
+
+def test_record_gives_each_segment_offset(tmp_path):
+    expected = readings([0.4e-3, -1.1e-3, 0.7e-3])
+    write_record(tmp_path, expected)
+    found = dacunits.segment_offsets(tmp_path, VDD)
+    assert list(found) == list(dacunits.SEGMENTS)
+    for name in dacunits.SEGMENTS:
+        assert found[name] == pytest.approx(expected[name], abs=1e-9)
+
+
+def test_measure_solves_the_run_record(tmp_path, monkeypatch):
+    deltas = [0.04e-3, -0.96e-3, 0.92e-3]
+
+    def simulate(folder, *arguments):
+        write_record(folder, readings(deltas))
+
+    monkeypatch.setattr(dacunits, "run_bench", simulate)
+    weights, offsets = dacunits.measure(tmp_path, "header", "netlist", {"SIGNOFF_VDD": str(VDD)})
+    assert weights == pytest.approx([1 + delta for delta in deltas], abs=1e-9)
+    assert offsets["a"] - offsets["ref"] == pytest.approx(GAIN * dacunits.UNIT_STEP * (deltas[0] - deltas[2]))
+
+
+def test_missing_short_or_garbled_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        dacunits.segment_offsets(tmp_path, VDD)
+
+    write_record(tmp_path, readings([0, 0, 0]), stop_at=30e-6)
+    with pytest.raises(RecordError):
+        dacunits.segment_offsets(tmp_path, VDD)
+
+    write_record(tmp_path, readings([0, 0, 0]))
+    record = tmp_path / dacunits.RECORD
+    lines = record.read_text().split("\n")
+    lines[400] = lines[400].rsplit(" ", 1)[0] + " nan"
+    record.write_text("\n".join(lines))
+    with pytest.raises(RecordError):
+        dacunits.segment_offsets(tmp_path, VDD)
+
+
+def test_segment_cut_short_fails(tmp_path):
+    source, _ = stimulus_sources()
+    last = releases(source["vrst"])[-1]
+    write_record(tmp_path, readings([0, 0, 0]), stop_at=last + 4.5 * PERIOD)
+    with pytest.raises(RecordError):
+        dacunits.segment_offsets(tmp_path, VDD)
+
+
+def test_segment_with_fewer_reads_fails(tmp_path):
+    source, _ = stimulus_sources()
+    late = releases(source["vrst"])[3]
+    write_record(tmp_path, readings([0, 0, 0]))
+    record = tmp_path / dacunits.RECORD
+    rows = [line.split() for line in record.read_text().split("\n") if line]
+    for row in rows:
+        if late - 10e-9 < float(row[0]) < late + 2 * PERIOD:
+            row[5] = f"{VDD:.9e}"
+    record.write_text("".join(" ".join(row) + "\n" for row in rows))
+    with pytest.raises(RecordError, match="reads"):
+        dacunits.segment_offsets(tmp_path, VDD)
