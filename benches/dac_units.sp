@@ -3,10 +3,12 @@ int1 DAC unit weights from the drift of x1 under fixed unit patterns
 .include ../spice/integ2.sp
 .include integ1_rig.sp
 
-* kawmod.dacunits writes RST1, the DAC bits D0 to D2, the input, reltol and
-* the .tran line ahead of this deck. Each segment holds one pattern of the
-* units, and the drift of x1 over whole pairs of cycles gives its offset.
+* kawmod.dacunits writes RST1, the DAC bits D0 to D2, reltol and the .tran
+* line ahead of this deck. Each segment holds one pattern of the units at
+* zero input, and the drift of x1 over whole pairs of cycles gives its
+* offset.
 vdd vdd 0 {vdd}
+vvin vin 0 0
 vx2 x2 0 0
 
 * normal mode after the start

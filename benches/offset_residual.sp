@@ -5,21 +5,16 @@ OTA1 offset after calibration, integ1 in normal mode with the searched codes
 
 * kawmod.offsetcal writes RST1, CALM, the trim pins and the .tran line ahead
 * of this deck: each searched code in turn, applied while RST1 holds the
-* integrator, then four reads of x1. Zero input and the DAC pattern that the
-* rotation gives a zero input, the product's normal mode: the code alternates
-* between one unit high and two, the pointer moves three units a pair of
-* cycles, so unit 1 is high in one cycle and units 2 and 3 in the next. Every
-* unit is then high once and low once in each pair of cycles, the DAC steps
-* cancel with any unit mismatch, and x1 drifts by Cs1/Ci1 times the offset
-* left. With the units fixed (unit 1 high, unit 3 low, unit 2 toggling) the
-* drawn core's units 1 and 3 differ enough to move the reading by 0.15 mV
-* (failure log). The selects change 200 ns into phi1, long after P2D has
-* fallen.
+* integrator, then four reads of x1. Zero input and the DAC pattern that
+* kawmod's thermometer code gives it: the level alternates between one unit
+* and two, so unit 1 stays high, unit 3 low and unit 2 toggles. x1 then
+* drifts by Cs1/Ci1 times the offset left, units 1 and 3's difference
+* included, as in conversion. The bits change 200 ns into phi1, long after
+* P2D has fallen.
 vdd vdd 0 {vdd}
 vvin vin 0 0
 vx2 x2 0 0
 vd1 d1 0 pulse(0 {vdd} 981.25n 1n 1n 780.25n 1562.5n)
-vd1b d1b 0 pulse({vdd} 0 981.25n 1n 1n 780.25n 1562.5n)
 rcalm calm_s calm 100
 rt0 t0_s t0 100
 rt1 t1_s t1 100
@@ -28,7 +23,7 @@ rt3 t3_s t3 100
 rt4 t4_s t4 100
 rt5 t5_s t5 100
 
-xrig vdd vin x2 d1b d1 d1 rst calm t0 t1 t2 t3 t4 t5 x1p x1n p1 p2 p2d integ1_rig incm={input_cm}
+xrig vdd vin x2 vdd d1 0 rst calm t0 t1 t2 t3 t4 t5 x1p x1n p1 p2 p2d integ1_rig incm={input_cm}
 
 .include integ1_rig_start.sp
 

@@ -1,12 +1,10 @@
 """Effective weights of int1's three DAC units on transistors."""
 
-import os
 import re
-import sys
 from pathlib import Path
 
 from kawmod import offset, records
-from kawmod.loopbench import STRICT_SETTINGS, BenchError, run_bench
+from kawmod.loopbench import STRICT_SETTINGS, run_bench
 from kawmod.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,35 +14,32 @@ RECORD = "dac_units.txt"
 PERIOD = 781.25e-9
 VREF = 0.5
 UNIT_STEP = VREF / 3
-SCALE_INPUT = 2e-3
 MID_CODE = 32
 
 # D0, D1 and D2 in the two cycles of a pair, one unit high and then two
 PATTERNS = {
-    "ref": ((1, 0, 0), (0, 1, 1)),
     "a": ((1, 0, 0), (1, 1, 0)),
     "b": ((0, 0, 1), (0, 1, 1)),
     "c": ((0, 1, 0), (1, 1, 0)),
     "d": ((0, 0, 1), (1, 0, 1)),
-    "scale": ((1, 0, 0), (0, 1, 1)),
 }
-SEGMENTS = ("ref", "a", "b", "c", "d", "scale")
+SEGMENTS = ("a", "b", "c", "d")
 
 # READS must stay even. offset.offset() drops the first read, and a slope
 # over an odd count of reads spans whole pairs, where the toggling unit
 # cancels. RST1 holds one whole cycle after the phi2 of the last read, and
 # the DAC bits change 200 ns into phi1, long after P2D has fallen.
-READS = 6
+READS = 4
 RELEASE = 9.75e-9
 RESET = 429.75e-9
 BIT_CHANGE = 200e-9
-INPUT_CHANGE = 20e-9
 STOP = 420e-9
 EDGE = 1e-9
 
 # The fast pair (reltol 1e-3, 20 ns) moved the units by up to 0.009 % and
 # kawmod's offset by 0.017 mV against the strict one at tt on the drawn core,
-# three times the resolution that the units need.
+# three times the resolution that the units need. With the strict pair the
+# schematic core's equal units read within 0.0001 % of each other.
 SETTINGS = STRICT_SETTINGS
 
 
@@ -77,7 +72,7 @@ def stop_time():
 
 
 def stimulus(vdd, settings=SETTINGS):
-    """RST1, D0 to D2, the input and .tran of the run, one segment a pattern."""
+    """RST1, D0 to D2 and .tran of the run, one segment a pattern."""
     starts = release_cycles()
     releases = [first * PERIOD + RELEASE for first in starts]
     rises = [(first + READS - 1) * PERIOD + RESET for first in starts]
@@ -92,10 +87,6 @@ def stimulus(vdd, settings=SETTINGS):
     for bit in range(3):
         levels = [pattern_of_cycle(cycle)[bit] * vdd for cycle in cycles]
         lines.append(f"vd{bit} d{bit} 0 {steps(levels, changes)}")
-
-    scaled = SEGMENTS.index("scale")
-    change = rises[scaled - 1] + INPUT_CHANGE
-    lines.append(f"vvin vin 0 {steps([0, SCALE_INPUT], [change])}")
 
     reltol, limit = settings
     lines.append(f".option reltol={reltol:g}")
@@ -121,62 +112,39 @@ def segment_offsets(folder, vdd):
     return offsets
 
 
-def input_gain(offsets):
-    """Change of the offset reading per volt of input, positive as the input lowers it."""
-    gain = (offsets["ref"] - offsets["scale"]) / SCALE_INPUT
-    if not gain > 0:
-        raise RecordError(f"the known input moved the reading by a gain of {gain:.4g}, not a positive one")
-    return gain
-
-
 def solve(offsets):
-    """Unit deviations delta_1 to delta_3 from their mean weight, and the input gain.
+    """Unit deviations delta_1 to delta_3 from their mean weight.
 
-    A unit held high moves the reading by +(Vref/3) G c_k and one held low
-    by the opposite, so a and b differ by 2 (Vref/3) G (delta_1 - delta_3),
-    and c and d likewise for unit 2 against unit 3.
+    A unit held high moves the reading by +(Vref/3) c_k and one held low by
+    the opposite, so a and b differ by 2 (Vref/3) (delta_1 - delta_3), and c
+    and d likewise for unit 2 against unit 3. The reading is input-referred
+    through Cs1/Ci1 = 1/4 as drawn, so each weight carries that ratio's
+    error, a fraction of a percent of itself.
     """
-    gain = input_gain(offsets)
-    first = (offsets["a"] - offsets["b"]) / (2 * UNIT_STEP * gain)
-    second = (offsets["c"] - offsets["d"]) / (2 * UNIT_STEP * gain)
+    first = (offsets["a"] - offsets["b"]) / (2 * UNIT_STEP)
+    second = (offsets["c"] - offsets["d"]) / (2 * UNIT_STEP)
     third = -(first + second) / 3
-    return [first + third, second + third, third], gain
+    return [first + third, second + third, third]
 
 
 def measure(folder, header, netlist, environment, settings=SETTINGS):
-    """Simulate the bench in `folder`; return the unit weights (mean 1) and the segment offsets."""
+    """Simulate the bench in `folder`; return the unit weights (mean 1) and the figures to print."""
     vdd = float(environment["SIGNOFF_VDD"])
-    run_bench(Path(folder), "dac_units", "int1 DAC unit weights", DECK, header, netlist, environment,
-              stimulus(vdd, settings))
+    log = run_bench(Path(folder), "dac_units", "int1 DAC unit weights", DECK, header, netlist, environment,
+                    stimulus(vdd, settings))
     offsets = segment_offsets(folder, vdd)
-    deltas, _ = solve(offsets)
-    return [1 + delta for delta in deltas], offsets
+    deltas = solve(offsets)
+    found = {f"unit{unit}_pct": delta * 100 for unit, delta in enumerate(deltas, 1)}
+    found["unit_spread_pct"] = max(abs(delta) for delta in deltas) * 100
+    # what kawmod's own pattern at zero input (unit 1 high, unit 3 low) adds
+    found["unit_offset_mv"] = (offsets["a"] - offsets["b"]) / 2 * 1e3
+    seconds = cpu_seconds(log)
+    if seconds is not None:
+        found["unit_cpu_s"] = seconds
+    return [1 + delta for delta in deltas], found
 
 
 def cpu_seconds(log):
     found = re.search(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
     return float(found[1]) if found else None
 
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    weights, offsets = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                               dict(os.environ))
-    deltas = [weight - 1 for weight in weights]
-    for unit, delta in enumerate(deltas, 1):
-        print(f"unit{unit}_pct = {delta * 100:.5f}")
-    print(f"unit_spread_pct = {max(abs(delta) for delta in deltas) * 100:.5f}")
-    print(f"offset_ref_mv = {offsets['ref'] * 1e3:.5f}")
-    print(f"offset_kawmod_mv = {(offsets['a'] - offsets['ref']) * 1e3:.5f}")
-    print(f"input_gain = {input_gain(offsets):.5f}")
-    seconds = cpu_seconds((folder / "dac_units.log").read_text(errors="replace"))
-    if seconds is not None:
-        print(f"cpu_s = {seconds:.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, RecordError, KeyError, ValueError, OSError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)

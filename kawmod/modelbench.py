@@ -54,10 +54,10 @@ DC_MEAN = 48
 PERIOD = 781.25e-9
 
 
-def corner_parameters(folder, with_g=True):
+def corner_parameters(folder, with_g=True, with_units=False):
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    params = modelparams.measure(folder, header, netlist, dict(os.environ), with_g=with_g)
+    params = modelparams.measure(folder, header, netlist, dict(os.environ), with_g=with_g, with_units=with_units)
     for name, value in params.items():
         print(f"param_{name} = {value:.6g}")
     _, sides = modelparams.swing_limits(folder)
@@ -71,14 +71,14 @@ def level_name(level):
 
 
 def unit_draws(params):
-    """The fixed-seed draws of both integrators' DAC units, as parameter sets."""
+    """The fixed-seed draws of both integrators' DAC units about their measured weights, as parameter sets."""
     generator = np.random.default_rng(MISMATCH_SEED)
     draws = []
     for _ in range(MISMATCH_SAMPLES):
         drawn = dict(params)
         for unit in (1, 2, 3):
-            drawn[f"cu1_{unit}"] = 1 + UNIT_SIGMA_INT1 * generator.standard_normal()
-            drawn[f"cu2_{unit}"] = 1 + UNIT_SIGMA_INT2 * generator.standard_normal()
+            drawn[f"cu1_{unit}"] = params[f"cu1_{unit}"] * (1 + UNIT_SIGMA_INT1 * generator.standard_normal())
+            drawn[f"cu2_{unit}"] = params[f"cu2_{unit}"] * (1 + UNIT_SIGMA_INT2 * generator.standard_normal())
         draws.append(drawn)
     return draws
 
@@ -98,14 +98,16 @@ def largest_tones(folder, params, dwa):
 
 def sndr_bench(folder):
     """Peak SNDR over the amplitude sweep, then over DAC unit draws with and without DWA, then DC tones."""
-    params = corner_parameters(folder)
+    params = corner_parameters(folder, with_units=True)
     work = folder / "model"
     work.mkdir(exist_ok=True)
 
-    # Equal units make the rotation invisible, so the nominal sweep holds for both modes.
-    _, sweep = model.sndr_sweep(str(work), params, AMPLITUDES_DBFS, SIGNAL_BIN, CYCLES, SWEEP_SEEDS)
+    # kawmod drives int1's units straight from the thermometer code, so the
+    # nominal sweep runs unshuffled with the units as measured.
+    _, sweep = model.sndr_sweep(str(work), params, AMPLITUDES_DBFS, SIGNAL_BIN, CYCLES, SWEEP_SEEDS, dwa=False)
     best = sorted(sweep, key=lambda item: item[1])[-PEAK_POINTS:]
-    _, again = model.sndr_sweep(str(work), params, [level for level, _, _ in best], SIGNAL_BIN, CYCLES, PEAK_SEEDS)
+    _, again = model.sndr_sweep(str(work), params, [level for level, _, _ in best], SIGNAL_BIN, CYCLES, PEAK_SEEDS,
+                                dwa=False)
     measured_again = {level: (value, scatter) for level, value, scatter in again}
     sweep = [(level, *measured_again.get(level, (value, scatter))) for level, value, scatter in sweep]
     peak = max(value for _, value, _ in sweep)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kawmod import loop, noise, records
+from kawmod import dacunits, loop, noise, records
 from kawmod.records import RecordError
 from kawmod.loopbench import BenchError, figures, run_bench, run_deck
 
@@ -146,7 +146,7 @@ def slew(tail, load):
     return 2 * tail / load
 
 
-def measure(folder, header, netlist, environment, with_g=True):
+def measure(folder, header, netlist, environment, with_g=True, with_units=False):
     """Every model parameter at the corner of `header`, in SI units, and the noise terms."""
     folder = Path(folder)
 
@@ -198,9 +198,16 @@ def measure(folder, header, netlist, environment, with_g=True):
     }
     for bit in range(6):
         params[f"w{bit}"] = offsets[f"w{bit}"]
-    for integrator in (1, 2):
-        for unit in (1, 2, 3):
-            params[f"cu{integrator}_{unit}"] = 1.0
+    # Int1's units as drawn where the bench asks for them, on transistors.
+    # Int2's unit errors are shaped by the loop, so its units stay equal.
+    units = (1.0, 1.0, 1.0)
+    if with_units:
+        units, found = dacunits.measure(folder, header, netlist, environment)
+        for name, value in found.items():
+            print(f"{name} = {value:.5g}")
+    for unit in (1, 2, 3):
+        params[f"cu1_{unit}"] = units[unit - 1]
+        params[f"cu2_{unit}"] = 1.0
     for name, value in params.items():
         if not math.isfinite(value):
             raise BenchError(f"model parameter {name} is not finite")

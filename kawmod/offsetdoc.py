@@ -20,32 +20,15 @@ INTRO = [
     "The model's calibration (kawmod_cal with the model) searches with these figures and with",
     "the corner's worst middle-comparator threshold from the mismatch results at both signs",
     "(code_plus, code_minus). integ1 then runs in normal mode with each code found, in turn,",
-    "under the DAC pattern that the unit rotation gives a zero input (unit 1 high in one cycle,",
-    "units 2 and 3 in the next), and the drift of x1 over two cycles gives the offset left; each",
-    "unit is high once and low once in the two cycles, so unit mismatch cancels as it does in",
-    "the normal mode. offset_mv is the largest over the codes (at worst_code), quantisation_mv",
-    "what the trim leaves by the model there, and dac_and_trim_mv the rest. residual_strict is",
+    "under the DAC pattern that kawmod's thermometer code gives a zero input (unit 1 high,",
+    "unit 3 low, unit 2 toggling), and the drift of x1 over two cycles gives the offset left,",
+    "the difference of units 1 and 3 included, as in conversion. The sample's capacitor",
+    "mismatch is drawn there as well. offset_mv is the largest over the codes (at worst_code),",
+    "quantisation_mv what the trim leaves by the model there, and dac_and_trim_mv the rest. residual_strict is",
     "1 where the residual run stopped on a too-small time step with reltol 1e-3 and a 20 ns",
     "step limit and was run again with reltol 1e-4 and a 2 ns limit. A sample whose run stopped",
     "has no figures.",
 ]
-
-# The rest before its cause was found, from the pages that make offset and
-# make offset_cm wrote at commit a2f57f0 (schematic with the drawn core
-# extracted): the residual run held the units fixed (unit 1 high, unit 3 low)
-# and the weights were single bits from code 0.
-BEFORE = [
-    "Before: with the units held fixed in the residual run (unit 1 high, unit 3 low, unit 2",
-    "toggling) and the bit weights taken as single bits from code 0, dac_and_trim_mv had a",
-    "mean of -0.207 mV and a sigma of 0.148 mV over 60 samples, 59 of them negative (make",
-    "offset at commit a2f57f0), and -0.240 mV, 0.122 mV and 40 of 40 at the ends of the input",
-    "common mode (make offset_cm, same commit). Two causes were found (failure log): the drawn",
-    "core's units 1 and 3 differ enough that the fixed pattern reads 0.15 mV low (0.13 mV high",
-    "with the two swapped, 0.02 mV low under the rotation's pattern; tt without mismatch), and",
-    "single-bit weights summed to a step of 0.36 mV from code 31 to 32 where the same operating",
-    "points give 0.52 mV, so every code below 32 was predicted 0.18 mV too high.",
-]
-
 
 TITLES = {
     "offset": ("Offset after calibration", []),
@@ -85,14 +68,14 @@ def worst_lines(spec):
 
 
 def rest_lines(spec):
-    """Mean, spread and sign count of dac_and_trim_mv, each corner and over all, with the figures before."""
+    """Mean, spread and sign count of dac_and_trim_mv, each corner and over all."""
     lines = ["## What is left besides the trim's quantisation", ""]
     every = []
     for corner, found in sorted(samples.collect(spec, "offset_cal").items()):
         values = [values["dac_and_trim_mv"] for values in found.values() if "dac_and_trim_mv" in values]
         every += values
         lines.append(f"- {corner}: {summary(values)}")
-    lines += [f"- all corners: {summary(every)}", "", *BEFORE]
+    lines.append(f"- all corners: {summary(every)}")
     return "\n".join(lines) + "\n"
 
 

@@ -6,7 +6,6 @@ from test_offsetcal import level_at, pwl_points
 
 VDD = 1.2
 PERIOD = dacunits.PERIOD
-GAIN = 0.97
 OFFSET = 0.4e-3
 
 
@@ -15,46 +14,35 @@ def dac_level(bits, weights):
     return sum((2 * bit - 1) * weight for bit, weight in zip(bits, weights)) * dacunits.UNIT_STEP
 
 
-def readings(deltas, gain=GAIN):
+def readings(deltas):
     """Offset reading of each segment for unit deviations `deltas`, from the charge each cycle moves."""
     weights = [1 + delta for delta in deltas]
-    found = {}
-    for name in dacunits.SEGMENTS:
-        dac = sum(dac_level(bits, weights) for bits in dacunits.PATTERNS[name]) / 2
-        applied = dacunits.SCALE_INPUT if name == "scale" else 0.0
-        found[name] = OFFSET - gain * (applied - dac)
-    return found
+    return {name: OFFSET + sum(dac_level(bits, weights) for bits in dacunits.PATTERNS[name]) / 2
+            for name in dacunits.SEGMENTS}
 
 
 @pytest.mark.parametrize("deltas", [[0.4e-3, -1.1e-3, 0.7e-3], [0.7e-3, 0.4e-3, -1.1e-3], [-1.1e-3, 0.7e-3, 0.4e-3]])
-def test_solve_returns_the_deviations_and_gain(deltas):
-    found, gain = dacunits.solve(readings(deltas))
-    assert found == pytest.approx(deltas, abs=1e-9)
-    assert gain == pytest.approx(GAIN)
+def test_solve_returns_the_deviations(deltas):
+    assert dacunits.solve(readings(deltas)) == pytest.approx(deltas, abs=1e-9)
 
 
 def test_swapped_units_read_opposite():
-    found, _ = dacunits.solve(readings([-0.4e-3, 1.1e-3, -0.7e-3]))
+    found = dacunits.solve(readings([-0.4e-3, 1.1e-3, -0.7e-3]))
     assert found == pytest.approx([-0.4e-3, 1.1e-3, -0.7e-3], abs=1e-9)
 
 
-def test_reversed_gain_fails():
-    found = readings([0.4e-3, -1.1e-3, 0.7e-3])
-    found["scale"] = 2 * found["ref"] - found["scale"]
-    with pytest.raises(RecordError):
-        dacunits.solve(found)
+def test_offset_common_to_every_segment_cancels():
+    shifted = {name: value + 0.7e-3 for name, value in readings([0.4e-3, -1.1e-3, 0.7e-3]).items()}
+    assert dacunits.solve(shifted) == pytest.approx([0.4e-3, -1.1e-3, 0.7e-3], abs=1e-9)
 
 
 def test_patterns_hold_one_unit_high_and_one_low():
     held = {"a": (0, 2), "b": (2, 0), "c": (1, 2), "d": (2, 1)}
+    assert set(dacunits.PATTERNS) == set(held)
     for name, (high, low) in held.items():
         first, second = dacunits.PATTERNS[name]
         assert first[high] == second[high] == 1 and first[low] == second[low] == 0
         assert sum(first) == 1 and sum(second) == 2
-    for name in ("ref", "scale"):
-        first, second = dacunits.PATTERNS[name]
-        assert [a + b for a, b in zip(first, second)] == [1, 1, 1]
-        assert sum(first) == 1
 
 
 def stimulus_sources():
@@ -83,13 +71,8 @@ def test_bits_change_in_phi1_and_hold_each_segment_pattern():
             assert applied == dacunits.PATTERNS[name][cycle % 2]
 
 
-def test_input_only_in_the_scale_segment():
-    source, lines = stimulus_sources()
-    starts = releases(source["vrst"])
-    for name, start in zip(dacunits.SEGMENTS, starts):
-        expected = dacunits.SCALE_INPUT if name == "scale" else 0.0
-        for cycle in range(dacunits.READS):
-            assert level_at(source["vvin"], start + cycle * PERIOD) == pytest.approx(expected)
+def test_run_uses_the_strict_settings():
+    _, lines = stimulus_sources()
     assert ".option reltol=0.0001" in lines and lines[-1].endswith(" 2n")
 
 
@@ -134,11 +117,15 @@ def test_measure_solves_the_run_record(tmp_path, monkeypatch):
 
     def simulate(folder, *arguments):
         write_record(folder, readings(deltas))
+        return "Total analysis time (seconds) = 12.5"
 
     monkeypatch.setattr(dacunits, "run_bench", simulate)
-    weights, offsets = dacunits.measure(tmp_path, "header", "netlist", {"SIGNOFF_VDD": str(VDD)})
+    weights, found = dacunits.measure(tmp_path, "header", "netlist", {"SIGNOFF_VDD": str(VDD)})
     assert weights == pytest.approx([1 + delta for delta in deltas], abs=1e-9)
-    assert offsets["a"] - offsets["ref"] == pytest.approx(GAIN * dacunits.UNIT_STEP * (deltas[0] - deltas[2]))
+    assert found["unit2_pct"] == pytest.approx(-0.096, abs=1e-6)
+    assert found["unit_spread_pct"] == pytest.approx(0.096, abs=1e-6)
+    assert found["unit_offset_mv"] == pytest.approx(dacunits.UNIT_STEP * (deltas[0] - deltas[2]) * 1e3)
+    assert found["unit_cpu_s"] == 12.5
 
 
 def test_missing_short_or_garbled_record_fails(tmp_path):
@@ -161,7 +148,7 @@ def test_missing_short_or_garbled_record_fails(tmp_path):
 def test_segment_cut_short_fails(tmp_path):
     source, _ = stimulus_sources()
     last = releases(source["vrst"])[-1]
-    write_record(tmp_path, readings([0, 0, 0]), stop_at=last + 4.5 * PERIOD)
+    write_record(tmp_path, readings([0, 0, 0]), stop_at=last + 2.5 * PERIOD)
     with pytest.raises(RecordError):
         dacunits.segment_offsets(tmp_path, VDD)
 
