@@ -519,6 +519,20 @@ array set cap_nets {
 # column pitch leaves room for both taps and their TopVia1 in the gap
 set cap_gap_x 5.0
 set cap_gap_y 2.5
+# the array starts right of the top-plate switches and their spines
+set array_left 12.0
+
+# Cs1's bottom plates and the nets that take their charge. Each bottom-plate
+# stub crosses the TP and TN tracks once, both tracks run over the whole
+# array, and a VSS track lies between them and the bottom plates' own
+# tracks. The bottom plates' spines keep clear of every top-plate wire, so
+# each unit couples alike to TP and TN: a bottom-plate track beside TN had
+# made unit 2 read 0.1 % light and unit 3 0.1 % heavy.
+set cs_bottoms {BP0 BP1 BP2 BN0 BN1 BN2}
+set top_plate_nets {TP TN GTP GTN}
+set track_order(caps) {OUTP VGN OUTN VGP TP TN VSS}
+set track_gap(caps,VSS) 4
+set bottom_clearance 20.0
 
 
 # Channels. Each transistor row has one channel below it for the source,
@@ -543,7 +557,7 @@ set cap_columns [llength [lindex $cap_rows 0]]
 set cap_count [llength $cap_rows]
 set cap_half [expr {$cap_unit / 2.0}]
 set array_top [expr {($cap_count + 2) * $pitch_y}]
-set array_right [expr {($cap_columns + 2) * $pitch_x}]
+set array_right [expr {$array_left + ($cap_columns + 2) * $pitch_x}]
 set cap_pins {}
 
 # joins a Via4 point to its Metal4 run at x, which goes up to the channel
@@ -556,7 +570,7 @@ proc cap_run {net x point} {
 
 for {set row_index 0} {$row_index < $cap_count + 2} {incr row_index} {
     for {set column 0} {$column < $cap_columns + 2} {incr column} {
-        set x [expr {($column + 0.5) * $pitch_x}]
+        set x [expr {$array_left + ($column + 0.5) * $pitch_x}]
         set y [expr {($row_index + 0.5) * $pitch_y}]
         set inner_row [expr {$row_index - 1}]
         set inner_column [expr {$column - 1}]
@@ -588,6 +602,16 @@ for {set row_index 0} {$row_index < $cap_count + 2} {incr row_index} {
     }
 }
 
+# A VSS strip in Metal5 runs down every gap between columns and meets the
+# dummy ring's joins at both ends. Without it each unit's top-plate tab
+# coupled to the bottom plate of the unit to its right, so a unit's weight
+# depended on which side its neighbour belongs to.
+for {set column 0} {$column < $cap_columns + 1} {incr column} {
+    set edge [expr {$array_left + ($column + 0.5) * $pitch_x + $cap_half}]
+    rect metal5 [expr {$edge + 3.35}] [expr {0.5 * $pitch_y - 1.0}] \
+        [expr {$edge + 3.8}] [expr {($cap_count + 1.5) * $pitch_y + 1.0}]
+}
+
 # CMFB capacitors in a column beside the array, top plate first
 set side_caps [list \
     [list $cap_cmfb_c OUTP CMC] [list $cap_cmfb_c OUTN CMC] \
@@ -610,6 +634,17 @@ foreach cap $side_caps {
     incr index
 }
 channel caps metal4 below $cap_pins
+
+set bottom_xs {}
+foreach pin $cap_pins {
+    if {[lsearch -exact $cs_bottoms [lindex $pin 0]] >= 0} {
+        lappend bottom_xs [lindex $pin 1]
+    }
+}
+set reach [list [expr {[tcl::mathfunc::min {*}$bottom_xs] - 2.0}] [expr {[tcl::mathfunc::max {*}$bottom_xs] + 2.0}]]
+foreach net {TP TN VSS} {
+    set track_reach(caps,$net) $reach
+}
 
 # Rows
 
@@ -662,7 +697,7 @@ foreach net [lsort [array names net_channels]] {
 
 proc place_channel {name y} {
     global channel_pins channel_tracks channel_offset track_pitch channel_margin quiet_nets quiet_space
-    global channel_side cg_nets
+    global channel_side cg_nets track_order track_gap
     set nets {}
     set near {}
     foreach pin $channel_pins($name) {
@@ -681,12 +716,24 @@ proc place_channel {name y} {
     } else {
         set nets [concat $near $nets]
     }
+    if {[info exists track_order($name)]} {
+        set first {}
+        foreach net $track_order($name) {
+            if {[lsearch -exact $nets $net] >= 0} {
+                lappend first $net
+            }
+        }
+        set nets [concat $first [lmap net $nets {expr {[lsearch -exact $first $net] < 0 ? $net : [continue]}}]]
+    }
     set index 0
     foreach net $nets {
         set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : 0}]
         incr index $quiet
         dict set channel_tracks($name) $net [expr {$y + $channel_margin + ($index + 0.5) * $track_pitch}]
         incr index [expr {1 + $quiet}]
+        if {[info exists track_gap($name,$net)]} {
+            incr index $track_gap($name,$net)
+        }
     }
     return [expr {$y + 2 * $channel_margin + $index * $track_pitch}]
 }
@@ -729,6 +776,43 @@ proc slot_free {slot low high} {
         lassign $taken a b
         if {$low < $b + 1.0 && $high > $a - 1.0} {
             return 0
+        }
+    }
+    return 1
+}
+
+# A bottom plate's spine keeps its distance from every top-plate spine and
+# stays off the top-plate tracks of the rows that it passes.
+proc bottom_slot_ok {slot low high} {
+    global spine_pitch top_plate_nets spine_x span channels channel_pins channel_tracks bottom_clearance
+    set x [expr {$slot * $spine_pitch}]
+    foreach net $top_plate_nets {
+        if {[info exists spine_x($net)]} {
+            lassign $span($net) a b
+            if {$low < $b + 1.0 && $high > $a - 1.0 && abs($x - $spine_x($net)) < $bottom_clearance} {
+                return 0
+            }
+        }
+        foreach name $channels {
+            if {$name eq "caps" || ![dict exists $channel_tracks($name) $net]} {
+                continue
+            }
+            set y [dict get $channel_tracks($name) $net]
+            if {$y < $low || $y > $high} {
+                continue
+            }
+            set xs {}
+            foreach pin $channel_pins($name) {
+                if {[lindex $pin 0] eq $net} {
+                    lappend xs [lindex $pin 1]
+                }
+            }
+            if {[info exists spine_x($net)]} {
+                lappend xs $spine_x($net)
+            }
+            if {$x > [tcl::mathfunc::min {*}$xs] - 2.0 && $x < [tcl::mathfunc::max {*}$xs] + 2.0} {
+                return 0
+            }
         }
     }
     return 1
@@ -780,6 +864,14 @@ foreach net $ordered {
     lassign $span($net) low high
     set xs [lsort -real $net_x($net)]
     set middle [expr {int(round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch))}]
+    # a bottom plate's spine starts next to its stub, to keep its track short
+    if {[lsearch -exact $cs_bottoms $net] >= 0} {
+        foreach pin $channel_pins(caps) {
+            if {[lindex $pin 0] eq $net} {
+                set middle [expr {int(round(([lindex $pin 1] + 1.2) / $spine_pitch))}]
+            }
+        }
+    }
     set quiet [expr {[lsearch -exact $quiet_nets $net] >= 0 ? $quiet_space : 0}]
     for {set step 0} {1} {incr step} {
         set slot [expr {$middle + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
@@ -788,6 +880,9 @@ foreach net $ordered {
             if {![slot_free [expr {$slot + $near}] $low $high]} {
                 set ok 0
             }
+        }
+        if {$ok && [lsearch -exact $cs_bottoms $net] >= 0 && ![bottom_slot_ok $slot $low $high]} {
+            set ok 0
         }
         if {$ok} {
             break
@@ -839,6 +934,9 @@ foreach name $channels {
     }
     dict for {net track_y} $channel_tracks($name) {
         set xs $track_x($name,$net)
+        if {[info exists track_reach($name,$net)]} {
+            lappend xs {*}$track_reach($name,$net)
+        }
         if {[info exists spine_x($net)]} {
             lappend xs $spine_x($net)
             cut via3 $spine_x($net) $track_y 0.2
