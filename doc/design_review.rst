@@ -380,3 +380,9 @@ Review of the shuffled DAC units and the model
        fail a log that shows a dropped hint, and a unit test refuses a
        bench hint on a port (design failure log).
      - fixed
+   * - S15
+     - Drawn DAC units differed 0.1 % through bottom-plate tracks beside
+       TN; unshuffled, the model's peak SNDR fell to 76.0 dB.
+     - Bottom plates cross TP and TN alike; the model takes measured
+       weights.
+     - fixed; dac_unit_match

@@ -150,8 +150,8 @@ def read_levels(path, cycles):
 def record(folder, parameters, amp, bin, dc=0.0, cycles=4096, seed=1, dwa=True, simulator="verilator"):
     """Levels of one conversion run of `cycles` samples with a sine of `amp` V peak at FFT bin `bin`.
 
-    `dwa` rotates the DAC units (the product's normal mode); False lets each
-    comparator drive its own unit.
+    `dwa` rotates the DAC units as kawmod_dwa does; False lets each
+    comparator drive its own unit, as kawmod does.
     """
     executable = compile_model(folder, simulator=simulator)
     params_path = os.path.join(folder, "params.txt")

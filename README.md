@@ -204,7 +204,15 @@ to VSS, with the CMFB capacitors beside it. Cg is drawn next to its own
 switches, because a femtofarad of wiring between its plates moves g by
 several percent. The virtual grounds, top plates, outputs, folding nodes
 and CMC keep two empty tracks from other wires and run between VSS
-shields. `doc/int1core_png.py` draws the picture below.
+shields. The three units of Cs1 are int1's DAC, which kawmod drives
+unshuffled, so each unit's bottom plates must couple alike to the top-plate
+nets TP and TN. The TP and TN tracks run over the whole array, so every
+bottom-plate stub crosses each of them once, a VSS track lies between them
+and the bottom plates' own tracks, the bottom plates' spines keep 20 µm
+from every top-plate wire, and a VSS strip in Metal5 runs down each gap
+between the array's columns. model_sndr measures the units' weights on the
+extracted core (dac_unit_match). `doc/int1core_png.py` draws the picture
+below.
 
 In the CI run below, `signoff run signoff/int1core.toml` ends SIGNOFF
 PASS: the core is DRC clean and matches its schematic, it covers

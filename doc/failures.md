@@ -178,7 +178,7 @@ The loop rig's switched run gave ngspice `.nodeset` levels for the clock generat
 
 The offset left after calibration, less what the model predicted for the trim's quantisation at the code found, was negative on 59 of 60 samples (mean −0.207 mV, sigma 0.148 mV, make offset at commit a2f57f0, schematic with the core extracted), and it grew towards the lower codes: about −0.52 mV at code 30, −0.35 at 31, −0.16 at 32 and −0.10 at 33. Runs by hand of the residual deck at tt without mismatch (from `signoff sim signoff/kawmodulator.toml offset_cal --corner tt --samples 0`) split it into three parts.
 
-- The units held fixed. The residual run kept unit 1 high and unit 3 low, with unit 2 toggling. The drawn core's units are not quite alike (the extracted top-to-bottom plate parasitic of unit 3's N side is 0.84 fF larger than unit 1's), so the fixed pattern read −0.162 mV at code 32, the pattern with units 1 and 3 swapped read +0.130 mV, and the pattern that the rotation gives a zero input (unit 1 high in one cycle, units 2 and 3 in the next) read −0.017 mV. Every unit is high once and low once in two cycles of that pattern, so static unit mismatch cancels, as it does in the normal mode. The residual run now uses it.
+- The units held fixed. The residual run kept unit 1 high and unit 3 low, with unit 2 toggling. The drawn core's units are not quite alike (the extracted top-to-bottom plate parasitic of unit 3's N side is 0.84 fF larger than unit 1's), so the fixed pattern read −0.162 mV at code 32, the pattern with units 1 and 3 swapped read +0.130 mV, and the pattern that the rotation gives a zero input (unit 1 high in one cycle, units 2 and 3 in the next) read −0.017 mV. Every unit is high once and low once in two cycles of that pattern, so static unit mismatch cancels. The residual run took that pattern for a while, which hid the units' difference that kawmod's unshuffled DAC shows in conversion; it now runs kawmod's own pattern again (Drawn DAC units of int1 unequal, below).
 - The weights of the search. The operating-point deck took each trim bit alone from code 0, and those weights summed to a step of 0.36 mV from code 31 to 32, where the same circuit makes 0.52 mV. Every code below 32 was therefore predicted 0.18 mV too high, and the model's search, which uses the same weights, chose its codes on that basis. The deck now measures each weight as the step that its bit makes about code 32 (bits 0 to 4 set on top of 32, bit 5 from 31 to 32).
 - A gain. Over codes 26 to 38 the switched run steps 0.567 mV a code, against 0.521 mV from the operating points near code 32. The switched run reads the offset at the input of the integrator, and the operating points read it at OTA1's input, so part of this is charge that the offset moves through capacitance at the virtual grounds besides Cs1; no run has separated it yet. It is symmetric about code 32, so it adds little to the mean.
 
@@ -233,3 +233,16 @@ The larger sinks moved resonator_g's operating point at ss_cold, which ngspice r
 mod_dc ran each 144-cycle run with the fast solver settings and, where they stopped, ran it again with the strict ones in the same ngspice session. In the CI run of commit 1778fea the fast settings stopped two of the five runs (ff_hot at +0.25 V at 1.17 µs and tt at −0.25 V at 9.78 µs, both on "timestep too small" at refp) and model_dc's transistor run at ff_hot. Each strict run reached its end, but the stopped run's message stood in the same log, and signoff voids a deck run whose log holds an ngspice error (model_dc's own log check did the same), so dc_pos, dc_neg, cm_start and model_agreement read no figure there and the sign-off failed. In the CI run of fea0262 no fast run had stopped, so the path had never run under signoff. mod_dc is now a command, `kawmod.moddc`, which runs the deck with the fast settings and, where they stop, keeps that log as mod_dc_fast.log and runs a copy with reltol 1e-4, vntol 1e-6 and a 2 ns limit, as offset_cal and cal_cosim already do. It prints strict_rerun, and model_dc's transistor run goes through the same function.
 
 After the change, `signoff sim signoff/kawmodulator.toml mod_dc --corner tt --at vin=0` took the fast path (strict_rerun 0) and gave the CI run's figures to the last digit (198.9478 µA, 0.016 % FS, cm_start 24.84 mV, 22.4 CPU minutes), and `signoff sim signoff/kawmodulator.toml model_dc --corner ff_hot` stopped with the fast settings, ran the strict copy (transistor_strict_rerun 1) and gave model_agreement 0.1111 % FS, met (26.9 minutes; schematic with the core extracted). `signoff sim signoff/kawmodulator.toml mod_dc --corner ff_hot --at vin=0.25` stopped with the fast settings again and ran the strict copy (strict_rerun 1), and signoff judged its figures: dc_pos 0.0641 % FS, cm_start 51.69 mV and 310.9 µA, the same as the CI run's strict records read by hand. No whole CI run has been made with the command yet.
+
+## Drawn DAC units of int1 unequal
+
+With int1's DAC units weighted as measured on the drawn core and driven unshuffled, as kawmod drives them, the model's peak SNDR was 76.89, 77.67 and 75.97 dB at tt, ss_cold and ff_hot (`signoff sim signoff/kawmodulator.toml model_sndr --corner tt,ss_cold,ff_hot` at commit d5f8946, core extracted). The units weighed +0.002, −0.094 and +0.093 % against their mean at tt, and the largest deviation was 0.094, 0.086 and 0.104 % at the three corners, twice the kit's MIM matching for one unit and the same on every die. Until then the model had taken the units as equal, and the residual run of offset_cal had used the rotation's pattern, which cancels the difference.
+
+Only couplings from a unit's bottom plates to the switched top-plate nets TP and TN move charge into Ci1. OTA1 holds the virtual grounds in both phases, so the charge that a coupling to them takes at one phase edge comes back at the next. In the extracted netlist unit 2's P bottom plate coupled 1.56 fF to TN against 0.20 and 0.09 fF for the other units, since its Metal3 track in the array's channel ran 53 µm beside TN's track, and unit 3's N bottom plate coupled 12.02 fF to its own TN against 11.18 and 11.27 fF, through a 100 µm track beside it. Each unit's effective weight is C(BP,TP) + C(BN,TN) − C(BP,TN) − C(BN,TP) on top of its MIM pair, and these sums gave +0.008, −0.092 and +0.084 %, close to the transistor figures.
+
+The first repair took each bottom plate straight up from its unit on a spine of its own, with no track in the channel. Unit 3's N spine then ran through Cg beside its switches, and LVS found the two nets shorted. The repair that stands keeps the tracks but orders the channel: TP and TN come first and run over the whole array, so that every bottom-plate stub crosses each of them once, a VSS track follows, and the bottom plates' tracks lie beyond it. Their spines stay off the top-plate tracks of the rows that they pass and keep 20 µm from the top-plate spines (at 8 µm unit 1's P spine still took 0.09 fF more from TN than the other units' spines). That brought the extracted sums within 0.15 fF, and the rest was each unit's top-plate tab coupling about 0.09 fF to the bottom plate of the unit to its right, so that a unit's weight depended on its neighbour's side. A VSS strip in Metal5 now runs down every gap between the array's columns. Drawn 0.45 µm from the plates, it broke M5.f, which asks 0.6 µm beside a plate wider than 5 µm, and it now keeps that distance. The extracted sums then agree within 0.066 fF, and the transistor runs give −0.0031, +0.0007 and +0.0025 % at tt and at most 0.0050 % at ff_hot, with a peak SNDR of 81.45, 82.11 and 80.52 dB (same command at commit c770de2).
+
+## Offset at the ends of the input common mode after the DAC unit repair (open)
+
+After the repair of the DAC units, `make offset_cm` (ff_hot, input common mode 0.5 and 0.7 V, 20 samples each, schematic with the drawn core extracted) gives 0.669 mV at worst, against 0.374 mV on the page before, where the residual run still used the rotation's pattern. What is left besides the trim's quantisation has a mean of +0.162 mV at 0.5 V and −0.210 mV at 0.7 V, so it follows the input common mode. Without mismatch (`signoff sim signoff/kawmodulator.toml offset_cal --corner ff_hot --at input_cm=0.5,0.7 --samples 0`) it reads +0.195 and −0.170 mV on the repaired core, and −0.242 and −0.249 mV on the core before the repair with kawmod's pattern, so the repair brought the offset at 0.6 V near zero but made it follow the common mode. The same runs with the rotation's pattern on the repaired core (four mismatch samples) show the same slope, so it comes from the layout, not from the pattern. The largest change in the top plates' couplings to fixed nodes is TN's 5.4 fF more to VSS from the VSS track that now follows it, which a charge balance of the top plates makes worth about 0.1 mV per fF over the range; a copy without that track next to TN moved the slope by only a fifth, so that is not the whole cause. The row offset_cal, at 0.6 V, is met with 0.395 mV at worst, and the ends of the range stay within the 1 mV limit.
+
