@@ -265,6 +265,7 @@ def switched_levels(folder, header, netlist, environment):
     # level, VCMO - VBC, where the switched CMFB settles without charge injection.
     levels["seed_cc2"] = seeds["vcmo"] - seeds["vbc2"]
     levels["seed_vcmi"] = seeds["vcmi"]
+    levels["seed_vcmo"] = seeds["vcmo"]
     levels |= {name: seeds[name] for name in bias}
     return levels
 
@@ -301,6 +302,23 @@ def bias_nodeset(seeds, instance):
     return ".nodeset " + " ".join(f"v({instance}.{node})={seeds[f'bias_{node}']:.6g}" for node in BIAS_NODES)
 
 
+def integrator_nodeset(levels):
+    """Hints for loop_rig's integrator nodes at the levels where the switched run settled.
+
+    Without them the rig's first operating point at ss_cold starts from
+    zero on every OTA node, and whether gmin stepping reaches it depends on
+    the order of the extracted core's devices: a netlist with the same
+    connections and devices, only drawn differently, left it in NaN. int1
+    takes the switched run's phi2 levels; int2, whose CMFB holds its outputs
+    near VCMO, takes VCMO and VCMI.
+    """
+    out1, vg1 = levels["tran_out1_cm"], levels["tran_vg1_cm"]
+    out2, vg2 = levels["seed_vcmo"], levels["seed_vcmi"]
+    hints = {"x1p": out1, "x1n": out1, "vg1p": vg1, "vg1n": vg1, "cmc1": out1 - levels["tran_cc1"],
+             "x2p": out2, "x2n": out2, "vg2p": vg2, "vg2n": vg2, "cmc2": out2 - levels["seed_cc2"]}
+    return ".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in hints.items())
+
+
 def rig_parts(folder, header, netlist, environment):
     """The switched run's levels, and the lines that put the probed integrators ahead of a loop_rig deck."""
     probed = folder / "integ_probed.sp"
@@ -310,7 +328,7 @@ def rig_parts(folder, header, netlist, environment):
     parts = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{probed}"',
              f".param ccvolt1={levels['tran_cc1']:.6g} ccvolt2={levels['seed_cc2']:.6g} "
              f"vcmi_level={levels['seed_vcmi']:.6g} vg1_level={levels['tran_vg1_cm']:.6g}",
-             bias_nodeset(levels, "xbias")]
+             bias_nodeset(levels, "xbias"), integrator_nodeset(levels)]
     return levels, parts
 
 
@@ -338,7 +356,9 @@ def main(argv=None):
 
         levels, top = rig_parts(folder, header, netlist, environment)
         parts = [f"{name}: loop gains inside the integrators", *top, *bench_text(BENCHES / f"{name}.sp")]
-        ac = figures(run_deck(folder, name, parts, environment))
+        text = run_deck(folder, name, parts, environment)
+        check_hints(text, f"{name}.log")
+        ac = figures(text)
         results = report(name, folder, levels, ac)
     except (BenchError, ValueError, KeyError, OSError) as error:
         print(f"Error: {error}")

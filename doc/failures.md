@@ -234,6 +234,10 @@ mod_dc ran each 144-cycle run with the fast solver settings and, where they stop
 
 After the change, `signoff sim signoff/kawmodulator.toml mod_dc --corner tt --at vin=0` took the fast path (strict_rerun 0) and gave the CI run's figures to the last digit (198.9478 µA, 0.016 % FS, cm_start 24.84 mV, 22.4 CPU minutes), and `signoff sim signoff/kawmodulator.toml model_dc --corner ff_hot` stopped with the fast settings, ran the strict copy (transistor_strict_rerun 1) and gave model_agreement 0.1111 % FS, met (26.9 minutes; schematic with the core extracted). `signoff sim signoff/kawmodulator.toml mod_dc --corner ff_hot --at vin=0.25` stopped with the fast settings again and ran the strict copy (strict_rerun 1), and signoff judged its figures: dc_pos 0.0641 % FS, cm_start 51.69 mV and 310.9 µA, the same as the CI run's strict records read by hand. No whole CI run has been made with the command yet.
 
+## Loop benches' operating point at ss_cold on the repaired core
+
+In the CI run of commit 40d46d9, ota1_ac, ota2_ac and cm_loops did not finish at ss_cold within signoff's 30 minutes. Their switched runs ended as before, but the AC deck's first operating point failed: dynamic gmin stepping gave up, true gmin stepping stopped on a singular matrix at the internal node of the bias cell's resistor xrd2, source stepping gave up, and every node of the transient fallback read NaN, so each AC sweep after it ran on NaN until the time-out. The extracted core has the same devices and connections as before the DAC unit repair and reaches the same operating point once found: the same deck with the core before the repair converged by dynamic gmin stepping, and with the repaired core and hints at that solution it gave x1 at 0.52123 V on both. Only the hints on the bias cell were given, so every OTA node started from zero and the path of gmin stepping depended on the order of the extracted devices. The rig decks now also hint int1's outputs, virtual grounds and CMFB node at the switched run's phi2 levels, and int2's at VCMO, VCMI and its Cc level, and the loop and noise benches fail a log in which ngspice dropped a hint. At ss_cold all three then reached the operating point by dynamic gmin stepping: OTA1 79.51 dB, 23.37 MHz and 85.07 degrees, ota1_ac_op 1.552 mV, OTA2 83.05 degrees, CMFB loops 91.52 and 87.15 degrees (`signoff sim signoff/kawmodulator.toml ota1_ac --corner ss_cold`, likewise ota2_ac and cm_loops, schematic with the core extracted).
+
 ## Drawn DAC units of int1 unequal
 
 With int1's DAC units weighted as measured on the drawn core and driven unshuffled, as kawmod drives them, the model's peak SNDR was 76.89, 77.67 and 75.97 dB at tt, ss_cold and ff_hot (`signoff sim signoff/kawmodulator.toml model_sndr --corner tt,ss_cold,ff_hot` at commit d5f8946, core extracted). The units weighed +0.002, −0.094 and +0.093 % against their mean at tt, and the largest deviation was 0.094, 0.086 and 0.104 % at the three corners, twice the kit's MIM matching for one unit and the same on every die. Until then the model had taken the units as equal, and the residual run of offset_cal had used the rotation's pattern, which cancels the difference.
