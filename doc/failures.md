@@ -238,6 +238,10 @@ After the change, `signoff sim signoff/kawmodulator.toml mod_dc --corner tt --at
 
 In the CI run of commit 40d46d9, ota1_ac, ota2_ac and cm_loops did not finish at ss_cold within signoff's 30 minutes. Their switched runs ended as before, but the AC deck's first operating point failed: dynamic gmin stepping gave up, true gmin stepping stopped on a singular matrix at the internal node of the bias cell's resistor xrd2, source stepping gave up, and every node of the transient fallback read NaN, so each AC sweep after it ran on NaN until the time-out. The extracted core has the same devices and connections as before the DAC unit repair and reaches the same operating point once found: the same deck with the core before the repair converged by dynamic gmin stepping, and with the repaired core and hints at that solution it gave x1 at 0.52123 V on both. Only the hints on the bias cell were given, so every OTA node started from zero and the path of gmin stepping depended on the order of the extracted devices. The rig decks now also hint int1's outputs, virtual grounds and CMFB node at the switched run's phi2 levels, and int2's at VCMO, VCMI and its Cc level, and the loop and noise benches fail a log in which ngspice dropped a hint. At ss_cold all three then reached the operating point by dynamic gmin stepping: OTA1 79.51 dB, 23.37 MHz and 85.07 degrees, ota1_ac_op 1.552 mV, OTA2 83.05 degrees, CMFB loops 91.52 and 87.15 degrees (`signoff sim signoff/kawmodulator.toml ota1_ac --corner ss_cold`, likewise ota2_ac and cm_loops, schematic with the core extracted).
 
+## cal_cosim stopped at a rise of CLK on the repaired core (open)
+
+In the CI run of commit 40d46d9, cal_cosim's tt sample 1 stopped on a too-small time step with both pairs of settings: the fast pair at 67.19 µs (the 86th rise of CLK) and the strict pair at 101.56 µs (the 130th), each time on the first steps after the breakpoint of the rise, before CLK had moved by a millivolt, and with no node or device named ("cause unrecorded"). Sample 2 ran through. The deck with the fast pair stops at the same 67.19 µs when run again by hand, so the stop is repeatable. It is the stop that the mismatch set's cmp_offset shows at ss_cold (samples 14 and 15 at the 32nd and 21st rise, now with the clock generator's CLKI and P2PRE named), and there that deck, with no co-simulation in it, reproduces it in under a minute. Two things were seen and neither is a mend yet: with `method=trap` in place of gear all 15 cmp_offset samples at ss_cold ran through with the same offsets to 0.2 µV, but cal_cosim's sample 1 with trap and the fast pair stopped at the 121st rise on refp; and a clock source with tanh edges of the same slope, which sets no breakpoints, carried cmp_offset's sample 15 past its stop in a single run. The cause is not found, and cal_cosim stays a pending row.
+
 ## Drawn DAC units of int1 unequal
 
 With int1's DAC units weighted as measured on the drawn core and driven unshuffled, as kawmod drives them, the model's peak SNDR was 76.89, 77.67 and 75.97 dB at tt, ss_cold and ff_hot (`signoff sim signoff/kawmodulator.toml model_sndr --corner tt,ss_cold,ff_hot` at commit d5f8946, core extracted). The units weighed +0.002, −0.094 and +0.093 % against their mean at tt, and the largest deviation was 0.094, 0.086 and 0.104 % at the three corners, twice the kit's MIM matching for one unit and the same on every die. Until then the model had taken the units as equal, and the residual run of offset_cal had used the rotation's pattern, which cancels the difference.
