@@ -64,7 +64,18 @@ the sampling capacitor Cs1 and of int2's DAC capacitors C2d stay on one
 node in both phases, the resonator capacitor is off, and no comparator
 output reaches a DAC, so OTA1's offset is all that int1 integrates. The
 trim DAC's half cells lower the offset by half a step while CALM is high,
-so the search ends on the code nearest to zero offset.
+so the search ends on the code nearest to zero offset of OTA1. The DAC
+units are parked then, so the offset that their own differences add in
+conversion is not trimmed. At zero input the thermometer code holds unit 1
+high and unit 3 low, which adds a third of the reference times the
+difference of their weights. The kit's MIM matching (0.047 % for each
+0.667 pF capacitor, one on each side of a unit) makes that 0.079 mV rms,
+and the drawn core's own difference adds 0.009 to 0.013 mV (DAC units,
+below).
+offset_cal measures the offset left in conversion with that pattern on
+every mismatch sample. Over its 60 samples the offset left besides the
+trim's quantisation spreads by 0.075 mV rms (`make offset`, Offset after
+calibration page), as the MIM term predicts.
 
 | Cycles after rst_n rises | RST1 | RST2 | What happens |
 |---|---|---|---|
@@ -77,6 +88,34 @@ so the search ends on the code nearest to zero offset.
 
 The whole calibration takes 428 cycles (334 µs), within the 450 that the
 specification allows.
+
+## DAC units
+
+Int1's sampling capacitor Cs1 is its DAC as well: three units, each a
+0.667 pF MIM capacitor on either side, driven straight from the
+thermometer code (unit 1 by D0, unit 2 by D1, unit 3 by D2). A difference
+between the units' weights is a static error at the input that the loop
+does not shape, so the drawn core routes each unit's bottom plates alike
+past both top-plate nets (README, Drawn core). model_sndr measures the
+weights on transistors at its corner. integ1 with the drawn core extracted
+runs four segments at zero input, each holding one unit high and another
+low while the third toggles, and the drift of x1 in each segment gives the
+units' differences. The model takes the weights that result.
+
+| Corner | Unit 1 | Unit 2 | Unit 3 | Offset of the zero-input pattern |
+|---|---|---|---|---|
+| tt | −0.0031 % | +0.0007 % | +0.0025 % | −0.009 mV |
+| ss_cold | −0.0039 % | +0.0011 % | +0.0028 % | −0.011 mV |
+| ff_hot | −0.0050 % | +0.0020 % | +0.0029 % | −0.013 mV |
+
+The weights are deviations from the mean of the three, and the offset is
+what unit 1 high and unit 3 low add at the input. They come from the CI run
+of commit 40d46d9 (transistors, core extracted). dac_unit_match keeps the
+largest deviation under 0.015 %, a third of the kit's matching for one
+capacitor, and sndr_drawn_units holds the model's peak SNDR with these
+weights at 78 dB at every corner. Each die adds its own random difference
+from the kit's MIM matching, which the unshuffled DAC also leaves at the
+input (Peak SNDR and the DAC units, below).
 
 ## Results
 
@@ -306,35 +345,37 @@ because P2D comes later there as well (18.3 ns after P1 falls, against 14.5 ns a
 to select (the inverter included) is well inside the 5 ns that the flow's
 constraints give the path.
 
-## DWA mode on the model
+## Peak SNDR and the DAC units
 
-The model rotates the units as kawmod_dwa does, and DWA is its normal mode.
-With equal units the rotation changes nothing, so the nominal sweep and
-sndr_peak hold for both modes. Over the same 20 fixed-seed draws of the
-units (the kit's MIM matching, 0.047 % for int1's 0.667 pF units), each
-draw's peak over the amplitudes within 1 dB of the nominal peak, two noise
-seeds a point:
+kawmod drives int1's units unshuffled, so the model's nominal sweep
+(sndr_peak) runs that way, with the weights that model_sndr measures at its
+corner (DAC units). The model can also rotate the units as kawmod_dwa does
+(DWA). Over 20 fixed-seed draws of the units about their measured weights
+(the kit's MIM matching, taken as 0.047 % for a whole unit), each draw's
+peak over the amplitudes within 1 dB of the nominal peak, two noise seeds a
+point:
 
-| Corner | Worst draw, DWA | Worst draw, not shuffled | Draws under 78 dB, not shuffled |
-|---|---|---|---|
-| tt | 81.34 dB | 74.63 dB | 4 |
-| ss_cold | 81.52 dB | 74.57 dB | 3 |
-| ff_hot | 80.61 dB | 73.87 dB | 5 |
+| Corner | Nominal, not shuffled | Worst draw, DWA | Worst draw, not shuffled | Draws under 78 dB, not shuffled |
+|---|---|---|---|---|
+| tt | 81.45 dB | 81.18 dB | 74.45 dB | 3 |
+| ss_cold | 82.11 dB | 81.60 dB | 75.28 dB | 3 |
+| ff_hot | 80.52 dB | 80.43 dB | 74.67 dB | 5 |
 
-With DWA no draw falls below 78 dB at any corner. The row dc_tone looks for
-the largest in-band tone over 13 DC inputs (zero, ±2 and ±5 mV, vref/3 and a
-millivolt either side, its negatives, and ±0.25 V) on the draw that the
-unshuffled DAC hurts most, run without thermal noise because the noise
-would dither the loop and hide a tone. It gives −90.5, −98.1 and −93.5 dBFS
-at tt, ss_cold and ff_hot with DWA, against −76.9, −76.5 and −77.1 dBFS with
-the same units not shuffled, and −101.0, −99.3 and −96.0 dBFS with no
-mismatch at all. The draw is the one that the noisy SNDR records pick, so
-the largest tone moves with their noise sequence (from −96.6 to −90.5 dBFS
-at tt with the model's own noise generator, cost page), and near ±vref/3
-the loop has low-frequency bursts with or without DWA. The table and these figures come
-from the CI run of commit 1778fea (model, with parameters from the
-schematic and the extracted core). The plot below is redrawn from the tt
-run by doc/plots.py (Plots).
+With DWA no draw falls below 78 dB at any corner. Without it, the drawn
+units meet the main figure, but a die whose units the kit's matching spreads
+far enough does not, which is why kawmod_dwa is the next part of the
+transistor modulator. The row dc_tone looks for the largest in-band tone
+over 13 DC inputs (zero, ±2 and ±5 mV, vref/3 and a millivolt either side,
+its negatives, and ±0.25 V) on the draw that the unshuffled DAC hurts most,
+run without thermal noise because the noise would dither the loop and hide
+a tone. It gives −92.4, −98.1 and −91.7 dBFS at tt, ss_cold and ff_hot with
+DWA, against −77.1, −77.3 and −76.9 dBFS with the same units not shuffled,
+and −90.5, −98.1 and −94.5 dBFS with the measured units alone. The draw is
+the one that the noisy SNDR records pick, so the largest tone moves with
+their noise sequence, and near ±vref/3 the loop has low-frequency bursts
+with or without DWA. The table and these figures come from the CI run of
+commit 40d46d9 (model, with parameters from the schematic and the extracted
+core). The plot below is redrawn from the tt run by doc/plots.py (Plots).
 
 ## Known limits
 
