@@ -152,31 +152,27 @@ neither of which the project controls. mod_dc keeps reltol 1e-4 and the
 
 ## CI
 
-The CI run of commit 1778fea took 102.5 minutes on eight cores and 728 CPU
-minutes, against 540 in the run of fea0262. Its bench minutes are in the
-README's results section. The fast settings stopped two of mod_dc's five
-runs and model_dc's transistor run at ff_hot, and their strict copies took
-mod_dc to 233.8 bench minutes (104.6 before) and model_dc to 67.8 (32.9),
-and that accounts for most of the rise. model_sndr fell from 31.6 to 11.2
-bench minutes under Verilator. The loop benches stopped their switched runs
-at the 24th cycle at tt and the 28th at ff_hot, but ota1_ac, cm_loops and
-ota2_ac still took 40.8 to 44.7 bench minutes, about what they took with 48
-cycles everywhere, and 20.4 to 23.0 of that in their ss_cold runs. These are
-wall minutes of runs that shared eight cores with up to eight others, so the
-loop benches' saving does not show in them. offset_cal grew from 88.3 to
-124.1 bench minutes, how much of it from its new weight decks and how much
-from the sharing has not been measured. The CPU figure
-of a bench alone is the cost page's measure (ota1_ac at tt 7.5 against 12.6
-CPU minutes, section The switched run stops once settled).
-
-The bench minutes of the CI run of commit 4442b87 (80 minutes on eight
-cores, 552 CPU minutes) are in the README's results section, printed by
-`.ci/run` from the run folders (`python3 -m kawmod.cputime`). They are wall
-minutes of single-threaded runs, so they equal CPU minutes only where each
-run had a core to itself. The five DC runs took 246.5 of the 538.2 bench
-minutes, 50.4 the longest at ss_cold, offset_cal 97.2 over its 60 samples,
-model_dc 55.3 and cal_cosim 45.2. The CI run before it (commit 1109c34,
-without offset_cal) took 83 minutes and 434 CPU minutes.
+The CI run of commit 6ded0cd took 102.5 minutes on eight cores and 534 CPU
+minutes (`/usr/bin/time` around `.ci/run`, fault runs included), and its
+bench minutes are in the README's results section: 503.4 in all, mod_dc
+146.4 (50.4 the longest run, at ss_cold), offset_cal 92.7 over its 60
+samples, cal_cosim 63.2, model_dc 42.4 and model_sndr 27.4. The fast
+settings stopped two of mod_dc's five runs (ss_cold and tt at +0.25 V) and
+model_dc's transistor run at ss_cold, and their strict copies ran through.
+cal_cosim's sample 1 stopped with both settings, so its 43.0 minutes bought
+no figure (design failure log). model_sndr grew from 11.2 bench minutes in
+the CI run of commit 1778fea to 27.4, because it now measures int1's DAC
+units on integ1 with the core extracted at each corner (360 to 400 CPU
+seconds of its runs). The loop benches took 23.2 to 24.5 bench minutes
+each, against 40.8 to 44.7 in the run of 1778fea; how much of the
+difference comes from the sharing of the cores has not been measured. These are wall minutes of runs that shared eight
+cores with up to eight others, so they equal CPU minutes only where each
+run had a core to itself. The CPU figure of a bench alone is the cost
+page's measure (ota1_ac at tt 7.5 against 12.6 CPU minutes, section The
+switched run stops once settled). The CI run of commit 40d46d9 took 678
+CPU minutes, because ota1_ac, ota2_ac and cm_loops ran at ss_cold until
+signoff's 30-minute time-out on an operating point that had failed (design
+failure log).
 
 ## Outside CI
 
