@@ -240,7 +240,7 @@ In the CI run of commit 40d46d9, ota1_ac, ota2_ac and cm_loops did not finish at
 
 ## cal_cosim stopped at a rise of CLK on the repaired core (open)
 
-In the CI run of commit 40d46d9, cal_cosim's tt sample 1 stopped on a too-small time step with both pairs of settings: the fast pair at 67.19 µs (the 86th rise of CLK) and the strict pair at 101.56 µs (the 130th), each time on the first steps after the breakpoint of the rise, before CLK had moved by a millivolt, and with no node or device named ("cause unrecorded"). Sample 2 ran through. The deck with the fast pair stops at the same 67.19 µs when run again by hand, and the CI run of commit 6ded0cd stopped at both times again, so the stop is repeatable. It is the stop that the mismatch set's cmp_offset shows at ss_cold (samples 14 and 15 at the 32nd and 21st rise, now with the clock generator's CLKI and P2PRE named), and there that deck, with no co-simulation in it, reproduces it in under a minute. Two things were seen and neither is a mend yet: with `method=trap` in place of gear all 15 cmp_offset samples at ss_cold ran through with the same offsets to 0.2 µV, but cal_cosim's sample 1 with trap and the fast pair stopped at the 121st rise on refp; and a clock source with tanh edges of the same slope, which sets no breakpoints, carried cmp_offset's sample 15 past its stop in a single run. The kit's models with the gate current switched off (swigate = 0 in a scratch copy outside the project) carried cmp_offset's samples 14 and 15 through with gear, with offsets within 0.11 µV of trap's, and an NMOS of the clock generator swept across zero drain voltage at ss_cold shows a smooth drain current (0.49 pA of gate current at zero), so the gate current is a lead, not a cause shown. The cause is not found, and cal_cosim stays a pending row.
+In the CI run of commit 40d46d9, cal_cosim's tt sample 1 stopped on a too-small time step with both pairs of settings: the fast pair at 67.19 µs (the 86th rise of CLK) and the strict pair at 101.56 µs (the 130th), each time on the first steps after the breakpoint of the rise, before CLK had moved by a millivolt, and with no node or device named ("cause unrecorded"). Sample 2 ran through. The deck with the fast pair stops at the same 67.19 µs when run again by hand, and the CI run of commit 6ded0cd stopped at both times again, so the stop is repeatable. It is the stop that the mismatch set's cmp_offset shows at ss_cold (samples 14 and 15 at the 32nd and 21st rise, now with the clock generator's CLKI and P2PRE named), and there that deck, with no co-simulation in it, reproduces it in under a minute. Two things were seen and neither is a mend yet: with `method=trap` in place of gear all 15 cmp_offset samples at ss_cold ran through with the same offsets to 0.2 µV, but cal_cosim's sample 1 with trap and the fast pair stopped at the 121st rise on refp; and a clock source with tanh edges of the same slope, which sets no breakpoints, carried cmp_offset's sample 15 past its stop in a single run. The kit's models with the gate current switched off (swigate = 0 in a scratch copy outside the project) carried cmp_offset's samples 14 and 15 through with gear, with offsets within 0.11 µV of trap's, and an NMOS of the clock generator swept across zero drain voltage at ss_cold shows a smooth drain current (0.49 pA of gate current at zero), so the gate current is a lead, not a cause shown. cal_cosim's sample 1 with `method=trap` and the strict pair ran to its end and decided both steps as OTA1's offset called for (wrong_bits 0; the CI deck of commit 6ded0cd run by hand, 94 minutes of analysis, against 39 for the strict gear run that stopped), one run, so not yet a reason to change the method. The cause is not found, and cal_cosim stays a pending row.
 
 ## Drawn DAC units of int1 unequal
 
