@@ -186,7 +186,6 @@ def main():
         log, strict = loopbench.strict_if_stopped(
             folder, "cal_cosim",
             lambda settings: loopbench.run_deck(folder, "cal_cosim", with_settings(parts, *settings), environment))
-        loopbench.check_hints(log, "cal_cosim.log")
         print(f"strict = {int(strict)}")
         end = loopbench.figures(log).get("cal_cosim_end")
         if end is None or end < STOP_TIME * (1 - 1e-6):

@@ -190,6 +190,7 @@ def run_deck(folder, name, parts, environment):
                               stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")
     check_log(text, log.name)
+    check_hints(text, log.name)
     if done.returncode:
         raise BenchError(f"{log.name}: ngspice exited with {done.returncode}")
     return text
@@ -253,7 +254,6 @@ def switched_levels(folder, header, netlist, environment):
     start.append(bias_nodeset(seeds, "xrig.xbias"))
     text = run_deck(folder, "loop_tran", ["loop_tran: switched int1 and int2", *top, *start,
                                           *bench_text(BENCHES / "loop_tran.sp")], environment)
-    check_hints(text, "loop_tran.log")
     levels = figures(text)
     wanted = ("tran_cycles", "tran_vg1_cm", "tran_out1_cm", "tran_cc1", "tran_cc2",
               *(f"tran_{name}_drift_mv" for name in DRIFTS))
@@ -357,7 +357,6 @@ def main(argv=None):
         levels, top = rig_parts(folder, header, netlist, environment)
         parts = [f"{name}: loop gains inside the integrators", *top, *bench_text(BENCHES / f"{name}.sp")]
         text = run_deck(folder, name, parts, environment)
-        check_hints(text, f"{name}.log")
         ac = figures(text)
         results = report(name, folder, levels, ac)
     except (BenchError, ValueError, KeyError, OSError) as error:

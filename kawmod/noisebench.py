@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from kawmod import noise
-from kawmod.loopbench import BENCHES, BenchError, bench_text, check_hints, figures, rig_parts, run_deck, subckt_body
+from kawmod.loopbench import BENCHES, BenchError, bench_text, figures, rig_parts, run_deck, subckt_body
 from kawmod.records import RecordError
 
 # A divider's measured temperature must lie within this ratio of the run's
@@ -88,7 +88,6 @@ def run(folder, header, netlist, environment, name="noise"):
                                    *bench_text(BENCHES / "noise.sp")], environment)
 
     check_solver(text, f"{name}.log")
-    check_hints(text, f"{name}.log")
     try:
         terms = noise.measure(str(folder), temp)
     except RecordError as problem:

@@ -247,6 +247,18 @@ def test_dropped_hints_fail():
     loopbench.check_hints("Note: Starting dynamic gmin stepping\n", "loop_tran.log")
 
 
+def test_run_deck_refuses_a_dropped_hint(tmp_path, monkeypatch):
+    """Every deck that run_deck simulates is read for dropped hints, not only the rig's."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Warning : Nodeset on non-existent node - xdut.x1p, ignored'\n")
+    fake.chmod(0o755)
+    environment = {"PATH": f"{tools}:/usr/bin:/bin"}
+    with pytest.raises(loopbench.BenchError, match=r"mod_dc\.log: ngspice ignored the nodeset on xdut\.x1p"):
+        loopbench.run_deck(tmp_path, "mod_dc", ["title", ".end"], environment)
+
+
 def _control_block():
     text = (loopbench.BENCHES / "loop_tran.sp").read_text()
     return text[text.index(".control"):]
