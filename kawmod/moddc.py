@@ -5,15 +5,19 @@ import sys
 from pathlib import Path
 
 from kawmod import dcmean
-from kawmod.loopbench import (BENCHES, STRICT_SETTINGS, BenchError, bench_text, figures, run_deck,
-                              strict_if_stopped)
+from kawmod.loopbench import BENCHES, BenchError, bench_text, figures, run_deck
 from kawmod.records import RecordError
 
-# The deck's fast settings, and the project's strict ones (with a 2 ns step
-# limit on the tran line) for a run that they stop
+# The deck's fast settings, and the settings of the reruns, each with a 2 ns
+# step limit on the tran line, for a run that the settings before stop on a
+# too-small time step: first vntol 1e-5, which carried the 144-cycle run
+# through at all three corners in half the time of the project's strict pair
+# (cost page, Where the fast settings stop), then the strict pair itself.
 FAST_OPTION = ".option reltol=1e-3 vntol=1e-5"
 FAST_TRAN = ".tran 10n 112.5u"
-STRICT_OPTION = ".option reltol=1e-4 vntol=1e-6"
+RERUN_OPTIONS = (".option reltol=1e-4 vntol=1e-5", ".option reltol=1e-4 vntol=1e-6")
+STRICT_OPTION = RERUN_OPTIONS[-1]
+STOPPED_LOGS = ("fast", "rerun1")
 
 
 def edited(lines, edits):
@@ -29,25 +33,36 @@ def edited(lines, edits):
 
 
 def run(folder, name, title, header, netlist, environment, edits):
-    """mod_dc.sp with `edits`, fast settings first; returns the log and whether the strict copy ran.
+    """mod_dc.sp with `edits`, fast settings first; returns the log and how many reruns it took (0 to 2).
 
-    A fast run that stops on a too-small time step keeps its log as NAME_fast.log.
+    A run that stops on a too-small time step keeps its log as NAME_fast.log
+    or NAME_rerun1.log, and the next settings run; a stop with the strict
+    pair fails.
     """
     lines = bench_text(BENCHES / "mod_dc.sp")
     top = [f"{name}: {title}", f'.include "{header}"', f'.include "{netlist}"']
 
-    def simulate(settings):
+    def simulate(option):
         changes = dict(edits)
-        if settings == STRICT_SETTINGS:
+        if option != FAST_OPTION:
             tran = edits.get(FAST_TRAN, (FAST_TRAN, 1))[0]
-            changes[FAST_OPTION] = (STRICT_OPTION, 1)
+            changes[FAST_OPTION] = (option, 1)
             changes[FAST_TRAN] = (f"{tran} 0 2n", 1)
         text = run_deck(folder, name, [*top, *edited(lines, changes)], environment)
         if "mod_dc: the run stopped" in text:
             raise BenchError(f"{name}.log: the run stopped early")
         return text
 
-    return strict_if_stopped(folder, name, simulate)
+    for reruns, option in enumerate((FAST_OPTION, *RERUN_OPTIONS)):
+        try:
+            return simulate(option), reruns
+        except BenchError:
+            log = folder / f"{name}.log"
+            if option == STRICT_OPTION or not log.exists() or \
+                    "timestep too small" not in log.read_text(errors="replace").lower():
+                raise
+            log.rename(folder / f"{name}_{STOPPED_LOGS[reruns]}.log")
+    raise BenchError(f"{name}: no settings left")
 
 
 def main():
@@ -55,7 +70,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         vin = float(os.environ["SIGNOFF_VIN"])
-        text, strict = run(folder, "mod_dc", "the modulator's DC conversion", os.environ["SIGNOFF_HEADER"],
+        text, reruns = run(folder, "mod_dc", "the modulator's DC conversion", os.environ["SIGNOFF_HEADER"],
                            os.environ["SIGNOFF_NETLIST"], dict(os.environ),
                            {".param vin=0": (f".param vin={vin:g}", 1)})
         found = figures(text)
@@ -65,7 +80,7 @@ def main():
     except (BenchError, RecordError, ValueError, KeyError, OSError) as error:
         print(f"Error: {error}")
         return 1
-    print(f"strict_rerun = {int(strict)}")
+    print(f"strict_rerun = {reruns}")
     print(f"idd_ua = {found['idd_ua']:.4f}")
     print("\n".join(lines))
     return 0

@@ -160,9 +160,9 @@ def transistor_record(folder):
         "meas tran supply avg i(vdd) from=12.5u to=112.5u":
             (f"meas tran supply avg i(vdd) from=12.5u to={stop:.6g}", 1),
     }
-    _, strict = moddc.run(folder, "model_dc_transistors", "the modulator on transistors", os.environ["SIGNOFF_HEADER"],
+    _, reruns = moddc.run(folder, "model_dc_transistors", "the modulator on transistors", os.environ["SIGNOFF_HEADER"],
                           os.environ["SIGNOFF_NETLIST"], dict(os.environ), edits)
-    print(f"transistor_strict_rerun = {int(strict)}")
+    print(f"transistor_strict_rerun = {reruns}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     rows = dcmean.read_codes(str(folder / "mod_dc_codes.txt"), vdd)
     return dcmean.sample_levels(rows, vdd, cycles=DC_SETTLE + DC_MEAN)
