@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists python layout extracted signoff test crossings mismatch mismatch-bench flow dwacells plots offset offset_cm clean
+.PHONY: all netlists python layout extracted signoff test crossings mismatch mismatch-bench dac_units flow dwacells plots offset offset_cm clean
 
 all: netlists python layout extracted
 
@@ -74,16 +74,29 @@ mismatch: netlists layout extracted
 
 # One bench of the mismatch page alone, for example
 # make mismatch-bench MISMATCH_BENCH=cmp_offset. The page keeps the other
-# benches' figures from the run that made it, and says so.
+# benches' figures from the run that made it, and says so. MISMATCH_CORES
+# sets the simulations run at once.
 MISMATCH_BENCH ?= cmp_offset
+MISMATCH_CORES ?= 2
 mismatch-bench: netlists layout extracted
 	signoff sim signoff/mismatch/mismatch.toml $(MISMATCH_BENCH) \
-		--corner tt,ss_cold,ff_hot -j 2 --out build/mismatch_$(MISMATCH_BENCH) \
+		--corner tt,ss_cold,ff_hot -j $(MISMATCH_CORES) --out build/mismatch_$(MISMATCH_BENCH) \
 		> build/mismatch_$(MISMATCH_BENCH).log; \
 		status=$$?; cat build/mismatch_$(MISMATCH_BENCH).log; \
 		$(PYTHON) -m kawmod.mismatchdoc --bench $(MISMATCH_BENCH) build/mismatch_$(MISMATCH_BENCH).log \
 		build/mismatch_$(MISMATCH_BENCH) doc/mismatch.md > build/mismatch.md \
 		&& mv build/mismatch.md doc/mismatch.md && test $$status -eq 0
+
+# int1's DAC unit weights at each corner, which the model takes: measured by
+# the bench dac_units on the drawn core and written to model/dac_units.txt,
+# which CI's dac_units checks against its own measurement. The table is
+# read from each corner's log whatever that comparison printed, and a log
+# without the three weights stops it.
+dac_units: netlists layout extracted
+	-signoff sim signoff/kawmodulator.toml dac_units --corner tt,ss_cold,ff_hot -j 3 \
+		--out build/dac_units > build/dac_units.log; cat build/dac_units.log
+	$(PYTHON) -m kawmod.dacunits table build/dac_units/spec/dac_units > build/dac_units.txt \
+		&& mv build/dac_units.txt model/dac_units.txt
 
 # datasheet plots from a sign-off run's folders (or a signoff sim's)
 RUN ?= build/signoff/kawmodulator

@@ -18,10 +18,8 @@ SOURCES = {
     "cal_cosim": "logic (Icarus) with transistors, core extracted", "noise": "schematic, core extracted (estimate)",
     "dwa_tb": "logic (Icarus)", "dwa_reset_tb": "logic (Icarus)", "dwa_flow": "routed logic (OpenROAD)",
 }
-# Figures that a bench takes from a transistor run of its own: model_sndr
-# measures int1's DAC unit weights on integ1 with the drawn core extracted.
-FIGURE_SOURCES = {"model_sndr.unit_spread_pct": "schematic, core extracted"}
-EXTRACTED_CORE = {"mod_dc", "integ1_step", "resonator_g", "ota1_ac", "ota2_ac", "cm_loops", "offset_cal"}
+EXTRACTED_CORE = {"mod_dc", "integ1_step", "resonator_g", "ota1_ac", "ota2_ac", "cm_loops", "offset_cal",
+                  "dac_units"}
 
 
 class DatasheetError(RuntimeError):
@@ -49,8 +47,6 @@ def limit_text(row):
 
 
 def source(row):
-    if row["figure"] in FIGURE_SOURCES:
-        return FIGURE_SOURCES[row["figure"]]
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]

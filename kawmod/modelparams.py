@@ -198,13 +198,18 @@ def measure(folder, header, netlist, environment, with_g=True, with_units=False)
     }
     for bit in range(6):
         params[f"w{bit}"] = offsets[f"w{bit}"]
-    # Int1's units as drawn where the bench asks for them, on transistors.
-    # Int2's unit errors are shaped by the loop, so its units stay equal.
+    # Int1's units as drawn where the bench asks for them: the weights that
+    # the bench dac_units measures on transistors at the corner, from the
+    # table that it checks. Int2's unit errors are shaped by the loop, so its
+    # units stay equal.
     units = (1.0, 1.0, 1.0)
     if with_units:
-        units, found = dacunits.measure(folder, header, netlist, environment)
-        for name, value in found.items():
-            print(f"{name} = {value:.5g}")
+        try:
+            units = dacunits.committed(environment["SIGNOFF_CORNER"])
+        except RecordError as problem:
+            raise BenchError(str(problem))
+        for unit, weight in enumerate(units, 1):
+            print(f"model_unit{unit}_pct = {(weight - 1) * 100:.7g}")
     for unit in (1, 2, 3):
         params[f"cu1_{unit}"] = units[unit - 1]
         params[f"cu2_{unit}"] = 1.0

@@ -32,7 +32,7 @@ of shared/, commit 6ded0cd), written into this table by
 `python3 -m kawmod.datasheet VALUES_CSV README.md doc/datasheet.md` from
 that run's `values.csv`. The benches that hold integ1 (mod_dc, model_dc,
 integ1_step, resonator_g, ota1_ac, ota2_ac, cm_loops, cal_cosim, noise,
-offset_cal, and model_sndr's run of the DAC units) simulate
+offset_cal, and dac_units) simulate
 its drawn core from the extracted netlist and every other cell from its
 schematic ("schematic, core extracted"); the rest run on schematics alone.
 signoff labels every row "on the schematic", because each of these benches
@@ -208,8 +208,9 @@ nets TP and TN. The TP and TN tracks run over the whole array, so every
 bottom-plate stub crosses each of them once, a VSS track lies between them
 and the bottom plates' own tracks, the bottom plates' spines keep 20 µm
 from every top-plate wire, and a VSS strip in Metal5 runs down each gap
-between the array's columns. model_sndr measures the units' weights on the
-extracted core (dac_unit_match). `doc/int1core_png.py` draws the picture
+between the array's columns. The bench dac_units measures the units' weights
+on the extracted core (dac_unit_match), and the model takes them from
+model/dac_units.txt, which dac_units checks (dac_units_model). `doc/int1core_png.py` draws the picture
 below.
 
 In the CI run below, `signoff run signoff/int1core.toml` ends SIGNOFF
@@ -241,7 +242,7 @@ machine. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints.
 
-Three sweeps are too long for CI and are make targets whose results are
+Sweeps too long for CI are make targets whose results are
 committed. `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature, process and passive ranges and
 writes `doc/crossings.md`. `make mismatch` runs the offset benches of
@@ -249,7 +250,10 @@ OTA1, the comparators and OTA2 over 20 fixed-seed samples at three corners
 and writes `doc/mismatch.md`. `make offset_cm` runs the offset after
 calibration at ff_hot with the input common mode at 0.5 V and 0.7 V and
 writes `doc/offset_cm.md`. `make offset` runs CI's offset_cal bench alone
-at the three corners and writes its per-sample page, `doc/offset.md`. `make flow` runs the calibration logic through the
+at the three corners and writes its per-sample page, `doc/offset.md`.
+`make dac_units` measures int1's DAC unit weights at the three corners
+with CI's bench dac_units and writes the table that the model takes,
+`model/dac_units.txt`. `make flow` runs the calibration logic through the
 kit's OpenROAD flow into `build/flow` (CI runs the same script as the
 bench cal_flow), and `make plots RUN=build/signoff/kawmodulator` redraws
 the datasheet's plots from a sign-off run (it installs matplotlib from

@@ -96,11 +96,14 @@ Int1's sampling capacitor Cs1 is its DAC as well: three units, each a
 thermometer code (unit 1 by D0, unit 2 by D1, unit 3 by D2). A difference
 between the units' weights is a static error at the input that the loop
 does not shape, so the drawn core routes each unit's bottom plates alike
-past both top-plate nets (README, Drawn core). model_sndr measures the
-weights on transistors at its corner. integ1 with the drawn core extracted
-runs four segments at zero input, each holding one unit high and another
-low while the third toggles, and the drift of x1 in each segment gives the
-units' differences. The model takes the weights that result.
+past both top-plate nets (README, Drawn core). The bench dac_units
+measures the weights on transistors at each corner. integ1 with the drawn
+core extracted runs four segments at zero input, each holding one unit high
+and another low while the third toggles, and the drift of x1 in each
+segment gives the units' differences. The model takes the weights from
+model/dac_units.txt, which `make dac_units` writes from that bench's runs,
+and CI's dac_units checks the table against its own measurement
+(dac_units_model).
 
 | Corner | Unit 1 | Unit 2 | Unit 3 | Offset of the zero-input pattern |
 |---|---|---|---|---|
@@ -354,7 +357,7 @@ constraints give the path.
 ## Peak SNDR and the DAC units
 
 kawmod drives int1's units unshuffled, so the model's nominal sweep
-(sndr_peak) runs that way, with the weights that model_sndr measures at its
+(sndr_peak) runs that way, with the weights that dac_units measures at each
 corner (DAC units). The model can also rotate the units as kawmod_dwa does
 (DWA). Over 20 fixed-seed draws of the units about their measured weights
 (the kit's MIM matching, taken as 0.047 % for a whole unit), each draw's
