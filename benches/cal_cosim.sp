@@ -18,6 +18,32 @@ rinn in_s inn 1k
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 389.625n 781.25n)
 rclk clk_s clk 50
 
+* Time points every nanosecond for 20 ns after each edge of CLK, where the
+* clock generator's phases and the comparator switch: sources that drive
+* nothing but place breakpoints. Without them the first steps after a rise
+* of CLK can stop the run on a too-small time step with no node named
+* (design failure log).
+vbp0 bp0 0 pulse(0 1 1n 1n 1n 389.625n 781.25n)
+rbp0 bp0 0 1meg
+vbp1 bp1 0 pulse(0 1 3n 1n 1n 389.625n 781.25n)
+rbp1 bp1 0 1meg
+vbp2 bp2 0 pulse(0 1 5n 1n 1n 389.625n 781.25n)
+rbp2 bp2 0 1meg
+vbp3 bp3 0 pulse(0 1 7n 1n 1n 389.625n 781.25n)
+rbp3 bp3 0 1meg
+vbp4 bp4 0 pulse(0 1 9n 1n 1n 389.625n 781.25n)
+rbp4 bp4 0 1meg
+vbp5 bp5 0 pulse(0 1 11n 1n 1n 389.625n 781.25n)
+rbp5 bp5 0 1meg
+vbp6 bp6 0 pulse(0 1 13n 1n 1n 389.625n 781.25n)
+rbp6 bp6 0 1meg
+vbp7 bp7 0 pulse(0 1 15n 1n 1n 389.625n 781.25n)
+rbp7 bp7 0 1meg
+vbp8 bp8 0 pulse(0 1 17n 1n 1n 389.625n 781.25n)
+rbp8 bp8 0 1meg
+vbp9 bp9 0 pulse(0 1 19n 1n 1n 389.625n 781.25n)
+rbp9 bp9 0 1meg
+
 * bias, phases and both integrators
 * The DAC bits are held at one pattern, which CALM keeps from both DACs.
 xbias vdd 0 ib1 ib2 ibc ibt vcmo vcmi bias

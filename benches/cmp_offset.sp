@@ -8,6 +8,30 @@ vcm cm 0 {vdd/2}
 * clock through 50 Ohm; the DC value holds the comparators in reset for the operating point
 vclk clks 0 dc {vdd} pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
+* Time points every nanosecond for 20 ns after each edge of CLK, where the
+* clock generator's phases and the latches switch: sources that drive
+* nothing but place breakpoints. Without them the first steps after a rise
+* of CLK can stop the run on a too-small time step (design failure log).
+vbp0 bp0 0 pulse(0 1 101n 1n 1n 389.625n 781.25n)
+rbp0 bp0 0 1meg
+vbp1 bp1 0 pulse(0 1 103n 1n 1n 389.625n 781.25n)
+rbp1 bp1 0 1meg
+vbp2 bp2 0 pulse(0 1 105n 1n 1n 389.625n 781.25n)
+rbp2 bp2 0 1meg
+vbp3 bp3 0 pulse(0 1 107n 1n 1n 389.625n 781.25n)
+rbp3 bp3 0 1meg
+vbp4 bp4 0 pulse(0 1 109n 1n 1n 389.625n 781.25n)
+rbp4 bp4 0 1meg
+vbp5 bp5 0 pulse(0 1 111n 1n 1n 389.625n 781.25n)
+rbp5 bp5 0 1meg
+vbp6 bp6 0 pulse(0 1 113n 1n 1n 389.625n 781.25n)
+rbp6 bp6 0 1meg
+vbp7 bp7 0 pulse(0 1 115n 1n 1n 389.625n 781.25n)
+rbp7 bp7 0 1meg
+vbp8 bp8 0 pulse(0 1 117n 1n 1n 389.625n 781.25n)
+rbp8 bp8 0 1meg
+vbp9 bp9 0 pulse(0 1 119n 1n 1n 389.625n 781.25n)
+rbp9 bp9 0 1meg
 xclk vdd 0 clk p1 p1d p2 p2d lat p1b p1db p2b clkgen
 cp1 p1 0 0.5p
 cp1d p1d 0 0.5p

@@ -183,6 +183,7 @@ failure log).
 | `make offset` | CI's offset_cal alone, 20 samples at three corners, for its per-sample page | about 1.5 CPU minutes a sample, 96.4 bench minutes in all |
 | `make offset_cm` | offset_cal at ff_hot with the input common mode at 0.5 V and 0.7 V, 40 samples | about 1.5 CPU minutes a sample |
 | `make flow` | the calibration logic through the OpenROAD flow | 1.4 minutes |
+| `make dac_units` | int1's DAC unit weights at three corners, for model/dac_units.txt | 7.6 to 7.9 CPU minutes a corner (unit_cpu_s of its runs, beside seven other jobs) |
 
 ## The model, the calibration logic and the offset procedure
 
@@ -278,6 +279,46 @@ command were stopped to free the cores for the CI run. model_dc at the three
 corners took 35.5 CPU minutes with no rerun (`signoff sim ... model_dc
 --corner tt,ss_cold,ff_hot -j 3`), against 63.4 bench minutes in the CI run
 of a256c34, with model_agreement 0.1111, 0.2222 and 0.1111 % FS.
+
+## Reruns of the DC runs
+
+A strict rerun of a 144-cycle run took 45 to 50 bench minutes in the CI
+run of commit 6ded0cd, and two of the five runs needed one. The reruns now
+come in two steps (kawmod.moddc): reltol 1e-4 with vntol 1e-5 and the 2 ns
+limit first, the settings of run 1 above, which carried the +0.25 V run
+through at all three corners in about 1,200 CPU seconds each against 2,644
+for the strict pair at ss_cold, and the strict pair only where that stops
+as well. The bench prints how many reruns a figure took (strict_rerun 0, 1
+or 2). model_dc's transistor run takes the same steps.
+
+## Breakpoints after the clock edges
+
+cal_cosim's sample 1 and the mismatch set's cmp_offset at ss_cold stopped
+on the first steps after a rise of CLK with no node named (design failure
+log). Ten sources that drive nothing now put a breakpoint at every
+nanosecond of the 20 ns after each edge of CLK in both decks, run 3's
+mechanism above. cal_cosim's two samples then ran through with the fast
+pair in 28 and 27 CPU minutes, and with method=trap in its place in 22
+and 20, on a machine loaded with eight to twelve runs for eight cores (the
+CI decks of commit 6ded0cd by hand). Sample 2 took 20.2 bench minutes
+without the breakpoints in that CI run, so they cost about a third more
+time points; the decks keep gear, the project's method. The same sources
+do not mend mod_dc's fast pair: its ss_cold run at +0.25 V stopped at
+30.08 µs, 3.6 ns after a fall of CLK, on refp, and its tt run went through
+in 29 CPU minutes, against 17 bench minutes for the tt run at 0 V without
+them in that CI run, so mod_dc keeps its reruns. itl4 = 100 with the fast
+pair stopped the ss_cold run at 29.31 µs, where the CI run stopped, and
+method=trap stopped the tt run at 7.43 µs.
+
+## int1's DAC units outside the model's run
+
+model_sndr measured int1's DAC units on transistors at each corner (360 to
+400 CPU seconds of a run of about nine minutes), and the fault run of
+c2d_double runs model_sndr at three corners two at a time, which took 15
+of the 15.2 minutes of the CI run's fault stage. The measurement is now
+the bench dac_units, and the model takes the weights from
+model/dac_units.txt, which `make dac_units` writes from that bench's runs
+and which CI's dac_units checks at each corner (dac_units_model).
 
 ## The model under Verilator
 

@@ -238,9 +238,11 @@ After the change, `signoff sim signoff/kawmodulator.toml mod_dc --corner tt --at
 
 In the CI run of commit 40d46d9, ota1_ac, ota2_ac and cm_loops did not finish at ss_cold within signoff's 30 minutes. Their switched runs ended as before, but the AC deck's first operating point failed: dynamic gmin stepping gave up, true gmin stepping stopped on a singular matrix at the internal node of the bias cell's resistor xrd2, source stepping gave up, and every node of the transient fallback read NaN, so each AC sweep after it ran on NaN until the time-out. The extracted core has the same devices and connections as before the DAC unit repair and reaches the same operating point once found: the same deck with the core before the repair converged by dynamic gmin stepping, and with the repaired core and hints at that solution it gave x1 at 0.52123 V on both. Only the hints on the bias cell were given, so every OTA node started from zero and the path of gmin stepping depended on the order of the extracted devices. The rig decks now also hint int1's outputs, virtual grounds and CMFB node at the switched run's phi2 levels, and int2's at VCMO, VCMI and its Cc level, and the loop and noise benches fail a log in which ngspice dropped a hint. At ss_cold all three then reached the operating point by dynamic gmin stepping: OTA1 79.51 dB, 23.37 MHz and 85.07 degrees, ota1_ac_op 1.552 mV, OTA2 83.05 degrees, CMFB loops 91.52 and 87.15 degrees (`signoff sim signoff/kawmodulator.toml ota1_ac --corner ss_cold`, likewise ota2_ac and cm_loops, schematic with the core extracted).
 
-## cal_cosim stopped at a rise of CLK on the repaired core (open)
+## cal_cosim stopped at a rise of CLK on the repaired core
 
-In the CI run of commit 40d46d9, cal_cosim's tt sample 1 stopped on a too-small time step with both pairs of settings: the fast pair at 67.19 µs (the 86th rise of CLK) and the strict pair at 101.56 µs (the 130th), each time on the first steps after the breakpoint of the rise, before CLK had moved by a millivolt, and with no node or device named ("cause unrecorded"). Sample 2 ran through. The deck with the fast pair stops at the same 67.19 µs when run again by hand, and the CI run of commit 6ded0cd stopped at both times again, so the stop is repeatable. It is the stop that the mismatch set's cmp_offset shows at ss_cold (samples 14 and 15 at the 32nd and 21st rise, now with the clock generator's CLKI and P2PRE named), and there that deck, with no co-simulation in it, reproduces it in under a minute. Two things were seen and neither is a mend yet: with `method=trap` in place of gear all 15 cmp_offset samples at ss_cold ran through with the same offsets to 0.2 µV, but cal_cosim's sample 1 with trap and the fast pair stopped at the 121st rise on refp; and a clock source with tanh edges of the same slope, which sets no breakpoints, carried cmp_offset's sample 15 past its stop in a single run. The kit's models with the gate current switched off (swigate = 0 in a scratch copy outside the project) carried cmp_offset's samples 14 and 15 through with gear, with offsets within 0.11 µV of trap's, and an NMOS of the clock generator swept across zero drain voltage at ss_cold shows a smooth drain current (0.49 pA of gate current at zero), so the gate current is a lead, not a cause shown. cal_cosim's sample 1 with `method=trap` and the strict pair ran to its end and decided both steps as OTA1's offset called for (wrong_bits 0; the CI deck of commit 6ded0cd run by hand, 94 minutes of analysis, against 39 for the strict gear run that stopped), one run, so not yet a reason to change the method. The cause is not found, and cal_cosim stays a pending row.
+In the CI run of commit 40d46d9, cal_cosim's tt sample 1 stopped on a too-small time step with both pairs of settings: the fast pair at 67.19 µs (the 86th rise of CLK) and the strict pair at 101.56 µs (the 130th), each time on the first steps after the breakpoint of the rise, before CLK had moved by a millivolt, and with no node or device named ("cause unrecorded"). Sample 2 ran through. The stop repeated by hand and in the CI run of commit 6ded0cd. The mismatch set's cmp_offset stops the same way at ss_cold (samples 14 and 15 at the 32nd and 21st rise), and there it reproduces in under a minute. Three changes carried cmp_offset's samples past the stop: `method=trap` in place of gear, the kit's models with the gate current switched off (swigate = 0 in a scratch copy outside the project), and a clock source with tanh edges, which sets no breakpoints. None of them is a mend: trap with the fast pair stopped cal_cosim's sample 1 at the 121st rise on refp, the models are the kit's, and the clock source is the bench's edge of 1 ns.
+
+What mends it is where the steps fall after an edge. Ten sources that drive nothing place a breakpoint every nanosecond for 20 ns after each edge of CLK, so the steps that carry the clock generator and the latches through their edges stay within 1 ns, with the project's gear and the fast pair. cal_cosim's sample 1 then ran to its end with wrong_bits 0 (slopes −146.58 and +2144.25 µV a cycle, against −150.01 and +2140.80 with trap and the strict pair), as did sample 2 (+122.11 and −2172.11 µV against +121.65 and −2172.48 without the breakpoints), in 28 and 27 CPU minutes on a loaded machine, and cmp_offset's samples 14 and 15 at ss_cold ran through with offsets within 0.1 µV of trap's (the CI decks of commit 6ded0cd and the mismatch set's decks, run by hand). cal_cosim.sp and cmp_offset.sp hold the sources. The same sources do not carry mod_dc's fast pair: its ss_cold run at +0.25 V still stopped at 30.08 µs on refp, 3.6 ns after a fall of CLK, and its tt run went through in 29 CPU minutes against 17 bench minutes for the fast tt run at 0 V without them in the CI run of commit 6ded0cd, so mod_dc keeps its reruns. `signoff sim signoff/kawmodulator.toml cal_cosim --corner tt` with the sources in the deck gave wrong_bits 0 on both samples with the fast pair (29 and 30 CPU minutes beside seven other runs).
 
 ## Drawn DAC units of int1 unequal
 
