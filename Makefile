@@ -83,7 +83,7 @@ mismatch-bench: netlists layout extracted
 		--corner tt,ss_cold,ff_hot -j $(MISMATCH_CORES) --out build/mismatch_$(MISMATCH_BENCH) \
 		> build/mismatch_$(MISMATCH_BENCH).log; \
 		status=$$?; cat build/mismatch_$(MISMATCH_BENCH).log; \
-		$(PYTHON) -m kawmod.mismatchdoc --bench $(MISMATCH_BENCH) build/mismatch_$(MISMATCH_BENCH).log \
+		$(PYTHON) -m kawmod.mismatchdoc --jobs $(MISMATCH_CORES) --bench $(MISMATCH_BENCH) build/mismatch_$(MISMATCH_BENCH).log \
 		build/mismatch_$(MISMATCH_BENCH) doc/mismatch.md > build/mismatch.md \
 		&& mv build/mismatch.md doc/mismatch.md && test $$status -eq 0
 

@@ -112,7 +112,7 @@ The first swing deck of the model's clipping set reltol 1e-7 and vntol 1e-10, to
 
 make mismatch read 10 of the 50 comparator samples that ran at the ends of cmp_offset's ±18 mV ramp. The ramp was not short: the trip points spread with a sigma of 9.9 mV at tt and 10.8 mV at ss_cold, where ±17 mV over 180 trip points needs about 4 mV. A DC sweep of 40 preamps under the kit's mismatch at tt put 6.9 mV of it in the tails, 4.2 mV in the loads and 4.0 mV in the pairs, and the latch added about 5 mV behind a preamp gain of only 3. Each pair has a tail a side joined by its degeneration resistor, so a tail mismatch ΔI moves the trip point by ΔI·R/2, and the tails were 2u/2u against 100 kOhm. The tails are now 6u/6u, the degeneration 50 kOhm, the pairs 6u/1.5u (28 fF at each x2 input, as the loop benches assume), the loads 4u/4u with 3.2u/4u cross-coupled, and the latch's input and cross-coupled devices larger. At W/L = 1 the loads drop less, so the pairs' drains also leave triode at ss, 1.08 V, 105 °C, where a DC sweep of the high comparator's threshold error went from 8.4 to 0.3 mV. Over the 58 samples that ran, the trip points now spread with a sigma of 3.3 mV at tt, 4.2 mV at ss_cold and 3.1 mV at ff_hot (each of the three comparators counted, 2 mV ramp steps included), and the worst is 9.96 mV (ss_cold sample 6), so none is near the ramp's ends (make mismatch-bench, schematic).
 
-The same make mismatch lost 10 samples to "timestep too small" in the clock generator at a rise of CLK. The bench had loosened reltol to 1e-3, and with the project's 1e-4 one of them (tt sample 2, old comparator) got through at twice the CPU time. Two of the 60 samples of the new comparator still stopped there at ss_cold (samples 14 and 15, nodes xclk.latb and xclk.a2, both at a rise of CLK).
+The same make mismatch lost 10 samples to "timestep too small" in the clock generator at a rise of CLK. The bench had loosened reltol to 1e-3, and with the project's 1e-4 one of them (tt sample 2, old comparator) got through at twice the CPU time. Two of the 60 samples of the new comparator still stopped there at ss_cold (samples 14 and 15, nodes xclk.latb and xclk.a2, both at a rise of CLK). With breakpoints after each edge of CLK in the deck (cal_cosim's entry below), all 60 samples ran through, and the spread and the worst sample are those of the 58 above (make mismatch-bench MISMATCH_BENCH=cmp_offset MISMATCH_CORES=3, schematic).
 
 ## Loop rig unsettled at ss_cold
 

@@ -8,15 +8,15 @@ Each sample is one short bench: OTA1's offset in calibration mode at trim
 codes 32, 0 and 63 (one reset and three integrating cycles each), the three
 comparators' trip points from a clocked ramp, and OTA2's offset from an
 operating point.
-The cmp_offset rows and section come from a later run of that bench alone, `signoff sim signoff/mismatch/mismatch.toml cmp_offset --corner tt,ss_cold,ff_hot -j 2 --out build/mismatch_cmp_offset`, and the rest of the page from the run above.
 The ota1_offset rows and section come from a later run of that bench alone, `signoff sim signoff/mismatch/mismatch.toml ota1_offset --corner tt,ss_cold,ff_hot -j 2 --out build/mismatch_ota1_offset`, and the rest of the page from the run above.
 The ota2_offset rows and section come from a later run of that bench alone, `signoff sim signoff/mismatch/mismatch.toml ota2_offset --corner tt,ss_cold,ff_hot -j 3 --out build/mismatch_ota2_offset`, and the rest of the page from the run above.
+The cmp_offset rows and section come from a later run of that bench alone, `signoff sim signoff/mismatch/mismatch.toml cmp_offset --corner tt,ss_cold,ff_hot -j 3 --out build/mismatch_cmp_offset`, and the rest of the page from the run above.
 
 ## Rows
 
-- row cmp_offset, not measured: 2 of 60 runs gave no value: at ss_cold sample 14, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.43187e-05, timestep = 2.5e-20: trouble with node "xclk.a2", run simulation(s) aborted and 1 more; see build/mismatch_cmp_offset/spec/cmp_offset/ss_cold_sample_14/run.log
 - row ota1_offset_spare, met on the schematic: 29.1059 steps (at least 2) at ff_hot sample 2; 60 values from 29.106 to 31.498
 - row ota2_offset, met on the schematic: 0.4343614 mV (at most 0.5) at ss_cold, sigma of 20 samples; 3 values from 0.39084 to 0.43436
+- row cmp_offset, met on the schematic: 9.96201 mV (at least -17, at most 17) at ss_cold sample 6; 60 values from -8.0378 to 9.962
 
 ## ota1_offset
 
@@ -101,75 +101,75 @@ The ota2_offset rows and section come from a later run of that bench alone, `sig
 
 | Sample | offset_low_mv | offset_mid_mv | offset_high_mv | offset_worst_mv |
 |---|---|---|---|---|
-| 1 | 1.958 | -0.04283 | 1.957 | 1.958 |
-| 2 | 3.957 | 3.957 | -0.04246 | 3.957 |
-| 3 | -0.042 | -2.043 | -4.043 | -4.043 |
-| 4 | -4.043 | -2.043 | -2.042 | -4.043 |
-| 5 | -4.044 | -2.043 | 1.956 | -4.044 |
-| 6 | -4.042 | 5.958 | 5.958 | 5.958 |
-| 7 | 1.957 | -4.043 | 1.958 | -4.043 |
+| 1 | 1.957 | -0.04259 | 1.957 | 1.957 |
+| 2 | 3.957 | 3.957 | -0.04307 | 3.957 |
+| 3 | -0.04169 | -2.043 | -4.043 | -4.043 |
+| 4 | -4.042 | -2.043 | -2.043 | -4.042 |
+| 5 | -4.043 | -2.043 | 1.957 | -4.043 |
+| 6 | -4.043 | 5.957 | 5.957 | 5.957 |
+| 7 | 1.957 | -4.043 | 1.957 | -4.043 |
 | 8 | 1.958 | -4.042 | 1.957 | -4.042 |
-| 9 | -2.042 | -0.0424 | -4.042 | -4.042 |
-| 10 | -0.04334 | 5.957 | -0.04246 | 5.957 |
-| 11 | 1.958 | 3.957 | -0.04202 | 3.957 |
-| 12 | -2.044 | 3.957 | 1.957 | 3.957 |
-| 13 | -0.04169 | -0.04282 | 1.957 | 1.957 |
+| 9 | -2.043 | -0.04291 | -4.043 | -4.043 |
+| 10 | -0.04299 | 5.957 | -0.04207 | 5.957 |
+| 11 | 1.958 | 3.957 | -0.04259 | 3.957 |
+| 12 | -2.043 | 3.957 | 1.958 | 3.957 |
+| 13 | -0.04088 | -0.04223 | 1.957 | 1.957 |
 | 14 | -6.042 | -2.043 | -6.042 | -6.042 |
-| 15 | 3.957 | -2.043 | -2.043 | 3.957 |
-| 16 | 1.958 | -4.044 | -2.043 | -4.044 |
+| 15 | 3.957 | -2.042 | -2.043 | 3.957 |
+| 16 | 1.958 | -4.043 | -2.043 | -4.043 |
 | 17 | 3.957 | 1.957 | -2.043 | 3.957 |
-| 18 | -0.04307 | 1.957 | 1.957 | 1.957 |
-| 19 | 5.958 | -2.042 | -0.04206 | 5.958 |
-| 20 | 1.958 | -2.042 | 3.958 | 3.958 |
+| 18 | -0.04295 | 1.957 | 1.957 | 1.957 |
+| 19 | 5.957 | -2.043 | -0.04268 | 5.957 |
+| 20 | 1.957 | -2.042 | 3.957 | 3.957 |
 
 ### ss_cold
 
 | Sample | offset_low_mv | offset_mid_mv | offset_high_mv | offset_worst_mv |
 |---|---|---|---|---|
-| 1 | 1.961 | -0.03845 | 3.961 | 3.961 |
+| 1 | 1.962 | -0.0384 | 3.961 | 3.961 |
 | 2 | 1.961 | 1.962 | 1.961 | 1.962 |
-| 3 | 1.962 | -0.0385 | -2.039 | -2.039 |
-| 4 | -6.039 | -6.038 | -2.039 | -6.039 |
+| 3 | 1.962 | -0.03847 | -2.039 | -2.039 |
+| 4 | -6.038 | -6.038 | -2.039 | -6.038 |
 | 5 | -8.038 | -2.038 | 1.961 | -8.038 |
 | 6 | -6.038 | 7.962 | 9.962 | 9.962 |
-| 7 | -2.038 | -4.037 | -0.0384 | -4.037 |
-| 8 | -0.03852 | -2.038 | 3.962 | 3.962 |
+| 7 | -2.038 | -4.037 | -0.03838 | -4.037 |
+| 8 | -0.03849 | -2.038 | 3.962 | 3.962 |
 | 9 | -2.039 | -2.038 | -4.038 | -4.038 |
-| 10 | -6.039 | 7.961 | -0.03861 | 7.961 |
-| 11 | 3.962 | 5.962 | -0.03849 | 5.962 |
+| 10 | -6.039 | 7.961 | -0.03851 | 7.961 |
+| 11 | 3.962 | 5.962 | -0.03846 | 5.962 |
 | 12 | -6.038 | 5.962 | 5.961 | -6.038 |
 | 13 | -2.038 | 3.961 | 3.962 | 3.962 |
-| 14 | no figure | no figure | no figure | no figure |
-| 15 | no figure | no figure | no figure | no figure |
+| 14 | -4.039 | -6.038 | -4.038 | -6.038 |
+| 15 | 3.962 | -0.03865 | -0.03872 | 3.962 |
 | 16 | 3.962 | -2.039 | -4.038 | -4.038 |
 | 17 | 3.962 | -0.0387 | -2.038 | 3.962 |
-| 18 | -0.03849 | 3.961 | 5.961 | 5.961 |
-| 19 | 7.961 | -2.039 | -0.0379 | 7.961 |
+| 18 | -0.03842 | 3.961 | 5.961 | 5.961 |
+| 19 | 7.961 | -2.039 | -0.03793 | 7.961 |
 | 20 | 1.962 | -2.038 | 5.961 | 5.961 |
 
 ### tt
 
 | Sample | offset_low_mv | offset_mid_mv | offset_high_mv | offset_worst_mv |
 |---|---|---|---|---|
-| 1 | 1.958 | -0.04178 | 1.959 | 1.959 |
-| 2 | 1.959 | 1.959 | -0.04102 | 1.959 |
-| 3 | 1.959 | -2.041 | -4.041 | -4.041 |
-| 4 | -4.042 | -4.042 | -2.042 | -4.042 |
-| 5 | -6.042 | -2.041 | 1.959 | -6.042 |
-| 6 | -4.042 | 5.959 | 7.959 | 7.959 |
-| 7 | -0.04135 | -4.042 | 1.958 | -4.042 |
+| 1 | 1.958 | -0.0413 | 1.959 | 1.959 |
+| 2 | 1.959 | 1.959 | -0.04124 | 1.959 |
+| 3 | 1.958 | -2.041 | -4.041 | -4.041 |
+| 4 | -4.042 | -4.041 | -2.042 | -4.042 |
+| 5 | -6.041 | -2.041 | 1.958 | -6.041 |
+| 6 | -4.042 | 5.96 | 7.959 | 7.959 |
+| 7 | -0.04129 | -4.041 | 1.958 | -4.041 |
 | 8 | 1.958 | -2.042 | 1.959 | -2.042 |
-| 9 | -2.042 | -0.04174 | -4.041 | -4.041 |
-| 10 | -2.042 | 5.959 | -0.04111 | 5.959 |
-| 11 | 3.958 | 3.959 | -0.04147 | 3.959 |
-| 12 | -4.042 | 3.959 | 3.959 | -4.042 |
-| 13 | -0.0416 | 1.959 | 3.959 | 3.959 |
-| 14 | -6.041 | -4.042 | -4.041 | -6.041 |
-| 15 | 3.959 | -2.041 | -0.04198 | 3.959 |
-| 16 | 1.96 | -4.042 | -2.042 | -4.042 |
-| 17 | 3.959 | -0.0412 | -2.042 | 3.959 |
-| 18 | -0.04134 | 1.959 | 3.959 | 3.959 |
-| 19 | 5.958 | -2.042 | -0.04137 | 5.958 |
+| 9 | -2.042 | -0.04168 | -4.041 | -4.041 |
+| 10 | -2.042 | 5.959 | -0.04124 | 5.959 |
+| 11 | 3.958 | 3.959 | -0.04133 | 3.959 |
+| 12 | -4.041 | 3.959 | 3.959 | -4.041 |
+| 13 | -0.04142 | 1.959 | 3.958 | 3.958 |
+| 14 | -6.041 | -4.041 | -4.041 | -6.041 |
+| 15 | 3.959 | -2.041 | -0.04181 | 3.959 |
+| 16 | 1.96 | -4.041 | -2.042 | -4.041 |
+| 17 | 3.959 | -0.04137 | -2.041 | 3.959 |
+| 18 | -0.04155 | 1.959 | 3.958 | 3.958 |
+| 19 | 5.959 | -2.042 | -0.04111 | 5.959 |
 | 20 | 1.959 | -2.041 | 3.959 | 3.959 |
 
 ## ota2_offset
