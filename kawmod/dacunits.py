@@ -159,7 +159,6 @@ def cpu_seconds(log):
     return float(found[1]) if found else None
 
 
-
 def table_text(runs):
     """model/dac_units.txt from {corner: bench log text} of dac_units runs."""
     lines = ["# int1's DAC unit deviations from their mean weight, in percent, at each",
