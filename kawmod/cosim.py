@@ -32,8 +32,9 @@ TRIM_READ_DELAY = 100e-9
 # the clock generator's ports are top-level nets of the same names in the deck
 CLOCK_NETS = {port: port for port in loopbench.CLOCK_GENERATOR_PORTS}
 
-# A slope within four standard errors of zero cannot be judged.
-FLAT_LIMIT = 4.0
+# A step's decision margin is its x1 slope over the standard error of the
+# fit; the row cal_cosim_margin asks for 4 or more, as a slope closer to
+# zero than that does not tell the offset's sign apart from noise.
 
 
 def compile_logic(folder):
@@ -126,12 +127,10 @@ def judge(record, vdd):
             raise RecordError(f"trim bit {bit} changes after its decision in step {index + 1}")
 
         slope, error = fit(reads)
-        if abs(slope) < FLAT_LIMIT * error:
-            raise RecordError(f"step {index + 1}: slope {slope * 1e6:.3f} uV a cycle within "
-                              f"{FLAT_LIMIT:g} standard errors ({error * 1e6:.3f} uV) of zero")
         rising = slope > 0
         steps.append({"code": code, "reads": len(reads) - offset.SKIPPED_READS, "slope": slope,
-                      "error": error, "kept": kept, "rising": rising, "agrees": kept == rising})
+                      "error": error, "margin": abs(slope) / error if error else math.inf, "kept": kept, "rising": rising,
+                      "agrees": kept == rising})
         expected = (code if kept else code & ~(1 << bit)) | (1 << (bit - 1))
     return steps
 
@@ -152,6 +151,8 @@ def report(steps, cpu_seconds):
         print(f"kept{number} = {int(step['kept'])}")
         print(f"agrees{number} = {int(step['agrees'])}")
     print(f"cpu_minutes = {cpu_seconds / 60:.2f}")
+    # an exact fit (a record without noise) prints its margin as 1e6
+    print(f"decision_margin = {min(min(step['margin'] for step in steps), 1e6):.2f}")
     print(f"wrong_bits = {sum(not step['agrees'] for step in steps)}")
 
 

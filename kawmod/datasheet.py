@@ -27,10 +27,12 @@ class DatasheetError(RuntimeError):
 
 
 def rows_of(config):
-    """Every [[spec]] row of a configuration and the files that it includes, in order."""
+    """Every [[spec]] row of a configuration and the files that it includes, the
+    specification's limits files first and the rest in the order of inclusion."""
     data = tomllib.loads((ROOT / config).read_text())
+    parts = sorted(data.get("include", []), key=lambda part: not part.endswith(".limits.toml"))
     found = []
-    for part in data.get("include", []):
+    for part in parts:
         found += rows_of(part)
     return found + data.get("spec", [])
 

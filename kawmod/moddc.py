@@ -10,9 +10,10 @@ from kawmod.records import RecordError
 
 # The deck's fast settings, and the settings of the reruns, each with a 2 ns
 # step limit on the tran line, for a run that the settings before stop on a
-# too-small time step: first vntol 1e-5, which carried the 144-cycle run
-# through at all three corners in half the time of the project's strict pair
-# (cost page, Where the fast settings stop), then the strict pair itself.
+# too-small time step: first vntol 1e-5, which carried hand-run copies of
+# the +0.25 V run through at all three corners in about 1,200 CPU seconds
+# each against 2,644 for the strict pair at ss_cold (cost page, Where the
+# fast settings stop, run 1, on that section's deck), then the strict pair.
 FAST_OPTION = ".option reltol=1e-3 vntol=1e-5"
 FAST_TRAN = ".tran 10n 112.5u"
 RERUN_OPTIONS = (".option reltol=1e-4 vntol=1e-5", ".option reltol=1e-4 vntol=1e-6")

@@ -71,9 +71,12 @@ def test_cleared_bit_leads_to_the_lower_trial():
     assert all(step["agrees"] for step in steps)
 
 
-def test_flat_slope_cannot_be_judged():
-    with pytest.raises(RecordError, match="standard errors"):
-        cosim.judge(record([1e-7, -8e-4], [1, 0], noise=1e-4), VDD)
+def test_flat_slope_has_a_small_decision_margin(capsys):
+    steps = cosim.judge(record([1e-7, -8e-4], [1, 0], noise=1e-4), VDD)
+    assert steps[0]["margin"] < 4
+    cosim.report(steps, 60.0)
+    margin = [line for line in capsys.readouterr().out.splitlines() if line.startswith("decision_margin = ")]
+    assert len(margin) == 1 and float(margin[0].split("=")[1]) < 4
 
 
 def test_trim_between_the_rails_cannot_be_judged():
