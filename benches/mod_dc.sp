@@ -39,8 +39,8 @@ xdut vdd 0 inp inn refp refn clk rst rst calm t5 t4 t3 t2 t1 t0 d2 d1 d0 kawmod
 * too-small time step (cost page, where the fast settings stop), because the
 * kit's OSDI models retry a step from the failed iterate. kawmod.moddc runs
 * this deck with reltol 1e-3, vntol 1e-5 and no limit; where these settings
-* stop, a copy with reltol 1e-4 and a 2 ns limit, and where that stops too,
-* one with the project's vntol 1e-6 as well.
+* stop, a copy with a 2 ns limit, and where that stops too, one with the
+* project's strict pair, reltol 1e-4 and vntol 1e-6, and the limit.
 .option reltol=1e-3 vntol=1e-5
 .tran 10n 112.5u
 .control

@@ -8,16 +8,16 @@ from kawmod import dcmean
 from kawmod.loopbench import BENCHES, BenchError, bench_text, figures, run_deck
 from kawmod.records import RecordError
 
-# The deck's fast settings, and the settings of the reruns, each with a 2 ns
-# step limit on the tran line, for a run that the settings before stop on a
-# too-small time step: first vntol 1e-5, which carried hand-run copies of
-# the +0.25 V run through at all three corners in about 1,200 CPU seconds
-# each against 2,644 for the strict pair at ss_cold (cost page, Where the
-# fast settings stop, run 1, on that section's deck), then the strict pair.
+# The deck's fast settings, then, for a run that the settings before stop
+# on a too-small time step, the same pair with a 2 ns step limit, and last
+# the strict pair with that limit. The limit keeps a step from running into
+# the clock generator's edges, where the fast runs stop (cost page, Where
+# the fast settings stop).
 FAST_OPTION = ".option reltol=1e-3 vntol=1e-5"
 FAST_TRAN = ".tran 10n 112.5u"
-RERUN_OPTIONS = (".option reltol=1e-4 vntol=1e-5", ".option reltol=1e-4 vntol=1e-6")
-STRICT_OPTION = RERUN_OPTIONS[-1]
+STRICT_OPTION = ".option reltol=1e-4 vntol=1e-6"
+STEP_LIMIT = "2n"
+LADDER = ((FAST_OPTION, None), (FAST_OPTION, STEP_LIMIT), (STRICT_OPTION, STEP_LIMIT))
 STOPPED_LOGS = ("fast", "rerun1")
 
 
@@ -43,23 +43,24 @@ def run(folder, name, title, header, netlist, environment, edits):
     lines = bench_text(BENCHES / "mod_dc.sp")
     top = [f"{name}: {title}", f'.include "{header}"', f'.include "{netlist}"']
 
-    def simulate(option):
+    def simulate(option, limit):
         changes = dict(edits)
         if option != FAST_OPTION:
-            tran = edits.get(FAST_TRAN, (FAST_TRAN, 1))[0]
             changes[FAST_OPTION] = (option, 1)
-            changes[FAST_TRAN] = (f"{tran} 0 2n", 1)
+        if limit:
+            tran = edits.get(FAST_TRAN, (FAST_TRAN, 1))[0]
+            changes[FAST_TRAN] = (f"{tran} 0 {limit}", 1)
         text = run_deck(folder, name, [*top, *edited(lines, changes)], environment)
         if "mod_dc: the run stopped" in text:
             raise BenchError(f"{name}.log: the run stopped early")
         return text
 
-    for reruns, option in enumerate((FAST_OPTION, *RERUN_OPTIONS)):
+    for reruns, (option, limit) in enumerate(LADDER):
         try:
-            return simulate(option), reruns
+            return simulate(option, limit), reruns
         except BenchError:
             log = folder / f"{name}.log"
-            if option == STRICT_OPTION or not log.exists() or \
+            if reruns == len(LADDER) - 1 or not log.exists() or \
                     "timestep too small" not in log.read_text(errors="replace").lower():
                 raise
             log.rename(folder / f"{name}_{STOPPED_LOGS[reruns]}.log")

@@ -25,15 +25,15 @@ def test_fast_run_that_passes_is_kept(tmp_path, monkeypatch):
     assert moddc.FAST_OPTION in decks[0] and moddc.FAST_TRAN in decks[0] and ".param vin=0.25" in decks[0]
 
 
-def test_stopped_fast_run_is_run_again_with_vntol_and_the_limit(tmp_path, monkeypatch):
-    # the stopped run's log is kept apart, and the copy takes reltol 1e-4, vntol 1e-5 and a 2 ns limit
+def test_stopped_fast_run_is_run_again_with_the_limit(tmp_path, monkeypatch):
+    # the stopped run's log is kept apart, and the copy takes the fast pair with a 2 ns limit
     decks, fake = _fake_ngspice(tmp_path, stops=1)
     monkeypatch.setattr(moddc, "run_deck", fake)
     edits = {moddc.FAST_TRAN: (".tran 10n 50u", 1)}
     text, reruns = moddc.run(tmp_path, "mod_dc", "t", "h.spice", "n.spice", {}, edits)
     assert reruns == 1 and len(decks) == 2
     assert (tmp_path / "mod_dc_fast.log").exists()
-    assert ".option reltol=1e-4 vntol=1e-5" in decks[1] and moddc.FAST_OPTION not in decks[1]
+    assert moddc.FAST_OPTION in decks[1] and moddc.STRICT_OPTION not in decks[1]
     assert ".tran 10n 50u 0 2n" in decks[1] and ".tran 10n 50u" in decks[0]
 
 
