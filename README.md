@@ -27,8 +27,8 @@ noise-transfer zeros into the band. It runs from 1.08 to 1.32 V over -40 to
 
 ## Results
 
-Figures from the CI run of 2026-12-25 (`.ci/run` on a clean clone beside a copy
-of shared/, commit 6ded0cd), written into this table by
+Figures from the CI run of 2026-12-26 (`.ci/run` on a clean clone beside a copy
+of shared/, commit 2370225), written into this table by
 `python3 -m kawmod.datasheet VALUES_CSV README.md doc/datasheet.md` from
 that run's `values.csv`. The benches that hold integ1 (mod_dc, model_dc,
 integ1_step, resonator_g, ota1_ac, ota2_ac, cm_loops, cal_cosim, noise,
@@ -63,7 +63,7 @@ same bench measures at that corner.
 | cm1_pm | ≥ 45 deg | 90.96 | 91.52 | 91.43 | schematic, core extracted |
 | cm2_pm | ≥ 45 deg | 87.5 | 87.15 | 88.85 | schematic, core extracted |
 | bias_startup | ≤ 20 us | 1.641 | 0.9322 | 1.796 | schematic |
-| cal_cosim | ≤ 0 bits | no figure |  |  | logic (Icarus) with transistors, core extracted |
+| cal_cosim | ≤ 0 bits | 0 |  |  | logic (Icarus) with transistors, core extracted |
 | cal_bench | ≤ 0 | 0 |  |  | logic and model (Icarus) |
 | cal_reset | ≤ 0 | 0 |  |  | logic and model (Icarus) |
 | cal_route | ≤ 0 | 0 |  |  | routed logic (OpenROAD) |
@@ -73,7 +73,11 @@ same bench measures at that corner.
 | cal_hold_fast | ≥ 0 ns | 0.107 |  |  | routed logic (OpenROAD) |
 | sndr_stretch | ≥ 82 dB (stretch) | 81.45 | 82.11 | 80.52 | model |
 | noise_stretch | ≤ 18 uV (stretch) | 19.37 | 19.27 | 19.67 | schematic, core extracted (estimate) |
-| cm_start | ≤ 120 mV | 29.75 | 22.09 | 47.7 | schematic, core extracted |
+| dac_unit_match | ≤ 0.015 % | 0.003131 | 0.003873 | 0.004954 | schematic, core extracted |
+| dac_units_model | ≤ 0.002 % | 0 | 0 | 0 | schematic, core extracted |
+| sndr_drawn_units | ≥ 78 dB | 81.45 | 82.11 | 80.52 | model |
+| cm_start | ≤ 120 mV | 24.07 | 22.09 | 47.7 | schematic, core extracted |
+| cm_start_tt | ≤ 120 mV | 27.37 |  |  | schematic, core extracted |
 | integ1_step_size | 237.5 to 262.5 mV | 250.4 | 250.4 | 250.6 | schematic, core extracted |
 | resonator_g | 723 to 883 ppm | 835.1 | 829.2 | 841 | schematic, core extracted |
 | ota1_tail_headroom | ≥ 150 mV | 524.5 | 375.1 | 694.2 | schematic, core extracted |
@@ -102,6 +106,7 @@ same bench measures at that corner.
 | trim_calm_shift | -0.6 to -0.4 steps | -0.4986 | -0.4956 | -0.501 | schematic |
 | sndr_dac_mismatch | ≥ 78 dB | 81.18 | 81.6 | 80.43 | model |
 | dc_tone | ≤ -85 dBFS | -92.35 | -98.12 | -91.65 | model |
+| cal_cosim_margin | ≥ 4 std errors | 2033 |  |  | logic (Icarus) with transistors, core extracted |
 | dwa_bench | ≤ 0 | 0 |  |  | logic (Icarus) |
 | dwa_reset | ≤ 0 | 0 |  |  | logic (Icarus) |
 | dwa_route | ≤ 0 | 0 |  |  | routed logic (OpenROAD) |
@@ -115,25 +120,23 @@ same bench measures at that corner.
 | dwa_sel_before_p2d | ≥ 0 ns | 12.24 | 15.11 | 11.23 | schematic |
 | dwa_sel_ref_high | ≤ 0 | 0 | 0 | 0 | schematic |
 | dwa_sel_delay | ≤ 5 ns | 0.577 | 0.948 | 0.419 | schematic |
-| dac_unit_match | ≤ 0.015 % | 0.003131 | 0.003873 | 0.004954 | schematic, core extracted |
-| sndr_drawn_units | ≥ 78 dB | 81.45 | 82.11 | 80.52 | model |
 <!-- end of results table -->
 
 In that run `signoff run signoff/int1core.toml` ended SIGNOFF PASS (DRC
 clean, LVS matched, the step bench on the extracted core, the planted
-layout fault caught), and the modulator's configuration ended SIGNOFF OPEN:
-every row was met at every corner it runs at except cal_cosim, which is on
-the pending list, and all four planted faults were caught. So the run is
-not signed off. cal_cosim's tt sample 1 stopped on a too-small time step on
-the first steps after a rise of CLK with both solver settings, so the row
-has no figure; its sample 2 decided both search steps as OTA1's offset
-called for (wrong_bits 0). The cause of the stop is not found (design
-failure log). The fast settings stopped two of mod_dc's five runs (ss_cold
-and tt at +0.25 V, at refp) and model_dc's transistor run at ss_cold, and
-their strict copies ran through. The model gave a peak SNDR of 81.45, 82.11
+layout fault caught), and so did the modulator's configuration: every row
+was met at every corner it runs at, and all four planted faults were
+caught. cal_cosim decided both search steps of both samples as OTA1's offset
+called for (wrong_bits 0, each step's drift slope at least 2,033 standard
+errors of its fit from zero). The fast settings stopped two of mod_dc's five
+runs (tt and ss_cold at +0.25 V, at refp) and model_dc's transistor run at
+ss_cold, and their reruns with the 2 ns step limit ran through
+(strict_rerun 1). The model gave a peak SNDR of 81.45, 82.11
 and 80.52 dB at tt, ss_cold and ff_hot, with int1's DAC units unshuffled at
-the weights that model_sndr measured on the extracted core at that corner
-(dac_unit_match: 0.0031, 0.0039 and 0.0050 % at most from their mean).
+the weights of model/dac_units.txt, which dac_units measured again on the
+extracted core at each corner (dac_unit_match: 0.0031, 0.0039 and 0.0050 %
+at most from their mean; dac_units_model: the table matches that
+measurement to the six decimals of a percent that the bench prints).
 offset_cal met its limit on every one of its 60 samples, 0.395 mV at worst
 (ff_hot sample 19).
 
@@ -149,39 +152,41 @@ kawmod has no DWA_EN pin yet (dwa_cells in the pending list). The stretch
 rows miss their values at some corners (peak SNDR 81.45 and 80.52 dB at tt
 and ff_hot against 82, noise 19.27 to 19.67 µV against 18).
 
-The whole run took 102.5 minutes on eight cores and 534 CPU minutes
-(`/usr/bin/time` around `.ci/run`, fault runs included), against 678 in the
-CI run of 40d46d9 (whose three loop benches ran into signoff's time-out at
-ss_cold) and 728 in that of 1778fea, so it would not land on two cores
-(ci_cost). Each bench's minutes from that run:
+The whole run took 76.1 minutes on eight cores and 509 CPU minutes
+(`/usr/bin/time` around `.ci/run`, fault runs included), against 102.5
+minutes and 534 CPU minutes in the CI run of 6ded0cd, so it would still not
+land on two cores (ci_cost). The spec stage ended after 69.0 minutes, with
+cal_cosim's second sample the last run, and the four fault runs took 327 s.
+Each bench's minutes from that run:
 
 | Bench | Runs | Minutes | Longest run (min) |
 |---|---|---|---|
-| mod_dc | 5 | 146.4 | 50.4 |
-| offset_cal | 60 | 92.7 | 2.2 |
-| cal_cosim | 2 | 63.2 | 43.0 |
-| model_dc | 3 | 42.4 | 24.1 |
-| model_sndr | 3 | 27.4 | 9.6 |
-| cm_loops | 3 | 24.5 | 12.6 |
-| ota2_ac | 3 | 23.3 | 12.2 |
-| ota1_ac | 3 | 23.2 | 11.8 |
-| noise | 3 | 21.2 | 8.1 |
-| dwa_sel | 3 | 13.1 | 4.5 |
-| integ1_step | 3 | 6.4 | 2.3 |
-| cmp_decide | 3 | 5.2 | 1.8 |
-| resonator_g | 3 | 5.2 | 1.9 |
-| dacunit_sel | 3 | 3.8 | 1.4 |
-| clk_gen | 3 | 1.7 | 0.6 |
-| cal_flow | 1 | 1.2 | 1.2 |
-| dwa_flow | 1 | 0.8 | 0.8 |
-| cal_model | 3 | 0.7 | 0.3 |
+| mod_dc | 5 | 136.8 | 40.2 |
+| offset_cal | 60 | 92.9 | 2.5 |
+| cal_cosim | 2 | 46.1 | 23.1 |
+| model_dc | 3 | 43.0 | 19.8 |
+| ota1_ac | 3 | 28.7 | 14.3 |
+| cm_loops | 3 | 28.2 | 14.4 |
+| ota2_ac | 3 | 28.1 | 14.3 |
+| noise | 3 | 20.5 | 8.4 |
+| dac_units | 3 | 17.3 | 5.9 |
+| dwa_sel | 3 | 14.4 | 4.8 |
+| integ1_step | 3 | 7.3 | 2.7 |
+| model_sndr | 3 | 7.2 | 2.5 |
+| cmp_decide | 3 | 6.7 | 2.5 |
+| resonator_g | 3 | 5.5 | 2.1 |
+| dacunit_sel | 3 | 3.6 | 1.2 |
+| clk_gen | 3 | 1.5 | 0.6 |
+| cal_flow | 1 | 1.1 | 1.1 |
+| dwa_flow | 1 | 0.9 | 0.9 |
+| cal_model | 3 | 0.8 | 0.3 |
 | trim | 23 | 0.5 | 0.0 |
 | cal_tb | 1 | 0.3 | 0.3 |
 | bias_startup | 3 | 0.1 | 0.0 |
 | tgate_ron | 3 | 0.0 | 0.0 |
 | dwa_tb | 1 | 0.0 | 0.0 |
 | dwa_reset_tb | 1 | 0.0 | 0.0 |
-| all | 140 | 503.4 | |
+| all | 143 | 491.4 | |
 
 The minutes are wall minutes of single-threaded runs, printed by `.ci/run`
 (`python3 -m kawmod.cputime`).
@@ -260,9 +265,11 @@ the datasheet's plots from a sign-off run (it installs matplotlib from
 `requirements-doc.txt`).
 
 The whole modulator runs 144 clock cycles on transistors for each DC
-point, with reltol 1e-4 and a 2 ns step limit, because every looser
-setting stopped on a too-small time step. `doc/cost.md` gives what each
-part costs and the attempts to bring it down.
+point, with reltol 1e-3, vntol 1e-5 and no step limit; a run that these
+settings stop on a too-small time step at a clock edge runs again with a
+2 ns step limit, and with reltol 1e-4 and vntol 1e-6 as well only if that
+stops too. `doc/cost.md` gives what each part costs and the attempts to
+bring it down.
 
 ## Ports
 

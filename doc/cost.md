@@ -152,27 +152,26 @@ neither of which the project controls. mod_dc keeps reltol 1e-4 and the
 
 ## CI
 
-The CI run of commit 6ded0cd took 102.5 minutes on eight cores and 534 CPU
-minutes (`/usr/bin/time` around `.ci/run`, fault runs included), and its
-bench minutes are in the README's results section: 503.4 in all, mod_dc
-146.4 (50.4 the longest run, at ss_cold), offset_cal 92.7 over its 60
-samples, cal_cosim 63.2, model_dc 42.4 and model_sndr 27.4. The fast
-settings stopped two of mod_dc's five runs (ss_cold and tt at +0.25 V) and
-model_dc's transistor run at ss_cold, and their strict copies ran through.
-cal_cosim's sample 1 stopped with both settings, so its 43.0 minutes bought
-no figure (design failure log). model_sndr grew from 11.2 bench minutes in
-the CI run of commit 1778fea to 27.4, because it now measures int1's DAC
-units on integ1 with the core extracted at each corner (360 to 400 CPU
-seconds of its runs). The loop benches took 23.2 to 24.5 bench minutes
-each, against 40.8 to 44.7 in the run of 1778fea; how much of the
-difference comes from the sharing of the cores has not been measured. These are wall minutes of runs that shared eight
-cores with up to eight others, so they equal CPU minutes only where each
-run had a core to itself. The CPU figure of a bench alone is the cost
-page's measure (ota1_ac at tt 7.5 against 12.6 CPU minutes, section The
-switched run stops once settled). The CI run of commit 40d46d9 took 678
-CPU minutes, because ota1_ac, ota2_ac and cm_loops ran at ss_cold until
-signoff's 30-minute time-out on an operating point that had failed (design
-failure log).
+The CI run of commit 2370225 took 76.1 minutes on eight cores and 509 CPU
+minutes (`/usr/bin/time` around `.ci/run`, fault runs included), against
+102.5 minutes and 534 CPU minutes in the run of commit 6ded0cd. Its bench
+minutes are in the README's results section: 491.4 in all, mod_dc 136.8
+(40.2 the longest run, tt at +0.25 V: the fast run to its stop at 64.84 µs
+and the rerun with the 2 ns limit), offset_cal 92.9 over its 60 samples,
+cal_cosim 46.1 (22.9 and 23.0 CPU minutes, both samples through), model_dc
+43.0 and the three loop benches 28.1 to 28.7 each. The spec stage took 69.0
+minutes from its first run's start to its last run's end, and cal_cosim's
+two runs ended it: signoff starts runs in the order of the rows that ask
+for them, and the limits file lists cal_cosim's row after those of
+offset_cal, mod_dc and model_dc, so they started about 43 minutes in. The four fault runs took 327 s, against 911 in the
+run of 6ded0cd, since model_sndr no longer measures int1's DAC units. The
+minutes are wall minutes of runs that shared eight cores with up to eight
+others, so they equal CPU minutes only where each run had a core to
+itself; the CPU figure of a bench alone is the cost page's measure (ota1_ac
+at tt 7.5 against 12.6 CPU minutes, section The switched run stops once
+settled). On the CI machine, the CI run of commit d94052c, which simulates
+what 6ded0cd does, did not finish within CI's 120 minutes; its spec stage
+took 6,589 s there against 5,121 s for that of 6ded0cd here.
 
 ## Outside CI
 
@@ -265,9 +264,10 @@ integ1_step beside one other run).
 
 ## Fast settings first, strict settings on a stop
 
-mod_dc now runs each 144-cycle run with reltol 1e-3, vntol 1e-5 and no step
-limit, and only a run that these settings stop is run again with reltol 1e-4
-and the 2 ns limit (kawmod.moddc, which keeps the stopped run's log apart and prints strict_rerun). model_dc's 64-cycle
+mod_dc runs each 144-cycle run with reltol 1e-3, vntol 1e-5 and no step
+limit first, and only a run that these settings stop is run again, with the
+settings of the section Reruns of the DC runs (kawmod.moddc, which keeps the
+stopped run's log apart and prints strict_rerun). model_dc's 64-cycle
 transistor run takes the same deck. In `signoff sim signoff/kawmodulator.toml
 mod_dc --corner tt,ss_cold,ff_hot -j 5` at the commit that made the change,
 tt at 0 and +0.25 V, ss_cold at +0.25 V and ff_hot at 0 V got through with
@@ -282,14 +282,34 @@ of a256c34, with model_agreement 0.1111, 0.2222 and 0.1111 % FS.
 
 ## Reruns of the DC runs
 
-A strict rerun of a 144-cycle run took 45 to 50 bench minutes in the CI
-run of commit 6ded0cd, and two of the five runs needed one. The reruns now
-come in two steps (kawmod.moddc): reltol 1e-4 with vntol 1e-5 and the 2 ns
-limit first, the settings of run 1 above, which carried the +0.25 V run
-through at all three corners in about 1,200 CPU seconds each against 2,644
-for the strict pair at ss_cold, and the strict pair only where that stops
-as well. The bench prints how many reruns a figure took (strict_rerun 0, 1
-or 2). model_dc's transistor run takes the same steps.
+In the CI run of commit 06d2c8e the fast settings stopped the same two of
+mod_dc's five runs as in the run of 6ded0cd, tt at +0.25 V at 64.84 µs and
+ss_cold at +0.25 V at 29.31 µs, and model_dc's transistor run at ss_cold at
+29.31 µs. Their reruns then took reltol 1e-4, vntol 1e-5 and the 2 ns limit
+(the settings of run 1 above) and got through, but with 146,340 and 145,153
+time points, against 43,801 to 44,402 for the three fast runs that passed,
+and the two runs took 72.7 and 65.6 wall minutes in all. On the deck as it
+stands vntol 1e-5 does not shorten a run with the 2 ns limit: the strict
+pair's reruns in the CI run of 6ded0cd took as long. From about the 48th
+minute of that spec stage, six other simulations shared the machine, so its
+later wall minutes are longer than CI's own.
+
+The fast pair with the 2 ns limit, reltol 1e-3 and vntol 1e-5, ran all five
+DC runs through: 84,945, 83,972 and 85,192 points at tt, ss_cold and ff_hot
+at +0.25 V and 85,406 and 84,633 at tt at 0 and −0.25 V, in 28 to 30 wall
+minutes each with five to nine runs on the eight cores (`signoff sim
+signoff/kawmodulator.toml mod_dc --corner tt,ss_cold,ff_hot --at vin=0.25`
+and `--corner tt --at vin=0,-0.25`, with the limit on the deck's tran line
+in a scratch copy). The figures were those of CI within one step of the
+weighted mean: dc_pos 0.0321, 0.0481 and 0.0481 % FS against 0.0321,
+0.0481 and 0.0641, dc_zero and dc_neg 0.0481 as in CI, cm_start 24.07,
+22.09 and 48.25 mV. kawmod.moddc now runs the deck with the fast pair and
+no limit first, a stopped run again with the fast pair and the 2 ns limit,
+and with the strict pair and the limit only where that stops as well; the
+bench prints how many reruns a figure took (strict_rerun 0, 1 or 2), and
+model_dc's transistor run takes the same steps. The fast runs that pass
+cost about half as many points as the limited ones, so the ladder keeps
+them first.
 
 ## Breakpoints after the clock edges
 
@@ -309,6 +329,19 @@ in 29 CPU minutes, against 17 bench minutes for the tt run at 0 V without
 them in that CI run, so mod_dc keeps its reruns. itl4 = 100 with the fast
 pair stopped the ss_cold run at 29.31 µs, where the CI run stopped, and
 method=trap stopped the tt run at 7.43 µs.
+
+cal_cosim was then run again with `signoff sim signoff/kawmodulator.toml
+cal_cosim --corner tt` at commit 06d2c8e, beside that commit's CI run, to
+price trap against gear. With method=trap its two samples took 16.9 CPU
+minutes each, and 14.1 and 14.2 with the breakpoints after the rises of CLK
+alone, against 22.9 and 23.8 for gear in the CI run. Every run decided both
+steps correctly, but trap put step 1's drift slope of sample 1 at −136.59
+and −127.08 µV a cycle, against −146.58 with gear, whereas gear with the
+breakpoints after the rises alone gave −146.53 (and +122.16 against
++122.11 for sample 2) in 22.9 and 22.2 CPU minutes. Trap's slopes move by 7
+to 15 % with where the steps fall (+135.48 and +140.67 µV a cycle for
+sample 2's step 1) and gear's by under 0.1 %, so the deck
+keeps gear, with the breakpoints after both edges, which cost no more.
 
 ## int1's DAC units outside the model's run
 
